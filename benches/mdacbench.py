@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------
+# mdacbench.py : MDAC fixture, phases and stimulus for the command benches
+# ------------------------------------------------------------------------------
+VR = 0.5
+THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
+
+EDGE = 0.2e-9          # clock and select edges
+DECISION = 2e-9        # selects follow ph2 rise after the sub-ADC decides
+SAMPLE = 48e-9         # ph1 high
+AMPLIFY = 48e-9        # normal ph2 high
+EARLY = 0.5e-9         # ph1e and ph2e lead
+GAP12 = 1.5e-9         # ph1 fall to ph2 rise
+GAP21 = 2.5e-9         # ph2 fall to next ph1 rise
+INPUT_LEAD = 30e-9     # input moves this long before its sampling phase starts
+FAST = 8e-9            # sampling and amplify of a settling cycle
+
+
+def warmup(fast=4, normal=2):
+    """Cycles at zero input that bring the SC CMFB to its steady level.
+
+    The short ones move it most of the way from wherever the operating point
+    left it. At the slow corners the outputs can start at a rail, and the
+    normal ones finish the job.
+    """
+    return [(0.0, FAST, 0, FAST)] * fast + [(0.0, AMPLIFY, 0)] * normal
+
+
+def decision(vin):
+    """Sub-ADC decision D for a differential input, ideal thresholds."""
+    return sum(1 for threshold in THRESHOLDS if vin > threshold) - 3
+
+
+def selects(code):
+    """(selp, seln, selz) for caps 0..2 for decision D, as the thermometer decode gives."""
+    selp = [code >= index + 1 for index in range(3)]
+    seln = [index >= 3 + code for index in range(3)]
+    selz = [not (p or n) for p, n in zip(selp, seln)]
+    return selp, seln, selz
+
+
+class Schedule:
+    """Cycle timing: each cycle samples one input and amplifies it for a given time.
+
+    A cycle is (input, amplify time, forced D or None[, sampling time]).
+    """
+
+    def __init__(self, cycles):
+        self.cycles = []
+        start = 0.0
+        for cycle in cycles:
+            vin, amplify, forced = cycle[:3]
+            sample = cycle[3] if len(cycle) > 3 else SAMPLE
+            ph1_rise = start + GAP21
+            ph1_fall = ph1_rise + sample
+            ph2_rise = ph1_fall + GAP12
+            ph2_fall = ph2_rise + amplify
+            code = decision(vin) if forced is None else forced
+            self.cycles.append(dict(vin=vin, code=code, ph1_rise=ph1_rise, ph1_fall=ph1_fall,
+                                    ph2_rise=ph2_rise, ph2_fall=ph2_fall))
+            start = ph2_fall
+        self.stop = start + GAP21
+
+    # ---------------------------------------------------------------- waveforms
+
+    @staticmethod
+    def _pwl(points, vdd):
+        text = " ".join(f"{t:.4e} {'{' + vdd + '}' if level else 0}" for t, level in points)
+        return f"pwl({text})"
+
+    def _pulses(self, windows):
+        points = [(0.0, False)]
+        for rise, fall in windows:
+            points += [(rise, False), (rise + EDGE, True), (fall, True), (fall + EDGE, False)]
+        return points
+
+    def phase(self, name):
+        windows = []
+        for cycle in self.cycles:
+            if name == "ph1":
+                windows.append((cycle["ph1_rise"], cycle["ph1_fall"]))
+            elif name == "ph1e":
+                windows.append((cycle["ph1_rise"], cycle["ph1_fall"] - EARLY))
+            elif name == "ph2":
+                windows.append((cycle["ph2_rise"], cycle["ph2_fall"]))
+            elif name == "ph2e":
+                windows.append((cycle["ph2_rise"], cycle["ph2_fall"] - EARLY))
+            else:
+                raise ValueError(name)
+        return windows
+
+    def select(self, kind, index):
+        windows = []
+        for cycle in self.cycles:
+            chosen = dict(zip("pnz", selects(cycle["code"])))[kind][index]
+            if chosen:
+                windows.append((cycle["ph2_rise"] + DECISION, cycle["ph2_fall"]))
+        return windows
+
+    def input_points(self):
+        points = [(0.0, self.cycles[0]["vin"])]
+        for previous, cycle in zip(self.cycles, self.cycles[1:]):
+            if cycle["vin"] == previous["vin"]:
+                continue
+            moment = max(cycle["ph1_rise"] - INPUT_LEAD, previous["ph2_rise"] + DECISION)
+            points += [(moment, points[-1][1]), (moment + 1e-9, cycle["vin"])]
+        return points
+
+    # ---------------------------------------------------------------- deck text
+
+    def sources(self):
+        lines = ["* phases"]
+        for name in ("ph1", "ph1e", "ph2", "ph2e"):
+            points = self._pulses(self.phase(name))
+            inverse = [(t, not level) for t, level in points]
+            lines.append(f"V{name} {name}_s 0 {self._pwl(points, 'vdd')}")
+            lines.append(f"R{name} {name}_s {name} 50")
+            lines.append(f"V{name}b {name}b_s 0 {self._pwl(inverse, 'vdd')}")
+            lines.append(f"R{name}b {name}b_s {name}b 50")
+        lines.append("* selects")
+        for kind in "pnz":
+            for index in range(3):
+                windows = self.select(kind, index)
+                points = self._pulses(windows) if windows else [(0.0, False)]
+                lines.append(f"Vsel{kind}{index} sel{kind}{index}_s 0 {self._pwl(points, 'vdd')}")
+                lines.append(f"Rsel{kind}{index} sel{kind}{index}_s sel{kind}{index} 50")
+        lines.append("* input, differential about vcm")
+        points = " ".join(f"{t:.4e} {v / 2:.6f}" for t, v in self.input_points())
+        lines.append(f"Vinp inp_s vcm_in pwl({points})")
+        points_n = " ".join(f"{t:.4e} {-v / 2:.6f}" for t, v in self.input_points())
+        lines.append(f"Vinn inn_s vcm_in pwl({points_n})")
+        lines.append("Rinp inp_s inp 50")
+        lines.append("Rinn inn_s inn 50")
+        return "\n".join(lines)
+
+
+FIXTURE = """* supplies and references through their source impedance
+Vdd    vdd     0  {{vdd}}
+Vrefp  refp_s  0  0.85
+Rrefp  refp_s  refp  5
+Vrefn  refn_s  0  0.35
+Rrefn  refn_s  refn  5
+Vvcm   vcm_s   0  0.6
+Rvcm   vcm_s   vcm  10
+Vvcmi  vcmi_s  0  0.35
+Rvcmi  vcmi_s  vcmi  10
+Vcmin  vcm_in  0  0.6
+Ibias  vdd     ibias  20u
+Vtrim2 trim2 0 {trim2}
+Vtrim1 trim1 0 {trim1}
+Vtrim0 trim0 0 {trim0}
+
+* device under test
+XDUT vdd 0 inp inn outp outn refp refn vcm vcmi ibias ph1 ph1b ph1e ph1eb ph2 ph2b
++ selp2 selp1 selp0 seln2 seln1 seln0 selz2 selz1 selz0 trim2 trim1 trim0 mdac
+
+* next stage: 0.25 pF a side, bottom-plate sampled. Its top plates open on
+* ph2e and its input switches on ph2; it amplifies while this stage samples.
+XLSPN outp  ph2   lbotp 0    sg13_lv_nmos w=4u l=0.3u
+XLSPP outp  ph2b  lbotp vdd  sg13_lv_pmos w=8u l=0.3u
+XLSNN outn  ph2   lbotn 0    sg13_lv_nmos w=4u l=0.3u
+XLSNP outn  ph2b  lbotn vdd  sg13_lv_pmos w=8u l=0.3u
+XLCP  ltopp lbotp cap_cmim w=12.9u l=12.9u
+XLCN  ltopn lbotn cap_cmim w=12.9u l=12.9u
+XLTP  ltopp ph2e  vcmi  0    sg13_lv_nmos w=1u l=0.3u
+XLTN  ltopn ph2e  vcmi  0    sg13_lv_nmos w=1u l=0.3u
+XLCLR lbotp ph1   lbotn 0    sg13_lv_nmos w=2u l=0.3u
+"""
+
+
+def fixture(code):
+    bits = {f"trim{bit}": ("{vdd}" if code >> bit & 1 else "0") for bit in range(3)}
+    return FIXTURE.format(**bits)

@@ -1,0 +1,145 @@
+* ------------------------------------------------------------------------------
+* ota.spice : two-stage Miller OTA with switched-capacitor CMFB
+* ------------------------------------------------------------------------------
+
+.subckt ota vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* ibias sink and stage 1 PMOS master
+xmbn    ibias ibias vss   vss   sg13_lv_nmos w=40u  l=4u   ng=8  $ 0.5 uA/um, same density as the stage 1 loads
+xmbn2   vbpm  ibias vss   vss   sg13_lv_nmos w=20u  l=4u   ng=4  $ 10 uA
+xmbn3   vbp   vbnc  vbpm  vss   sg13_lv_nmos w=10u  l=0.5u ng=2  $ cascode, holds xmbn2 at the load drain level
+xmbp    vbp   vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=2   $ unit 4u/0.5u carries 5 uA
+
+* stage 2 PMOS master
+xmbn4   vbp2m ibias vss   vss   sg13_lv_nmos w=20u  l=4u   ng=4  $ 10 uA
+xmbn5   vbp2  vbnc  vbp2m vss   sg13_lv_nmos w=10u  l=0.5u ng=2  $ cascode as xmbn3
+xmbp2   vbp2  vbp2  vdd   vdd   sg13_lv_pmos w=4u   l=1u   m=2   $ unit 4u/1u carries 5 uA, long for output resistance
+
+* NMOS cascode gate: replica diode on a resistor puts the load drains near 0.2 V
+xmpbnc  vbnc  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=2   $ 10 uA
+xmnbnc  vbnc  vbnc  rbnc  vss   sg13_lv_nmos w=20u  l=3u   ng=4  $ same density as the NMOS cascodes
+xrbnc   rbnc  vss   vss         rppd         w=0.5u l=35u        $ 18 kohm
+
+* vbnc and vbp need each other, so a weak always-on PMOS starts the bias
+xmsu    vbnc  vss   vdd   vdd   sg13_lv_pmos w=0.5u l=20u  ng=1  $ below 1 uA, long to stay weak
+
+* PMOS cascode gate hangs from the tail node, so the input pair keeps about
+* 0.2 V (5 uA in 44 kohm) while the tail level moves with the corner
+xrpc    tail  pcs   vss         rppd         w=0.5u l=85u        $ 44 kohm
+xmpcd   vbpc  vbpc  pcs   vdd   sg13_lv_pmos w=3.75u l=0.35u ng=1 $ same density as the PMOS cascodes
+xmpcs   vbpc  ibias vss   vss   sg13_lv_nmos w=10u  l=4u   ng=2  $ 5 uA
+
+* ------------------------------------------------------------------------------
+* Stage 1
+* ------------------------------------------------------------------------------
+
+xmtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=23  $ 115 uA: 2 x 40 to the loads, 30 steered, 5 for vbpc
+
+* input pair, bulk on vdd: the body effect lifts the tail level and gives
+* the cascodes below room at the fast corner
+xmip    d1p   inp   tail  vdd   sg13_lv_pmos w=25u  l=0.3u ng=4  $ 1.6 uA/um, input cap about 50 fF
+xmin    d1n   inn   tail  vdd   sg13_lv_pmos w=25u  l=0.3u ng=4  $ as xmip
+
+* The CMFB steers part of the tail current to ground. Steering is the only
+* place in stage 1 where a rising control voltage raises the stage 1 output,
+* which the loop sign through the inverting second stage needs.
+xmst    vss   cmfb  tail  vdd   sg13_lv_pmos w=15u  l=0.3u ng=3  $ 0.6 x input pair, about 25 uA at cmfb = vcmi
+
+xmpcp   o1p   vbpc  d1p   vdd   sg13_lv_pmos w=30u  l=0.35u ng=6 $ short and narrow, its source pole sets the phase margin
+xmpcn   o1n   vbpc  d1n   vdd   sg13_lv_pmos w=30u  l=0.35u ng=6 $ as xmpcp
+
+xmncp   o1p   vbnc  s1p   vss   sg13_lv_nmos w=80u  l=3u   ng=16 $ long for gain, off the signal path so its size is free
+xmncn   o1n   vbnc  s1n   vss   sg13_lv_nmos w=80u  l=3u   ng=16 $ as xmncp
+
+xmnlp   s1p   ibias vss   vss   sg13_lv_nmos w=80u  l=4u   ng=16 $ 40 uA, long for output resistance
+xmnln   s1n   ibias vss   vss   sg13_lv_nmos w=80u  l=4u   ng=16 $ as xmnlp
+
+* ------------------------------------------------------------------------------
+* Stage 2 and compensation
+* ------------------------------------------------------------------------------
+
+xmn2p   outp  o1p   vss   vss   sg13_lv_nmos w=50u  l=1.5u ng=10 $ 5 uA/um, o1 near 0.42 V leaves room for the NMOS cascode
+xmn2n   outn  o1n   vss   vss   sg13_lv_nmos w=50u  l=1.5u ng=10 $ as xmn2p
+
+xmp2p   outp  vbp2  vdd   vdd   sg13_lv_pmos w=4u   l=1u   m=50  $ 250 uA
+xmp2n   outn  vbp2  vdd   vdd   sg13_lv_pmos w=4u   l=1u   m=50  $ as xmp2p
+
+xrzp    o1p   zp    vss         rppd         w=2u   l=36u        $ 4.7 kohm puts the zero near the output pole
+xrzn    o1n   zn    vss         rppd         w=2u   l=36u        $ as xrzp
+xccp    zp    outp              cap_cmim     w=14u  l=14u       $ 294 fF, 66 deg at the worst code with the real switches
+xccn    zn    outn              cap_cmim     w=14u  l=14u       $ as xccp
+
+* ------------------------------------------------------------------------------
+* Equalisation during ph1
+* ------------------------------------------------------------------------------
+
+xmeq1   o1p   ph1   o1n   vss   sg13_lv_nmos w=2u   l=0.3u ng=1  $ o1 sits near 0.45 V, NMOS alone is enough
+xmeqn   outp  ph1   outn  vss   sg13_lv_nmos w=4u   l=0.3u ng=1  $ output TG, NMOS half
+xmeqp   outp  ph1b  outn  vdd   sg13_lv_pmos w=8u   l=0.3u ng=2  $ output TG, carries it near 0.65 V at ss_cold
+
+* ------------------------------------------------------------------------------
+* CMFB
+* ------------------------------------------------------------------------------
+
+* sense
+xcsp    outp  cmfb              cap_cmim     w=8.2u l=8.2u       $ 100 fF, large against the steering gate
+xcsn    outn  cmfb              cap_cmim     w=8.2u l=8.2u       $ as xcsp
+
+* The refresh caps come as a 6:10 pair, one charged to vcm and one emptied
+* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 3/8 of
+* vcm (0.225 V), so cmfb settles near vcmi with no internal reference. The
+* ratio sits 25 mV under 0.25 V to centre the output level over corners.
+* They total twice the sense caps so that the level converges by two thirds
+* a cycle after power-up; they load the outputs only while these are shorted.
+xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=12  $ 12 units of 6.3 fF
+xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=12  $ as xcrtp
+xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=20  $ 20 units of 6.3 fF
+xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=20  $ as xcetp
+
+* ph2: charge and empty
+xmr1n   rtp   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ small, 60 fF settles in well under 1 ns
+xmr1p   rtp   ph2b  vcm   vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr2n   rtn   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr2p   rtn   ph2b  vcm   vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr3    rbp   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr4    rbn   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr5    etp   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr6    etn   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr7    ebp   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr8    ebn   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+
+* ph1: across the sense caps
+xms1n   rtp   ph1   outp  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms1p   rtp   ph1b  outp  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms2n   rtn   ph1   outn  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms2p   rtn   ph1b  outn  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms3n   etp   ph1   outp  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms3p   etp   ph1b  outp  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms4n   etn   ph1   outn  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms4p   etn   ph1b  outn  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
+xms5    rbp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half size, little charge into cmfb
+xms6    rbn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
+xms7    ebp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
+xms8    ebn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
+
+* Charge from the four switches above shifts the output level in ph2 by
+* several times its own size, so a dummy of half their total takes it back.
+xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ half of 4 x 0.5u
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+xwo1p   o1p   vss               cparasitic   c=3f
+xwo1n   o1n   vss               cparasitic   c=3f
+xwop    outp  vss               cparasitic   c=5f
+xwon    outn  vss               cparasitic   c=5f
+xwip    inp   vss               cparasitic   c=3f
+xwin    inn   vss               cparasitic   c=3f
+xwcm    cmfb  vss               cparasitic   c=2f
+
+.ends ota

@@ -1,0 +1,65 @@
+* ------------------------------------------------------------------------------
+* trim_switch.spice : 3-bit trimmable feedback switch with rppd ballast
+* ------------------------------------------------------------------------------
+* Conductance is the base branch plus trim x the 1x branch. Each branch is a
+* transmission gate in series with an rppd ballast that carries 80% of the
+* branch resistance at tt, so r_f follows the DAC branches over supply and
+* temperature. The PMOS is five times the NMOS width because the NMOS alone
+* loses most of its overdrive at mid-rail at ss_cold.
+*
+*   branch   R at tt   gate    ballast
+*   base     7.5 k     1.5 k   6.0 k
+*   4x       8.75 k    1.75 k  7.0 k
+*   2x      17.5 k     3.5 k  14.0 k
+*   1x      35.0 k     7.0 k  28.0 k
+
+.subckt trim_switch a b en enb trim2 trim1 trim0 vdd vss
+
+* ---------------------------------------------------------------- branch enables
+* gate = en and trim, from a NAND and an inverter per bit
+XN2A  n2a  en    vss   vss sg13_lv_nmos w=0.5u l=0.13u   $ logic
+XN2B  g2b  trim2 n2a   vss sg13_lv_nmos w=0.5u l=0.13u   $ logic
+XP2A  g2b  en    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u   $ logic
+XP2B  g2b  trim2 vdd   vdd sg13_lv_pmos w=0.5u l=0.13u   $ logic
+XN2I  g2   g2b   vss   vss sg13_lv_nmos w=1u   l=0.13u   $ drives 2.0u/10u gates
+XP2I  g2   g2b   vdd   vdd sg13_lv_pmos w=2u   l=0.13u   $ drives 2.0u/10u gates
+
+XN1A  n1a  en    vss   vss sg13_lv_nmos w=0.5u l=0.13u   $ logic
+XN1B  g1b  trim1 n1a   vss sg13_lv_nmos w=0.5u l=0.13u   $ logic
+XP1A  g1b  en    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u   $ logic
+XP1B  g1b  trim1 vdd   vdd sg13_lv_pmos w=0.5u l=0.13u   $ logic
+XN1I  g1   g1b   vss   vss sg13_lv_nmos w=0.5u l=0.13u   $ light load
+XP1I  g1   g1b   vdd   vdd sg13_lv_pmos w=1u   l=0.13u   $ light load
+
+XN0A  n0a  en    vss   vss sg13_lv_nmos w=0.5u l=0.13u   $ logic
+XN0B  g0b  trim0 n0a   vss sg13_lv_nmos w=0.5u l=0.13u   $ logic
+XP0A  g0b  en    vdd   vdd sg13_lv_pmos w=0.5u l=0.13u   $ logic
+XP0B  g0b  trim0 vdd   vdd sg13_lv_pmos w=0.5u l=0.13u   $ logic
+XN0I  g0   g0b   vss   vss sg13_lv_nmos w=0.5u l=0.13u   $ light load
+XP0I  g0   g0b   vdd   vdd sg13_lv_pmos w=1u   l=0.13u   $ light load
+
+* ---------------------------------------------------------------- base branch
+XNB   a    en    mb    vss sg13_lv_nmos w=1.9u  l=0.3u   $ 1.5 k with the PMOS at 0.6 V
+XPB   a    enb   mb    vdd sg13_lv_pmos w=9.5u  l=0.3u   $ 5x n, mid-rail at ss_cold
+XRB   mb   b     vss rppd w=0.5u l=11.4u                 $ 6.0 k ballast
+
+* ---------------------------------------------------------------- 4x branch
+XN4   a    g2    m4    vss sg13_lv_nmos w=1.6u  l=0.3u   $ 1.75 k
+XP4   a    g2b   m4    vdd sg13_lv_pmos w=8u    l=0.3u   $ 5x n
+XR4   m4   b     vss rppd w=0.5u l=13.4u                 $ 7.0 k ballast
+
+* ---------------------------------------------------------------- 2x branch
+XN2   a    g1    m2    vss sg13_lv_nmos w=0.8u  l=0.3u   $ 3.5 k
+XP2   a    g1b   m2    vdd sg13_lv_pmos w=4u    l=0.3u   $ 5x n
+XR2   m2   b     vss rppd w=0.5u l=27.0u                 $ 14 k ballast
+
+* ---------------------------------------------------------------- 1x branch
+XN1   a    g0    m1    vss sg13_lv_nmos w=0.4u  l=0.3u   $ 7.0 k
+XP1   a    g0b   m1    vdd sg13_lv_pmos w=2u    l=0.3u   $ 5x n
+XR1   m1   b     vss rppd w=0.5u l=54.2u                 $ 28 k ballast
+
+* ---------------------------------------------------------------- wiring
+XCA   a    vss   cparasitic c=4f                         $ branch tops
+XCB   b    vss   cparasitic c=6f                         $ ballast heads
+
+.ends trim_switch

@@ -1,0 +1,133 @@
+=====================================
+BUDSET Design Review of the Plan
+=====================================
+
+1. Result
+=========
+
+The plan was reviewed twice before and alongside the first circuits. Each
+fault below was shown with a concrete case, and the plan was changed to remove
+it. No limit of the specification was eased. The last column names the bench
+or recorded run that keeps the fault from coming back; rows of the sign-off
+configuration are named by their figure.
+
+The first review found the eight faults R1 to R8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - With the DC gain at a 74 dB floor, 1/(A beta) alone is 0.095%, and the
+       gain-error budget adds up to 0.165% against 0.15%. A slope taken over
+       +/-60 mV of input never reaches the swing where the floor applies.
+     - blocks gain_error
+     - The OTA keeps 78 dB at every corner over +/-0.25 V a side. The gain
+       error is taken between inputs of +/-0.12 V with D forced to 0, so the
+       residue spans +/-0.48 V.
+     - ``residue.gain_error_pct`` at every corner, ``loop.dc_gain_db``
+   * - R2
+     - The phase margin was budgeted at exactly 60 degrees at the worst code.
+       25 fF of extracted wiring, or the r_f drift at 1.08 V, takes code 0
+       below 60 degrees.
+     - blocks phase_margin
+     - 66 degrees at the worst code on the schematic at every corner, and the
+       trim range is held to k = 0.6 to 1.5 at tt.
+     - ``loop.phase_margin_deg``, all eight codes, every corner
+   * - R3
+     - With only the OTA outputs shorted during sampling, a 1 mV offset
+       saturates the open first stage and its Miller charge kicks the outputs
+       by about 0.3 V at the start of amplify.
+     - degrades settling
+     - The first-stage outputs are equalised during ph1 as well.
+     - Residue run on one fixed-seed mismatch sample (not yet recorded)
+   * - R4
+     - A code picked at D = +3 alone, where one feedback device conducts
+       strongly, does not hold near mid-rail, where the overdrive of a plain
+       gate falls to about 0.1 V and r_f doubles.
+     - degrades settling
+     - settling_ns is the worst over both full-scale steps and two steps into
+       every D region, the code is picked on the worst, and the feedback gate
+       keeps r_f within 20% from 0.35 to 0.85 V.
+     - ``residue.settling_ns``, settling-against-code sweep at tt
+   * - R5
+     - At ss_cold the mid-rail feedback gate nearly turns off while the
+       reference gates keep their overdrive, so k rises 1.5 to 2.6 times
+       with the code frozen from tt.
+     - blocks settling and phase_margin
+     - Every amplify-phase branch is a gate in series with an rppd ballast
+       that carries 80% of it at tt. The feedback gates use a PMOS five times
+       the NMOS width so that their own resistance rises at most threefold
+       at ss_cold.
+     - ``residue`` and ``loop`` at every corner, k tracking run (not yet
+       recorded)
+   * - R6
+     - Comparator 3 at its +60 mV limit plus 3 mV of OTA offset puts the
+       residue beyond +/-VR, and an input common-mode error moves the
+       thresholds when the input pair runs near threshold.
+     - degrades margin
+     - Comparator sigma is held to 10 mV including the ladder, and the
+       thresholds are run at both ends of vcm +/-30 mV.
+     - ``thresholds.threshold_error_mv``, 20 samples; vcm crossing run (not
+       yet recorded)
+   * - R7
+     - The kT/C estimate left out the 95 fF summing-node parasitic, which
+       takes the noise sum to 208 uVrms against 200 uVrms.
+     - minor, stretch row
+     - kT/C includes the summing node, and the amplify phase is budgeted at
+       110 uVrms input-referred.
+     - ``noise.noise_uvrms`` at 105 C
+   * - R8
+     - A transistor-level trim search of nine long transients a corner,
+       repeated by every fault, breaks the 30 minute CI aim.
+     - degrades CI
+     - The search uses short runs at the corner's process, 1.2 V and 27 C,
+       and faults aim at short benches.
+     - CI wall time in the README
+
+The second review found three more. It was done by reading the plan and the
+specification, and each case was then checked against the circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - The plan never said which clock level gives ph1 or how long therm stays
+       valid. If ph1 were clk low, the encoder would register therm before the
+       new decision and pair a code with the wrong residue.
+     - blocks function (logic)
+     - ph1 is clk high. The decision latches hold therm from the decision at
+       the fall of clk until the next decision, one full cycle later, so
+       therm is stable across the rising clk edge where the encoder
+       registers it.
+     - ``stage`` reads the code on therm at the end of amplify; the encoder,
+       its logic bench and flow timing are not built yet (pending)
+   * - S2
+     - No early ph2 edge existed, so the next stage could sample after the
+       feedback switch had opened, while the OTA runs open loop. A 0.3 ns
+       skew adds about 0.12% of error that a residue read at the end of
+       amplify never sees.
+     - blocks gain_error
+     - clkgen makes ph2e, which falls before ph2 at every corner, and budset
+       exports it. The next-stage load samples on ph2e, and gain error and
+       reconstruction are read from the voltage held on the load.
+     - ``residue.gain_error_pct``, ``stage.reconstruction_error_lsb``
+   * - S3
+     - Steps into the middle of a D region give a final residue of zero in
+       five of seven regions, so a 0.1% band of it lies below simulator
+       error and the trim choice becomes arbitrary.
+     - blocks settling (measurement)
+     - Each D region is entered at D VR/4 +/- 50 mV, where the residue is
+       about +/-0.2 V. The settling measurement refuses a final value of zero.
+     - ``residue.settling_ns``, measurement tests

@@ -1,0 +1,115 @@
+# ------------------------------------------------------------------------------
+# test_stagepost.py : known-answer tests of the whole-stage figures
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import stagepost  # noqa: E402
+
+THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
+
+
+def synthetic(inputs, residue_error=0.0, residue_sign=1.0, power=lambda t: 1.2e-3,
+              outcm=lambda k: 0.6, step=0.2e-9):
+    """Waveforms of an ideal stage: clock, ph2e, thermometer and held residue per cycle.
+
+    Cycle k samples while the clock is high from 5 + 100 k ns, amplifies with
+    ph2e high from 56.5 to 104 ns of the cycle and ph2 until 104.6 ns, decides
+    at 57 ns and holds its residue from the fall of ph2e. Its input arrives
+    30 ns before sampling.
+    """
+    vdd = 1.2
+    count = len(inputs)
+
+    def clamp(k):
+        return min(max(k, 0), count - 1)
+
+    def code(value):
+        return sum(1 for threshold in THRESHOLDS if value > threshold) - 3
+
+    rows = []
+    for index in range(int((count * 100e-9 + 10e-9) / step) + 1):
+        t = index * step
+        local = t - 5e-9
+        cycle = int(local // 100e-9) if local >= 0 else -1
+        phase = local - cycle * 100e-9
+        clk = vdd if cycle >= 0 and phase < 50e-9 else 0.0
+        ph2e = vdd if cycle >= 0 and 51.5e-9 <= phase < 99e-9 else 0.0
+        ph2 = vdd if cycle >= 0 and 51.5e-9 <= phase < 99.6e-9 else 0.0
+        vin = inputs[clamp(int((t + 25e-9) // 100e-9))]
+        decided = inputs[clamp(cycle if phase >= 52e-9 else cycle - 1)]
+        therm = [vdd if k < code(decided) + 3 else 0.0 for k in range(6)]
+        held_value = inputs[clamp(cycle if phase >= 99e-9 else cycle - 1)]
+        held = residue_sign * (4 * held_value - code(held_value) * 0.5) + residue_error
+        rows.append([t, vin, held, clk, ph2e] + therm[::-1] + [power(t), vdd, outcm(cycle), ph2])
+    return rows
+
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+INPUTS = [0.0, 0.0, -0.5, -0.37, -0.25, -0.11, 0.02, 0.13, 0.26, 0.41, 0.5]
+
+
+def test_ideal_stage_reconstructs(tmp_path):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS)))
+    figures, _, records = stagepost.stage_figures(data, skip=2, expected=9)
+    assert [record["code"] for record in records] == [-3, -3, -2, -1, 0, 1, 2, 3, 3]
+    assert [record["vin"] for record in records] == pytest.approx(INPUTS[2:])
+    assert figures["reconstruction_error_lsb"] < 0.01
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_residue_error_in_lsb(tmp_path):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_error=2e-3)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    assert figures["reconstruction_error_lsb"] == pytest.approx(2e-3 / 4 * 1024, rel=0.01)
+
+
+def test_residue_sign_swap_is_caught(tmp_path):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_sign=-1.0)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    assert figures["reconstruction_error_lsb"] > 50
+
+
+def test_power_is_mean_over_whole_cycles(tmp_path):
+    square = lambda t: 2e-3 if ((t - 5e-9) % 100e-9) < 50e-9 else 1e-3  # noqa: E731
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, power=square)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    assert figures["power_mw"] == pytest.approx(1.5, rel=0.01)
+
+
+def test_too_few_cycles_fail(tmp_path):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS[:6])))
+    with pytest.raises(measure.MeasureError):
+        stagepost.stage_figures(data, skip=2, expected=9)
+
+
+def test_missing_and_garbled_data_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        stagepost.load(tmp_path / "absent.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        stagepost.load(garbled)
+
+
+def test_startup_counts_cycles_until_right(tmp_path):
+    inputs = [0.41, -0.26] * 5
+    wrong_until = lambda k: 0.3 if k < 3 else 0.6  # noqa: E731
+    data = stagepost.load(write(tmp_path / "startup.dat", synthetic(inputs, outcm=wrong_until)))
+    count, _ = stagepost.startup_cycles(data, ramp_end=0.0, expected=8)
+    assert count == 4
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    inputs = [0.41, -0.26] * 5
+    data = stagepost.load(write(tmp_path / "startup.dat", synthetic(inputs, outcm=lambda k: 0.3)))
+    with pytest.raises(measure.MeasureError):
+        stagepost.startup_cycles(data, ramp_end=0.0, expected=8)

@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# test_stimulus.py : decisions, selects and settling steps of the MDAC benches
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import mdacbench  # noqa: E402
+import residue  # noqa: E402
+
+
+def test_decision_regions():
+    assert [mdacbench.decision(v) for v in (-0.5, -0.25, -0.1, 0.0, 0.1, 0.25, 0.5)] == [-3, -2, -1, 0, 1, 2, 3]
+    assert mdacbench.decision(0.0626) == 1
+    assert mdacbench.decision(0.0624) == 0
+
+
+def test_selects_follow_the_thermometer_map():
+    assert mdacbench.selects(2) == ([True, True, False], [False, False, False], [False, False, True])
+    assert mdacbench.selects(-1) == ([False, False, False], [False, False, True], [True, True, False])
+    assert mdacbench.selects(0) == ([False] * 3, [False] * 3, [True] * 3)
+    for code in range(-3, 4):
+        selp, seln, selz = mdacbench.selects(code)
+        assert sum(selp) - sum(seln) == code
+        assert all(p + n + z == 1 for p, n, z in zip(selp, seln, selz))
+
+
+def test_settling_steps_cover_every_region_with_a_nonzero_residue():
+    steps = residue.settling_steps()
+    codes = {mdacbench.decision(target) for _, _, target in steps}
+    assert codes == set(range(-3, 4))
+    for name, previous, target in steps:
+        final = 4 * target - mdacbench.decision(target) * 0.5
+        assert abs(final) == pytest.approx(0.2, abs=0.01) or abs(final) == pytest.approx(0.5)
+        assert previous == -target / abs(target) * 0.5
+
+
+def test_schedule_keeps_phases_apart():
+    schedule = mdacbench.Schedule(mdacbench.warmup() + [(0.3, mdacbench.AMPLIFY, None)])
+    for cycle in schedule.cycles:
+        assert cycle["ph1_rise"] < cycle["ph1_fall"] < cycle["ph2_rise"] < cycle["ph2_fall"]
+    for before, after in zip(schedule.cycles, schedule.cycles[1:]):
+        assert after["ph1_rise"] > before["ph2_fall"]
+    assert schedule.cycles[-1]["code"] == 2
