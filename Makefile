@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_cold ss_hot ff_hot
+JOBS    ?= $(shell nproc)
 
 .PHONY: all stage test unit signoff pending trim-sweep plots clean
 
@@ -22,7 +22,7 @@ unit:
 signoff:
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 pending:

@@ -18,7 +18,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-from mdacbench import fixture  # noqa: E402
+from mdacbench import NEXT_STAGE, fixture  # noqa: E402
 
 SERVO_LEVEL = 0.35        # CMFB node near vcmi, where its refresh caps put it
 CONTROLS = ("cmfb",)
@@ -138,20 +138,28 @@ def static_sources(config):
         lines.append(f"Vseln{index} seln{index} 0 0")
         lines.append(f"Vselz{index} selz{index} 0 0")
     lines += ["Vinp inp vcm_in 0", "Vinn inn vcm_in 0"]
-    if not amplify:
-        # the next stage is disconnected and its plates float
-        lines += [f"Lhold_{node} {node} {level} {HOLD_HENRY:g}"
-                  for node, level in (("ltopp", "vcmi"), ("ltopn", "vcmi"), ("lbotp", "vcm"), ("lbotn", "vcm"))]
     return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- runs
 
-def ac_deck(title, header, lines, code, config, extra=""):
+def held_next_stage(folder):
+    """The next stage with its plates held, for the sampling phase, where it is disconnected."""
+    text = NEXT_STAGE.read_text()
+    holds = "".join(f"Lhold_{node} {node} {level} {HOLD_HENRY:g}\n"
+                    for node, level in (("topp", "vcmi"), ("topn", "vcmi"), ("botp", "vcmi"), ("botn", "vcmi")))
+    path = Path(folder) / "next_stage_held.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(".ends next_stage", holds + ".ends next_stage"))
+    return path
+
+
+def ac_deck(title, header, lines, code, config, extra="", folder=None):
+    load = NEXT_STAGE if config == "amplify" else held_next_stage(folder)
     return f"""* {title}
 {header}
 {chr(10).join(lines)}
-{fixture(code)}
+{fixture(code, load)}
 {static_sources(config)}
 .option method=gear reltol=1e-4
 .ac {FREQUENCIES}
@@ -215,9 +223,10 @@ def common_mode_loop(root, header, netlist_text, config, code):
             extra = ("let ix = i(v.xdut.xota.vbxoutp)+i(v.xdut.xota.vbxoutn)\n"
                      "let iy = i(v.xdut.xota.vbyoutp)+i(v.xdut.xota.vbyoutn)\n"
                      "set wr_singlescale\nwrdata ac.dat ix iy")
+        folder = root / f"cm_{config}_{mode}"
         deck = ac_deck(f"common-mode loop, {config}, {mode} injection", header, lines, code,
-                       config, extra)
-        jobs.append((root / f"cm_{config}_{mode}", "ac", deck))
+                       config, extra, folder)
+        jobs.append((folder, "ac", deck))
     ngspice.run_all(jobs, workers=2)
     freq, (vx, vy) = complex_columns(jobs[0][0] / "ac.dat", 2)
     _, (ix, iy) = complex_columns(jobs[1][0] / "ac.dat", 2)

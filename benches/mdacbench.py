@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # mdacbench.py : MDAC fixture, phases and stimulus for the command benches
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 VR = 0.5
 THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
 
@@ -133,7 +135,11 @@ class Schedule:
         return "\n".join(lines)
 
 
-FIXTURE = """* supplies and references through their source impedance
+NEXT_STAGE = Path(__file__).resolve().parent / "next_stage.spice"
+
+FIXTURE = """.include {next_stage}
+
+* supplies and references through their source impedance
 Vdd    vdd     0  {{vdd}}
 Vrefp  refp_s  0  0.85
 Rrefp  refp_s  refp  5
@@ -153,20 +159,11 @@ Vtrim0 trim0 0 {trim0}
 XDUT vdd 0 inp inn outp outn refp refn vcm vcmi ibias ph1 ph1b ph1e ph1eb ph2 ph2b
 + selp2 selp1 selp0 seln2 seln1 seln0 selz2 selz1 selz0 trim2 trim1 trim0 mdac
 
-* next stage: 0.25 pF a side, bottom-plate sampled. Its top plates open on
-* ph2e and its input switches on ph2; it amplifies while this stage samples.
-XLSPN outp  ph2   lbotp 0    sg13_lv_nmos w=4u l=0.3u
-XLSPP outp  ph2b  lbotp vdd  sg13_lv_pmos w=8u l=0.3u
-XLSNN outn  ph2   lbotn 0    sg13_lv_nmos w=4u l=0.3u
-XLSNP outn  ph2b  lbotn vdd  sg13_lv_pmos w=8u l=0.3u
-XLCP  ltopp lbotp cap_cmim w=12.9u l=12.9u
-XLCN  ltopn lbotn cap_cmim w=12.9u l=12.9u
-XLTP  ltopp ph2e  vcmi  0    sg13_lv_nmos w=1u l=0.3u
-XLTN  ltopn ph2e  vcmi  0    sg13_lv_nmos w=1u l=0.3u
-XLCLR lbotp ph1   lbotn 0    sg13_lv_nmos w=2u l=0.3u
+* next stage, cleared in its own amplify phase
+XLOAD outp outn ph2 ph2b ph2e ph1 vcmi vdd 0 next_stage
 """
 
 
-def fixture(code):
+def fixture(code, next_stage=NEXT_STAGE):
     bits = {f"trim{bit}": ("{vdd}" if code >> bit & 1 else "0") for bit in range(3)}
-    return FIXTURE.format(**bits)
+    return FIXTURE.format(next_stage=next_stage, **bits)

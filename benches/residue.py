@@ -31,7 +31,7 @@ def settling_steps():
     return steps
 
 
-SAVES = ["v(outp)", "v(outn)", "v(lbotp)", "v(lbotn)", "v(ltopp)", "v(ltopn)"]
+SAVES = ["v(outp)", "v(outn)", "v(xload.botp)", "v(xload.botn)", "v(xload.topp)", "v(xload.topn)"]
 SEARCH_STEPS = [("fs_up", -FULL_SCALE, FULL_SCALE), ("d+0hi", -FULL_SCALE, OFFSET)]
 
 
@@ -49,7 +49,7 @@ def deck(title, header, netlist, code, schedule, saves):
 .control
 run
 let residue = v(outp)-v(outn)
-let held = v(lbotp)-v(ltopp)-v(lbotn)+v(ltopn)
+let held = v(xload.botp)-v(xload.topp)-v(xload.botn)+v(xload.topn)
 set wr_singlescale
 wrdata out.dat residue held
 .endc

@@ -1,5 +1,6 @@
 * BUDSET stage: reconstruction from code and residue, and power
 .include ../cells/budset.spice
+.include next_stage.spice
 
 * ------------------------------------------------------------------ supplies
 Vdd    vdd     0       {vdd}
@@ -21,12 +22,12 @@ Vclk   clk_s   0       pulse(0 {vdd} 5n 0.2n 0.2n 49.8n 100n)
 Rclk   clk_s   clk     50
 
 * ------------------------------------------------------------------ input
-* two settling cycles, then every D region and both full-scale ends
+* three settling cycles, every D region, then both full-scale ends
 Vcmin  vcm_in  0       0.6
-Vinp   inp_s   vcm_in  pwl(0n +0.0000 75n +0.0000 76n +0.0000 175n +0.0000 176n -0.2500
-+ 275n -0.2500 276n -0.1850 375n -0.1850 376n -0.1250 475n -0.1250 476n -0.0550
-+ 575n -0.0550 576n +0.0100 675n +0.0100 676n +0.0650 775n +0.0650 776n +0.1300
-+ 875n +0.1300 876n +0.2050 975n +0.2050 976n +0.2500)
+Vinp   inp_s   vcm_in  pwl(0n +0.0000 275n +0.0000 276n -0.1250 375n -0.1250
++ 376n -0.0550 475n -0.0550 476n +0.0100 575n +0.0100 576n +0.0650 675n +0.0650
++ 676n +0.1300 775n +0.1300 776n +0.2050 875n +0.2050 876n -0.1850 975n -0.1850
++ 976n +0.2500 1075n +0.2500 1076n -0.2500)
 Einn   inn_s   vcm_in  inp_s vcm_in -1
 Rinp   inp_s   inp     50
 Rinn   inn_s   inn     50
@@ -36,27 +37,21 @@ XDUT vdd 0 inp inn outp outn refp refn vcm vcmi ibias clk trim2 trim1 trim0
 +    therm5 therm4 therm3 therm2 therm1 therm0 ph2 ph2b ph2e ph2eb budset
 
 * ------------------------------------------------------------------ next stage
-* 0.25 pF a side, bottom-plate sampled: top plates open on ph2e, inputs on ph2
-XLSPN  outp   ph2    lbotp  0    sg13_lv_nmos w=4u l=0.3u
-XLSPP  outp   ph2b   lbotp  vdd  sg13_lv_pmos w=8u l=0.3u
-XLSNN  outn   ph2    lbotn  0    sg13_lv_nmos w=4u l=0.3u
-XLSNP  outn   ph2b   lbotn  vdd  sg13_lv_pmos w=8u l=0.3u
-XLCP   ltopp  lbotp  cap_cmim w=12.9u l=12.9u
-XLCN   ltopn  lbotn  cap_cmim w=12.9u l=12.9u
-XLTP   ltopp  ph2e   vcmi   0    sg13_lv_nmos w=1u l=0.3u
-XLTN   ltopn  ph2e   vcmi   0    sg13_lv_nmos w=1u l=0.3u
-XLCLR  lbotp  ph2b   lbotn  0    sg13_lv_nmos w=2u l=0.3u
+XLOAD  outp outn ph2 ph2b ph2e ph2b vcmi vdd 0 next_stage
 
 .option method=gear reltol=1e-4
-.save v(ph2) v(inp) v(inn) v(lbotp) v(lbotn) v(ltopp) v(ltopn) v(ph2e) v(clk) v(vdd) v(outp) v(outn)
+* 1 Gohm on every node lets the operating point converge at ss_cold. It adds
+* 1 nA a volt, under 0.1 mV on any node over an amplify phase.
+.option rshunt=1e9
+.save v(ph2) v(inp) v(inn) v(xload.botp) v(xload.botn) v(xload.topp) v(xload.topn) v(ph2e) v(clk) v(vdd) v(outp) v(outn)
 + v(therm5) v(therm4) v(therm3) v(therm2) v(therm1) v(therm0)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi)
-.tran 0.5n 1110n
+.tran 0.5n 1210n
 
 .control
 run
 let vin = v(inp)-v(inn)
-let held = v(lbotp)-v(ltopp)-v(lbotn)+v(ltopn)
+let held = v(xload.botp)-v(xload.topp)-v(xload.botn)+v(xload.topn)
 let power = -v(vdd)*i(vdd) - 0.85*i(vrefp) - 0.35*i(vrefn) - 0.6*i(vvcm) - 0.35*i(vvcmi)
 set wr_singlescale
 let outcm = (v(outp)+v(outn))/2

@@ -131,7 +131,7 @@ def main():
     data = load(Path(arguments.data) if arguments.data else folder / f"{arguments.figure}.dat")
 
     if arguments.figure == "stage":
-        figures, worst_name, records = stage_figures(data, skip=2, expected=9)
+        figures, worst_name, records = stage_figures(data, skip=3, expected=9)
         for record in records:
             print(f"vin {record['vin'] * 1e3:8.2f} mV  D {record['code']:+d}  residue "
                   f"{record['residue'] * 1e3:8.2f} mV  error {reconstruction_lsb(record):6.3f} LSB",

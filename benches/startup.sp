@@ -1,5 +1,6 @@
 * BUDSET stage: start-up from a supply ramp with empty capacitors
 .include ../cells/budset.spice
+.include next_stage.spice
 
 * ------------------------------------------------------------------ supplies, ramped together
 Vdd    vdd     0       pwl(0 0 100n {vdd})
@@ -32,19 +33,10 @@ XDUT vdd 0 inp inn outp outn refp refn vcm vcmi ibias clk trim2 trim1 trim0
 +    therm5 therm4 therm3 therm2 therm1 therm0 ph2 ph2b ph2e ph2eb budset
 
 * ------------------------------------------------------------------ next stage
-* 0.25 pF a side, bottom-plate sampled: top plates open on ph2e, inputs on ph2
-XLSPN  outp   ph2    lbotp  0    sg13_lv_nmos w=4u l=0.3u
-XLSPP  outp   ph2b   lbotp  vdd  sg13_lv_pmos w=8u l=0.3u
-XLSNN  outn   ph2    lbotn  0    sg13_lv_nmos w=4u l=0.3u
-XLSNP  outn   ph2b   lbotn  vdd  sg13_lv_pmos w=8u l=0.3u
-XLCP   ltopp  lbotp  cap_cmim w=12.9u l=12.9u
-XLCN   ltopn  lbotn  cap_cmim w=12.9u l=12.9u
-XLTP   ltopp  ph2e   vcmi   0    sg13_lv_nmos w=1u l=0.3u
-XLTN   ltopn  ph2e   vcmi   0    sg13_lv_nmos w=1u l=0.3u
-XLCLR  lbotp  ph2b   lbotn  0    sg13_lv_nmos w=2u l=0.3u
+XLOAD  outp outn ph2 ph2b ph2e ph2b vcmi vdd 0 next_stage
 
 .option method=gear reltol=1e-4
-.save v(ph2) v(inp) v(inn) v(lbotp) v(lbotn) v(ltopp) v(ltopn) v(ph2e) v(clk) v(vdd) v(outp) v(outn)
+.save v(ph2) v(inp) v(inn) v(xload.botp) v(xload.botn) v(xload.topp) v(xload.topn) v(ph2e) v(clk) v(vdd) v(outp) v(outn)
 + v(therm5) v(therm4) v(therm3) v(therm2) v(therm1) v(therm0)
 + i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi) v(refp_s) v(refn_s) v(vcm_s) v(vcmi_s)
 .tran 0.5n 1110n uic
@@ -52,7 +44,7 @@ XLCLR  lbotp  ph2b   lbotn  0    sg13_lv_nmos w=2u l=0.3u
 .control
 run
 let vin = v(inp)-v(inn)
-let held = v(lbotp)-v(ltopp)-v(lbotn)+v(ltopn)
+let held = v(xload.botp)-v(xload.topp)-v(xload.botn)+v(xload.topn)
 let power = -v(vdd)*i(vdd) - v(refp_s)*i(vrefp) - v(refn_s)*i(vrefn) - v(vcm_s)*i(vvcm) - v(vcmi_s)*i(vvcmi)
 let outcm = (v(outp)+v(outn))/2
 set wr_singlescale

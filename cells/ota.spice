@@ -24,8 +24,11 @@ xmpbnc  vbnc  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=2   $ 10 uA
 xmnbnc  vbnc  vbnc  rbnc  vss   sg13_lv_nmos w=20u  l=3u   ng=4  $ same density as the NMOS cascodes
 xrbnc   rbnc  vss   vss         rppd         w=0.5u l=35u        $ 18 kohm
 
-* vbnc and vbp need each other, so a weak always-on PMOS starts the bias
-xmsu    vbnc  vss   vdd   vdd   sg13_lv_pmos w=0.5u l=20u  ng=1  $ below 1 uA, long to stay weak
+* vbnc and vbp need each other. xmsu charges vbnc and its 4 pF of cascode
+* gates until vbp carries current, then xmsup lifts its gate to vdd.
+xmsu    vbnc  sug   vdd   vdd   sg13_lv_pmos w=2u   l=0.5u ng=1  $ tens of uA while the bias is off
+xmsup   sug   vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u ng=1  $ 5 uA once the bias runs
+xmsun   sug   vdd   vss   vss   sg13_lv_nmos w=0.5u l=20u  ng=1  $ about 1 uA, holds sug low until then
 
 * PMOS cascode gate hangs from the tail node, so the input pair keeps about
 * 0.2 V (5 uA in 44 kohm) while the tail level moves with the corner
@@ -89,14 +92,15 @@ xmeqp   outp  ph1b  outn  vdd   sg13_lv_pmos w=8u   l=0.3u ng=2  $ output TG, ca
 xcsp    outp  cmfb              cap_cmim     w=8.2u l=8.2u       $ 100 fF, large against the steering gate
 xcsn    outn  cmfb              cap_cmim     w=8.2u l=8.2u       $ as xcsp
 
-* The refresh caps come as a 6:10 pair, one charged to vcm and one emptied
-* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 3/8 of
-* vcm (0.225 V), so cmfb settles near vcmi with no internal reference. The
-* ratio sits 25 mV under 0.25 V to centre the output level over corners.
-* They total twice the sense caps so that the level converges by two thirds
-* a cycle after power-up; they load the outputs only while these are shorted.
-xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=12  $ 12 units of 6.3 fF
-xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=12  $ as xcrtp
+* The refresh caps come as a 13:20 pair, one charged to vcm and one emptied
+* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 13/33 of
+* vcm (0.236 V), so cmfb settles near vcmi with no internal reference. The
+* level follows the steering threshold over corners, and this ratio centres
+* the output common mode between 0.56 V at ff_hot and 0.63 V at ss_cold.
+* They total three times the sense caps so that most of the error goes each
+* cycle after power-up; they load the outputs only while these are shorted.
+xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=13  $ 13 units of 6.3 fF
+xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=13  $ as xcrtp
 xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=20  $ 20 units of 6.3 fF
 xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=20  $ as xcetp
 

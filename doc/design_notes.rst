@@ -69,8 +69,48 @@ The refresh capacitors were doubled, so two thirds of the error goes each
 cycle. They load the outputs only in ph1, while the outputs are shorted. The
 MDAC benches start with four short cycles at zero input for the same reason.
 
-1.7 Blocks
-----------
+1.7 Bias start-up at ss_cold
+----------------------------
+
+From a supply ramp at ss_cold the output common mode crept from 0.31 V to
+0.44 V over ten cycles. The NMOS cascode bias vbnc and the PMOS master vbp
+need each other, and the only start-up device was an always-on PMOS of under
+1 uA, which had to charge about 4 pF of cascode gates. The start-up PMOS is
+now strong and is switched off by a 5 uA copy of the bias once vbp carries
+current. The startup bench then gave 3 cycles at ss_cold.
+
+1.8 Output common mode over corners
+-----------------------------------
+
+The SC CMFB sets the output common mode a fixed fraction of vcm above the
+steering gate, so it follows that gate's threshold. With the refresh pair at
+6:10 the amplify-phase level was 0.545 V at ff_hot and 0.62 V at ss_cold, and
+ff_hot failed the 50 mV common-mode bound of the startup bench in every
+cycle. The pair is now 6.5:10 (13 and 20 units), which centres the spread.
+
+1.9 Operating point of the whole stage at ss_cold
+-------------------------------------------------
+
+ngspice found no operating point for the whole stage at ss_cold, and its
+transient fallback stopped with a time step too small. The stage bench sets
+rshunt to 1 Gohm, which adds 1 nA a volt on every node. The MDAC benches do
+not use it: on the zero-state plates, which float in common mode, it made the
+D = 0 steps drift by 0.2 mV over 200 ns at ss_hot and stretched their settling
+to 111 ns.
+
+1.10 Benches started away from steady state
+-------------------------------------------
+
+The operating point leaves the CMFB node wherever the solver puts it, up to
+1 V at ss_cold. The first gain-error run read 57.7% at ss_cold from cycles
+before the output common mode had come off the rail, and the first stage run
+read 9.9 LSB there on its first full-scale cycle. The MDAC benches now start
+with four short and two normal cycles at zero input, the gain error is read
+on the fourth and fifth amplify phases, and the stage bench has three
+settling cycles and puts the full-scale inputs last.
+
+1.11 Blocks
+-----------
 
 The following failures were met while the blocks were designed on their own
 benches.
