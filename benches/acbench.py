@@ -3,12 +3,12 @@
 # acbench.py : MDAC loop stability and amplify-phase noise
 # ------------------------------------------------------------------------------
 # The loops are broken inside a copy of the netlist, never in the cells: a
-# voltage source and a current source at the OTA inputs (differential loop) and
-# at the stage-2 drains (every common-mode loop), combined by
+# voltage source and a current source at the OTA inputs (differential loop)
+# and at the stage-2 drains (every common-mode loop), combined by
 # Middlebrook's double injection. Summing and CMFB nodes are charge-held and
-# have no DC path in a static phase. Each gets a 1 GH inductor, a short at the
-# operating point and an open above a few hundred Hz: the summing nodes to vcmi, and
-# the CMFB node to a servo that puts the output common mode on vcm.
+# have no DC path in a static phase. Each gets a 1 GH inductor, a short at
+# the operating point and an open above a few hundred Hz: the summing nodes to
+# vcmi, and the CMFB node to a servo that puts the output common mode on vcm.
 import argparse
 import math
 import re
@@ -147,7 +147,7 @@ def held_next_stage(folder):
     """The next stage with its plates held, for the sampling phase, where it is disconnected."""
     text = NEXT_STAGE.read_text()
     holds = "".join(f"Lhold_{node} {node} {level} {HOLD_HENRY:g}\n"
-                    for node, level in (("topp", "vcmi"), ("topn", "vcmi"), ("botp", "vcmi"), ("botn", "vcmi")))
+                    for node, level in (("topp", "vcmi"), ("topn", "vcmi"), ("botp", "topp"), ("botn", "topn")))
     path = Path(folder) / "next_stage_held.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text.replace(".ends next_stage", holds + ".ends next_stage"))
@@ -161,7 +161,9 @@ def ac_deck(title, header, lines, code, config, extra="", folder=None):
 {chr(10).join(lines)}
 {fixture(code, load)}
 {static_sources(config)}
-.option method=gear reltol=1e-4
+* 1 Tohm on every node helps the operating point converge; it is far below
+* every impedance of the loop above 100 kHz
+.option method=gear reltol=1e-4 rshunt=1e12
 .ac {FREQUENCIES}
 .control
 run
