@@ -107,7 +107,11 @@ last line of SIGNOFF PASS means signed off. While rows stand in
 | `make trim-sweep` | settling against trim code at tt, recorded in `runs/` |
 
 CI (`.ci/run`) installs pytest and calls `make test`. ngspice, the IHP kit and
-`signoff` come with the machine.
+`signoff` come with the machine. On a clean clone with an empty HOME it took
+9 min 2 s of wall time on 8 cores (70 CPU-minutes) and ended SIGNOFF OPEN.
+The trim search uses short runs, so most of that time is the residue,
+stage, startup and threshold benches; on a 2-core machine it is expected to
+take about four times as long.
 
 ## 5. Files
 
