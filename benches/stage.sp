@@ -41,7 +41,7 @@ XLOAD  outp outn ph2 ph2b ph2e ph2b vcmi vdd 0 next_stage
 
 .option method=gear reltol=1e-4
 * 1 Gohm on every node lets the operating point converge at ss_cold. It adds
-* 1 nA a volt, under 0.1 mV on any node over an amplify phase.
+* 1 nA a volt, under 0.1 mV on the summing and CMFB nodes over an amplify phase.
 .option rshunt=1e9
 .save v(ph2) v(inp) v(inn) v(xload.botp) v(xload.botn) v(xload.topp) v(xload.topn) v(ph2e) v(clk) v(vdd) v(outp) v(outn)
 + v(therm5) v(therm4) v(therm3) v(therm2) v(therm1) v(therm0)

@@ -97,7 +97,7 @@ xcsn    outn  cmfb              cap_cmim     w=8.2u l=8.2u       $ as xcsp
 * vcm (0.236 V), so cmfb settles near vcmi with no internal reference. The
 * level follows the steering threshold over corners, and this ratio centres
 * the output common mode between 0.56 V at ff_hot and 0.63 V at ss_cold.
-* They total three times the sense caps so that most of the error goes each
+* They total about twice the sense caps, so two thirds of the error goes each
 * cycle after power-up; they load the outputs only while these are shorted.
 xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=13  $ 13 units of 6.3 fF
 xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=13  $ as xcrtp
