@@ -57,12 +57,12 @@ XDP1N selpb1 selp1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDP1P selpb1 selp1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
 XDP0N selpb0 selp0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDP0P selpb0 selp0 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-XDZ2N selzb2 selz2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XDZ2P selzb2 selz2 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-XDZ1N selzb1 selz1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XDZ1P selzb1 selz1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
-XDZ0N selzb0 selz0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XDZ0P selzb0 selz0 vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XDZ2N selzb2 selz2 vss vss sg13_lv_nmos w=1u   l=0.13u
+XDZ2P selzb2 selz2 vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XDZ1N selzb1 selz1 vss vss sg13_lv_nmos w=1u   l=0.13u
+XDZ1P selzb1 selz1 vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XDZ0N selzb0 selz0 vss vss sg13_lv_nmos w=1u   l=0.13u
+XDZ0P selzb0 selz0 vdd vdd sg13_lv_pmos w=2u   l=0.13u
 
 * ---------------------------------------------------------------- DAC branches
 * Each branch is 4 k at tt, 0.8 k gate and 3.2 k ballast. The P side takes
@@ -102,22 +102,28 @@ XDN0N selnb0 seln0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XDN0P selnb0 seln0 vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
 * ---------------------------------------------------------------- zero state
-* P and N bottom plates joined through 8 k, so each side sees 4 k like a DAC
-* branch. The gate is a mid-rail transmission gate like the feedback gates.
-XZ2A  bot2p rz2a   vss rppd w=0.5u l=6u                    $ 3.2 k ballast
-XZ2N  rz2a  selz2  rz2b  vss sg13_lv_nmos w=1.8u l=0.3u    $ 1.6 k with the PMOS
-XZ2P  rz2a  selzb2 rz2b  vdd sg13_lv_pmos w=9u   l=0.3u    $ 5x n, mid-rail at ss_cold
-XZ2B  rz2b  bot2n  vss rppd w=0.5u l=6u                    $ 3.2 k ballast
+* Every plate goes to vcm through its own branch, 4 k at tt like a DAC
+* branch. A joined P and N pair floats in common mode and slows D = 0.
+XZ2PN bot2p selz2  rz2p  vss sg13_lv_nmos w=3.6u l=0.3u    $ 0.8 k with the PMOS at 0.6 V
+XZ2PP bot2p selzb2 rz2p  vdd sg13_lv_pmos w=18u  l=0.3u    $ 5x n, mid-rail at ss_cold
+XZ2PB rz2p  vcm    vss rppd w=0.5u l=6u                    $ 3.2 k ballast
+XZ2NN bot2n selz2  rz2n  vss sg13_lv_nmos w=3.6u l=0.3u
+XZ2NP bot2n selzb2 rz2n  vdd sg13_lv_pmos w=18u  l=0.3u
+XZ2NB rz2n  vcm    vss rppd w=0.5u l=6u
 
-XZ1A  bot1p rz1a   vss rppd w=0.5u l=6u
-XZ1N  rz1a  selz1  rz1b  vss sg13_lv_nmos w=1.8u l=0.3u
-XZ1P  rz1a  selzb1 rz1b  vdd sg13_lv_pmos w=9u   l=0.3u
-XZ1B  rz1b  bot1n  vss rppd w=0.5u l=6u
+XZ1PN bot1p selz1  rz1p  vss sg13_lv_nmos w=3.6u l=0.3u
+XZ1PP bot1p selzb1 rz1p  vdd sg13_lv_pmos w=18u  l=0.3u
+XZ1PB rz1p  vcm    vss rppd w=0.5u l=6u
+XZ1NN bot1n selz1  rz1n  vss sg13_lv_nmos w=3.6u l=0.3u
+XZ1NP bot1n selzb1 rz1n  vdd sg13_lv_pmos w=18u  l=0.3u
+XZ1NB rz1n  vcm    vss rppd w=0.5u l=6u
 
-XZ0A  bot0p rz0a   vss rppd w=0.5u l=6u
-XZ0N  rz0a  selz0  rz0b  vss sg13_lv_nmos w=1.8u l=0.3u
-XZ0P  rz0a  selzb0 rz0b  vdd sg13_lv_pmos w=9u   l=0.3u
-XZ0B  rz0b  bot0n  vss rppd w=0.5u l=6u
+XZ0PN bot0p selz0  rz0p  vss sg13_lv_nmos w=3.6u l=0.3u
+XZ0PP bot0p selzb0 rz0p  vdd sg13_lv_pmos w=18u  l=0.3u
+XZ0PB rz0p  vcm    vss rppd w=0.5u l=6u
+XZ0NN bot0n selz0  rz0n  vss sg13_lv_nmos w=3.6u l=0.3u
+XZ0NP bot0n selzb0 rz0n  vdd sg13_lv_pmos w=18u  l=0.3u
+XZ0NB rz0n  vcm    vss rppd w=0.5u l=6u
 
 * ---------------------------------------------------------------- wire loads
 XWSP  sump  vss cparasitic c=20f                             $ summing node runs
