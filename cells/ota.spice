@@ -9,72 +9,72 @@
 * ------------------------------------------------------------------------------
 
 * ibias sink and stage 1 PMOS master
-xmbn    ibias ibias vss   vss   sg13_lv_nmos w=40u  l=4u   ng=8  $ 0.5 uA/um, same density as the stage 1 loads
-xmbn2   vbpm  ibias vss   vss   sg13_lv_nmos w=20u  l=4u   ng=4  $ 10 uA
+xmbn    ibias ibias vss   vss   sg13_lv_nmos w=80u  l=4u   ng=16 $ 0.25 uA/um, same density as the stage 1 loads
+xmbn2   vbpm  ibias vss   vss   sg13_lv_nmos w=40u  l=4u   ng=8  $ 10 uA
 xmbn3   vbp   vbnc  vbpm  vss   sg13_lv_nmos w=10u  l=0.5u ng=2  $ cascode, holds xmbn2 at the load drain level
-xmbp    vbp   vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=2   $ unit 4u/0.5u carries 5 uA
+xmbp    vbp   vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=4   $ unit 4u/0.5u carries 2.5 uA
 
 * stage 2 PMOS master
-xmbn4   vbp2m ibias vss   vss   sg13_lv_nmos w=20u  l=4u   ng=4  $ 10 uA
+xmbn4   vbp2m ibias vss   vss   sg13_lv_nmos w=40u  l=4u   ng=8  $ 10 uA
 xmbn5   vbp2  vbnc  vbp2m vss   sg13_lv_nmos w=10u  l=0.5u ng=2  $ cascode as xmbn3
-xmbp2   vbp2  vbp2  vdd   vdd   sg13_lv_pmos w=4u   l=1u   m=2   $ unit 4u/1u carries 5 uA, long for output resistance
+xmbp2   vbp2  vbp2  vdd   vdd   sg13_lv_pmos w=12.4u l=0.7u ng=2  $ 1/45 of a stage 2 load
 
 * NMOS cascode gate: replica diode on a resistor puts the load drains near 0.2 V
-xmpbnc  vbnc  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=2   $ 10 uA
-xmnbnc  vbnc  vbnc  rbnc  vss   sg13_lv_nmos w=20u  l=3u   ng=4  $ same density as the NMOS cascodes
+xmpbnc  vbnc  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=4   $ 10 uA
+xmnbnc  vbnc  vbnc  rbnc  vss   sg13_lv_nmos w=40u  l=4u   ng=8  $ same density as the NMOS cascodes
 xrbnc   rbnc  vss   vss         rppd         w=0.5u l=35u        $ 18 kohm
 
-* vbnc and vbp need each other. xmsu charges vbnc and its 4 pF of cascode
+* vbnc and vbp need each other. xmsu charges vbnc and its 10 pF of cascode
 * gates until vbp carries current, then xmsup lifts its gate to vdd.
 xmsu    vbnc  sug   vdd   vdd   sg13_lv_pmos w=2u   l=0.5u ng=1  $ tens of uA while the bias is off
-xmsup   sug   vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u ng=1  $ 5 uA once the bias runs
+xmsup   sug   vbp   vdd   vdd   sg13_lv_pmos w=8u   l=0.5u ng=2  $ 5 uA once the bias runs, outpulls xmsun at ff_hot
 xmsun   sug   vdd   vss   vss   sg13_lv_nmos w=0.5u l=20u  ng=1  $ about 1 uA, holds sug low until then
 
 * PMOS cascode gate hangs from the tail node, so the input pair keeps about
 * 0.2 V (5 uA in 44 kohm) while the tail level moves with the corner
 xrpc    tail  pcs   vss         rppd         w=0.5u l=85u        $ 44 kohm
-xmpcd   vbpc  vbpc  pcs   vdd   sg13_lv_pmos w=3.75u l=0.35u ng=1 $ same density as the PMOS cascodes
-xmpcs   vbpc  ibias vss   vss   sg13_lv_nmos w=10u  l=4u   ng=2  $ 5 uA
+xmpcd   vbpc  vbpc  pcs   vdd   sg13_lv_pmos w=13.2u l=0.35u ng=2 $ same density as the PMOS cascodes
+xmpcs   vbpc  ibias vss   vss   sg13_lv_nmos w=20u  l=4u   ng=4  $ 5 uA
 
 * ------------------------------------------------------------------------------
 * Stage 1
 * ------------------------------------------------------------------------------
 
-xmtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=23  $ 115 uA: 2 x 40 to the loads, 30 steered, 5 for vbpc
+xmtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=36  $ 90 uA: 2 x 30 to the loads, 25 steered, 5 for vbpc
 
 * input pair, bulk on vdd: the body effect lifts the tail level and gives
 * the cascodes below room at the fast corner
-xmip    d1p   inp   tail  vdd   sg13_lv_pmos w=25u  l=0.3u ng=4  $ 1.6 uA/um, input cap about 50 fF
-xmin    d1n   inn   tail  vdd   sg13_lv_pmos w=25u  l=0.3u ng=4  $ as xmip
+xmip    d1p   inp   tail  vdd   sg13_lv_pmos w=30u  l=0.3u ng=6  $ 1 uA/um, input cap about 55 fF
+xmin    d1n   inn   tail  vdd   sg13_lv_pmos w=30u  l=0.3u ng=6  $ as xmip
 
 * The CMFB steers part of the tail current to ground. Steering is the only
 * place in stage 1 where a rising control voltage raises the stage 1 output,
 * which the loop sign through the inverting second stage needs.
 xmst    vss   cmfb  tail  vdd   sg13_lv_pmos w=15u  l=0.3u ng=3  $ 0.6 x input pair, about 25 uA at cmfb = vcmi
 
-xmpcp   o1p   vbpc  d1p   vdd   sg13_lv_pmos w=30u  l=0.35u ng=6 $ short and narrow, its source pole sets the phase margin
-xmpcn   o1n   vbpc  d1n   vdd   sg13_lv_pmos w=30u  l=0.35u ng=6 $ as xmpcp
+xmpcp   o1p   vbpc  d1p   vdd   sg13_lv_pmos w=80u  l=0.35u ng=16 $ wide for a low saturation voltage at ss_hot, short for its source pole
+xmpcn   o1n   vbpc  d1n   vdd   sg13_lv_pmos w=80u  l=0.35u ng=16 $ as xmpcp
 
-xmncp   o1p   vbnc  s1p   vss   sg13_lv_nmos w=80u  l=3u   ng=16 $ long for gain, off the signal path so its size is free
-xmncn   o1n   vbnc  s1n   vss   sg13_lv_nmos w=80u  l=3u   ng=16 $ as xmncp
+xmncp   o1p   vbnc  s1p   vss   sg13_lv_nmos w=120u l=4u   ng=24 $ long for gain, wide for room at ff_hot where o1 is lowest
+xmncn   o1n   vbnc  s1n   vss   sg13_lv_nmos w=120u l=4u   ng=24 $ as xmncp
 
-xmnlp   s1p   ibias vss   vss   sg13_lv_nmos w=80u  l=4u   ng=16 $ 40 uA, long for output resistance
-xmnln   s1n   ibias vss   vss   sg13_lv_nmos w=80u  l=4u   ng=16 $ as xmnlp
+xmnlp   s1p   ibias vss   vss   sg13_lv_nmos w=120u l=4u   ng=24 $ 30 uA, long for output resistance
+xmnln   s1n   ibias vss   vss   sg13_lv_nmos w=120u l=4u   ng=24 $ as xmnlp
 
 * ------------------------------------------------------------------------------
 * Stage 2 and compensation
 * ------------------------------------------------------------------------------
 
-xmn2p   outp  o1p   vss   vss   sg13_lv_nmos w=50u  l=1.5u ng=10 $ 5 uA/um, o1 near 0.42 V leaves room for the NMOS cascode
-xmn2n   outn  o1n   vss   vss   sg13_lv_nmos w=50u  l=1.5u ng=10 $ as xmn2p
+xmn2p   outp  o1p   vss   vss   sg13_lv_nmos w=90u  l=1.2u ng=18 $ 450 uA for the output pole; o1 from 0.35 V (ff_hot) to 0.47 V (ss_cold)
+xmn2n   outn  o1n   vss   vss   sg13_lv_nmos w=90u  l=1.2u ng=18 $ as xmn2p
 
-xmp2p   outp  vbp2  vdd   vdd   sg13_lv_pmos w=4u   l=1u   m=50  $ 250 uA
-xmp2n   outn  vbp2  vdd   vdd   sg13_lv_pmos w=4u   l=1u   m=50  $ as xmp2p
+xmp2p   outp  vbp2  vdd   vdd   sg13_lv_pmos w=560u l=0.7u ng=70 $ 450 uA, stays saturated at outp 0.85 V and 1.08 V
+xmp2n   outn  vbp2  vdd   vdd   sg13_lv_pmos w=560u l=0.7u ng=70 $ as xmp2p
 
-xrzp    o1p   zp    vss         rppd         w=2u   l=36u        $ 4.7 kohm puts the zero near the output pole
-xrzn    o1n   zn    vss         rppd         w=2u   l=36u        $ as xrzp
-xccp    zp    outp              cap_cmim     w=14u  l=14u       $ 294 fF, 66 deg at the worst code with the real switches
-xccn    zn    outn              cap_cmim     w=14u  l=14u       $ as xccp
+xrzp    o1p   zp    vss         rppd         w=2u   l=44u        $ 5.7 kohm, zero about twice the loop crossover
+xrzn    o1n   zn    vss         rppd         w=2u   l=44u        $ as xrzp
+xccp    zp    outp              cap_cmim     w=13u  l=13u       $ 254 fF, loop crossover near 42 MHz at tt
+xccn    zn    outn              cap_cmim     w=13u  l=13u       $ as xccp
 
 * ------------------------------------------------------------------------------
 * Equalisation during ph1
@@ -89,16 +89,16 @@ xmeqp   outp  ph1b  outn  vdd   sg13_lv_pmos w=8u   l=0.3u ng=2  $ output TG, ca
 * ------------------------------------------------------------------------------
 
 * sense
-xcsp    outp  cmfb              cap_cmim     w=8.2u l=8.2u       $ 100 fF, large against the steering gate
-xcsn    outn  cmfb              cap_cmim     w=8.2u l=8.2u       $ as xcsp
+xcsp    outp  cmfb              cap_cmim     w=5.8u l=5.8u       $ 50 fF, small load on the outputs
+xcsn    outn  cmfb              cap_cmim     w=5.8u l=5.8u       $ as xcsp
 
 * The refresh caps come as a 13:20 pair, one charged to vcm and one emptied
 * in ph2. Shared with the sense caps in ph1 they set out - cmfb to 13/33 of
 * vcm (0.236 V), so cmfb settles near vcmi with no internal reference. The
 * level follows the steering threshold over corners, and this ratio centres
 * the output common mode between 0.56 V at ff_hot and 0.63 V at ss_cold.
-* They total about twice the sense caps, so two thirds of the error goes each
-* cycle after power-up; they load the outputs only while these are shorted.
+* They total about four times the sense caps, so four fifths of the error goes
+* each cycle after power-up; they load the outputs only while these are shorted.
 xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=13  $ 13 units of 6.3 fF
 xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=13  $ as xcrtp
 xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=20  $ 20 units of 6.3 fF
@@ -138,12 +138,12 @@ xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ half of 4 x 0
 * Wire loads
 * ------------------------------------------------------------------------------
 
-xwo1p   o1p   vss               cparasitic   c=3f
-xwo1n   o1n   vss               cparasitic   c=3f
-xwop    outp  vss               cparasitic   c=5f
-xwon    outn  vss               cparasitic   c=5f
+xwo1p   o1p   vss               cparasitic   c=60f             $ Miller node over the cascode and stage 2 fingers
+xwo1n   o1n   vss               cparasitic   c=60f
+xwop    outp  vss               cparasitic   c=50f             $ stage 2 drain fingers
+xwon    outn  vss               cparasitic   c=50f
 xwip    inp   vss               cparasitic   c=3f
 xwin    inn   vss               cparasitic   c=3f
-xwcm    cmfb  vss               cparasitic   c=2f
+xwcm    cmfb  vss               cparasitic   c=30f
 
 .ends ota
