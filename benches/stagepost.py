@@ -3,6 +3,7 @@
 # stagepost.py : reconstruction, power and start-up from whole-stage runs
 # ------------------------------------------------------------------------------
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -70,6 +71,31 @@ def reconstruction_lsb(record):
     return abs(record["vin"] - (record["code"] * VR + record["residue"]) / 4) / LSB
 
 
+def gain_error_pct(records):
+    """Interstage gain error from the least-squares slope of residue against input.
+
+    Each decision gets its own offset, so the slope comes only from regions
+    read at two or more inputs. A single line through residue + D VR would
+    not do, because a gain error that scales the whole residue moves both
+    terms and the slope hardly changes (0.2% reads as 0.03% on this stimulus).
+    """
+    groups = {}
+    for record in records:
+        for value in (record["vin"], record["residue"]):
+            if not math.isfinite(value):
+                raise measure.MeasureError("stage gain: a value is not finite")
+        groups.setdefault(record["code"], []).append((record["vin"], record["residue"]))
+    covariance = variance = 0.0
+    for points in groups.values():
+        mean_in = sum(v for v, _ in points) / len(points)
+        mean_out = sum(r for _, r in points) / len(points)
+        covariance += sum((v - mean_in) * (r - mean_out) for v, r in points)
+        variance += sum((v - mean_in) ** 2 for v, _ in points)
+    if variance < 1e-4:
+        raise measure.MeasureError("stage gain: no decision region was read at two inputs")
+    return abs(covariance / variance / 4.0 - 1.0) * 100.0
+
+
 def average_power(data, start, stop):
     """Mean of the power column from start to stop, trapezoidal on the simulator's steps."""
     time, power = data["time"], data["power"]
@@ -101,7 +127,9 @@ def stage_figures(data, skip, expected):
     if len(whole) < 2:
         raise measure.MeasureError("stage: fewer than two clock edges for power")
     power = average_power(data, whole[0], whole[-1])
-    return dict(reconstruction_error_lsb=worst_error, power_mw=power * 1e3), worst_name, records
+    figures = dict(reconstruction_error_lsb=worst_error, power_mw=power * 1e3,
+                   stage_gain_error_pct=gain_error_pct(records))
+    return figures, worst_name, records
 
 
 def startup_cycles(data, ramp_end, expected):
@@ -139,6 +167,7 @@ def main():
         print(f"worst {worst_name}", file=sys.stderr)
         print(f"reconstruction_error_lsb = {figures['reconstruction_error_lsb']:.4f}")
         print(f"power_mw = {figures['power_mw']:.4f}")
+        print(f"stage_gain_error_pct = {figures['stage_gain_error_pct']:.4f}")
     else:
         count, _ = startup_cycles(data, ramp_end=100e-9, expected=8)
         print(f"startup_cycles = {count}")

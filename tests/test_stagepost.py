@@ -14,7 +14,7 @@ THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
 
 
 def synthetic(inputs, residue_error=0.0, residue_sign=1.0, power=lambda t: 1.2e-3,
-              outcm=lambda k: 0.6, step=0.2e-9):
+              outcm=lambda k: 0.6, step=0.2e-9, residue_gain=1.0):
     """Waveforms of an ideal stage: clock, ph2e, thermometer and held residue per cycle.
 
     Cycle k samples while the clock is high from 5 + 100 k ns, amplifies with
@@ -44,7 +44,7 @@ def synthetic(inputs, residue_error=0.0, residue_sign=1.0, power=lambda t: 1.2e-
         decided = inputs[clamp(cycle if phase >= 52e-9 else cycle - 1)]
         therm = [vdd if k < code(decided) + 3 else 0.0 for k in range(6)]
         held_value = inputs[clamp(cycle if phase >= 99e-9 else cycle - 1)]
-        held = residue_sign * (4 * held_value - code(held_value) * 0.5) + residue_error
+        held = residue_sign * residue_gain * (4 * held_value - code(held_value) * 0.5) + residue_error
         rows.append([t, vin, held, clk, ph2e] + therm[::-1] + [power(t), vdd, outcm(cycle), ph2])
     return rows
 
@@ -76,6 +76,41 @@ def test_residue_sign_swap_is_caught(tmp_path):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_sign=-1.0)))
     figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
     assert figures["reconstruction_error_lsb"] > 50
+
+
+@pytest.mark.parametrize("gain, expected", [(0.998, 0.2), (0.996, 0.4), (1.003, 0.3)])
+def test_stage_gain_error_from_scaled_residue(tmp_path, gain, expected):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_gain=gain)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    assert figures["stage_gain_error_pct"] == pytest.approx(expected, rel=0.01)
+
+
+def test_stage_gain_error_ignores_offset_and_catches_sign(tmp_path):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_error=2e-3)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    assert figures["stage_gain_error_pct"] < 1e-3
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_sign=-1.0)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    assert figures["stage_gain_error_pct"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_stage_gain_error_pools_regions_in_any_order():
+    records = [dict(vin=-0.5, code=-3, residue=-0.499), dict(vin=-0.37, code=-3, residue=0.0198),
+               dict(vin=0.41, code=3, residue=0.1397), dict(vin=0.5, code=3, residue=0.499),
+               dict(vin=0.02, code=0, residue=0.2)]
+    forward = stagepost.gain_error_pct(records)
+    assert stagepost.gain_error_pct(records[::-1]) == pytest.approx(forward)
+    assert forward == pytest.approx(abs((0.5188 * 0.13 + 0.3593 * 0.09) / (0.13 ** 2 + 0.09 ** 2) / 4 - 1) * 100,
+                                    rel=1e-6)
+
+
+def test_stage_gain_error_needs_a_region_read_twice():
+    records = [dict(vin=v, code=code, residue=0.1) for v, code in ((-0.5, -3), (0.02, 0), (0.5, 3))]
+    with pytest.raises(measure.MeasureError):
+        stagepost.gain_error_pct(records)
+    records = [dict(vin=-0.5, code=-3, residue=float("nan")), dict(vin=-0.37, code=-3, residue=0.02)]
+    with pytest.raises(measure.MeasureError):
+        stagepost.gain_error_pct(records)
 
 
 def test_power_is_mean_over_whole_cycles(tmp_path):
