@@ -30,9 +30,19 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- recorded sweeps
+SWEEP_CORNERS ?= tt ss_cold ss_hot ff_hot
+SWEEP_CODES   ?= 0,1,2,3,4,5,6,7
+
+# Every corner runs even when one fails, and the target fails at the end.
 trim-sweep:
-	signoff sim benches/trim_sweep.toml trim_sweep --corner tt
-	@cat runs/trim_sweep_tt.csv
+	@status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	    echo "== trim sweep at $$corner, codes $(SWEEP_CODES)"; \
+	    signoff sim benches/trim_sweep.toml trim_sweep --corner $$corner -j 2 \
+	        -D codes=$(SWEEP_CODES) --out build/trim_sweep/$$corner || status=1; \
+	    cat runs/trim_sweep_$$corner.csv || status=1; \
+	done; \
+	exit $$status
 
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt

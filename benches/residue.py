@@ -4,13 +4,14 @@
 # ------------------------------------------------------------------------------
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-from mdacbench import AMPLIFY, EARLY, Schedule, fixture, warmup  # noqa: E402
+from mdacbench import AMPLIFY, EARLY, VR, Schedule, fixture, warmup  # noqa: E402
 
 STRETCH = 400e-9       # amplify phase for the settling figure
 SEARCH_STRETCH = 150e-9
@@ -18,6 +19,8 @@ BAND = 1e-3            # 0.1% of final value
 FULL_SCALE = 0.5
 HELD_READ = 0.1e-9     # before ph2 falls, after ph2e has fallen
 OFFSET = 0.05          # either side of D VR/4, so the residue is about 0.2 V
+GAIN_SPAN = 0.12       # either side of D VR/4, so the residue is about 0.48 V
+GAIN_DECISIONS = (-1, 0, 1)
 
 
 def settling_steps():
@@ -31,30 +34,48 @@ def settling_steps():
     return steps
 
 
-SAVES = ["v(outp)", "v(outn)", "v(xload.botp)", "v(xload.botn)", "v(xload.topp)", "v(xload.topn)"]
 SEARCH_STEPS = [("fs_up", -FULL_SCALE, FULL_SCALE), ("d+0hi", -FULL_SCALE, OFFSET)]
+
+SETTLING_COLUMNS = {"residue": "v(outp)-v(outn)"}
+GAIN_COLUMNS = {
+    "held": "v(xload.held)",
+    "outcm": "(v(outp)+v(outn))/2",
+    "sumcm": "(v(xdut.sump)+v(xdut.sumn))/2",
+}
 
 
 # ---------------------------------------------------------------- decks
 
-def deck(title, header, netlist, code, schedule, saves):
+def deck(title, header, netlist, code, schedule, columns):
+    lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
+    probes = sorted(set(re.findall(r"v\([^()]*\)", " ".join(columns.values()))))
     return f"""* {title}
 {header}
 .include {netlist}
 {fixture(code)}
 {schedule.sources()}
 .option method=gear reltol=1e-4
-.save {' '.join(saves)}
+.save {' '.join(probes)}
 .tran 0.5n {schedule.stop:.4e}
 .control
 run
-let residue = v(outp)-v(outn)
-let held = v(xload.botp)-v(xload.topp)-v(xload.botn)+v(xload.topn)
+{lets}
 set wr_singlescale
-wrdata out.dat residue held
+* time steps near a breakpoint can lie closer than the default 8 digits
+set numdgt=15
+wrdata out.dat {' '.join(columns)}
 .endc
 .end
 """
+
+
+def waveforms(folder, columns):
+    """Time and each named column of a run's out.dat."""
+    rows = measure.read_columns(Path(folder) / "out.dat", 1 + len(columns))
+    data = {"time": [row[0] for row in rows]}
+    for index, name in enumerate(columns, 1):
+        data[name] = [row[index] for row in rows]
+    return data
 
 
 def settling_job(folder, header, netlist, code, steps, stretch):
@@ -67,13 +88,8 @@ def settling_job(folder, header, netlist, code, steps, stretch):
         measured.append(len(cycles) - 1)
     schedule = Schedule(cycles)
     text = deck(f"residue settling, code {code}", header, netlist, code, schedule,
-                SAVES)
+                SETTLING_COLUMNS)
     return (folder, "settle", text), schedule, measured
-
-
-def waveforms(folder):
-    rows = measure.read_columns(Path(folder) / "out.dat", 3)
-    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
 def window(time, values, start, stop):
@@ -85,7 +101,8 @@ def window(time, values, start, stop):
 
 
 def settling_figures(folder, schedule, measured, steps):
-    time, residue, _ = waveforms(folder)
+    data = waveforms(folder, SETTLING_COLUMNS)
+    time, residue = data["time"], data["residue"]
     figures = {}
     for index, (name, _, _) in zip(measured, steps):
         cycle = schedule.cycles[index]
@@ -96,25 +113,49 @@ def settling_figures(folder, schedule, measured, steps):
 
 
 def gain_job(folder, header, netlist, code):
-    cycles = warmup() + [(-0.12, AMPLIFY, 0), (0.12, AMPLIFY, 0)] * 2 + [(-0.12, AMPLIFY, 0)]
+    """Warm-up, one unread pair at D = 0, then a low and a high input in each forced region."""
+    cycles = warmup() + [(-GAIN_SPAN, AMPLIFY, 0), (GAIN_SPAN, AMPLIFY, 0)]
+    reads = {}
+    for decision in GAIN_DECISIONS:
+        for side in (-1, 1):
+            cycles.append((decision * VR / 4 + side * GAIN_SPAN, AMPLIFY, decision))
+            reads[(decision, side)] = len(cycles) - 1
     schedule = Schedule(cycles)
-    text = deck(f"residue gain, code {code}", header, netlist, code, schedule,
-                SAVES)
-    return (folder, "gain", text), schedule
+    text = deck(f"residue gain, code {code}", header, netlist, code, schedule, GAIN_COLUMNS)
+    return (folder, "gain", text), schedule, reads
 
 
-def gain_figure(folder, schedule):
-    """Gain error from the residue held on the next stage once ph2e has opened its top plates.
+def gain_readings(folder, schedule, reads):
+    """Input, held residue and both common modes at each read.
 
-    It is read just before its input switches open on ph2, whose charge lands
+    The held residue is read just before the next stage's input switches open
+    on ph2, once ph2e has opened its top plates. The switch charge of ph2 lands
     on the bottom-plate island and does not change the sampled charge.
     """
-    time, _, held = waveforms(folder)
-    readings = []
-    for cycle in schedule.cycles[-3:-1]:
-        readings.append((cycle["vin"], measure.sample(time, held, cycle["ph2_fall"] - HELD_READ)))
-    (vin_low, low), (vin_high, high) = readings
-    return measure.gain_error_pct(vin_low, low, vin_high, high)
+    data = waveforms(folder, GAIN_COLUMNS)
+    readings = {}
+    for key, index in reads.items():
+        cycle = schedule.cycles[index]
+        at = cycle["ph2_fall"] - HELD_READ
+        readings[key] = dict(vin=cycle["vin"], decision=cycle["code"],
+                             **{name: measure.sample(data["time"], data[name], at) for name in GAIN_COLUMNS})
+    return readings
+
+
+def region_gain_errors(readings):
+    """Gain error of each forced region from its low and high read."""
+    errors = {}
+    for decision in sorted({decision for decision, _ in readings}):
+        try:
+            low, high = readings[(decision, -1)], readings[(decision, 1)]
+        except KeyError:
+            raise measure.MeasureError(f"gain: region D = {decision:+d} lacks a read") from None
+        if low["decision"] != decision or high["decision"] != decision:
+            raise measure.MeasureError(f"gain: a read of region D = {decision:+d} ran another decision")
+        errors[decision] = measure.gain_error_pct(low["vin"], low["held"], high["vin"], high["held"])
+    if not errors:
+        raise measure.MeasureError("gain: no reads")
+    return errors
 
 
 # ---------------------------------------------------------------- search and corner
@@ -151,7 +192,8 @@ def corner_settling(root, header, netlist, code, steps=None, runs=4):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sweep", help="write settling against code for every code to this CSV")
+    parser.add_argument("--sweep", help="write settling against code to this CSV")
+    parser.add_argument("--codes", default="0,1,2,3,4,5,6,7", help="codes of the sweep, with commas")
     arguments = parser.parse_args()
 
     env = ngspice.environment()
@@ -160,7 +202,7 @@ def main():
     netlist = env["netlist"]
 
     if arguments.sweep:
-        sweep(root, header, netlist, Path(arguments.sweep))
+        sweep(root, header, netlist, Path(arguments.sweep), sweep_codes(arguments.codes), env["corner"])
         return
 
     searched = search(root, ngspice.search_header(header), netlist)
@@ -168,44 +210,73 @@ def main():
 
     figures = corner_settling(root, header, netlist, code)
     worst_name, worst_value = measure.worst(figures)
-    job, schedule = gain_job(root / "gain", header, netlist, code)
+    job, schedule, reads = gain_job(root / "gain", header, netlist, code)
     ngspice.run(*job)
-    gain_error = gain_figure(job[0], schedule)
+    readings = gain_readings(job[0], schedule, reads)
+    gain_errors = region_gain_errors(readings)
+    worst_region, gain_error = measure.worst(gain_errors.items())
 
     for name, value in sorted(figures.items()):
         print(f"step {name}: {value:.2f} ns", file=sys.stderr)
     for candidate, value in sorted(searched.items()):
         print(f"search code {candidate}: {value:.2f} ns", file=sys.stderr)
-    print(f"worst step {worst_name}", file=sys.stderr)
+    for (decision, side), reading in sorted(readings.items()):
+        print(f"gain read D {decision:+d} vin {reading['vin']:+.3f} V: held {reading['held']:+.5f} V, "
+              f"output cm {reading['outcm']:.4f} V, summing cm {reading['sumcm']:.4f} V", file=sys.stderr)
+    for decision, value in gain_errors.items():
+        print(f"gain error D {decision:+d}: {value:.4f} %", file=sys.stderr)
+    print(f"worst step {worst_name}, worst gain region D {worst_region:+d}", file=sys.stderr)
     print(f"trim_code = {code}")
     print(f"settling_ns = {worst_value:.3f}")
     print(f"gain_error_pct = {gain_error:.4f}")
+    for decision, value in gain_errors.items():
+        print(f"gain_error_{region_name(decision)}_pct = {value:.4f}")
 
 
-def sweep(root, header, netlist, target):
-    """Settling against code at this corner, every step, failures recorded."""
+def region_name(decision):
+    return f"d{'m' if decision < 0 else 'p' if decision > 0 else ''}{abs(decision)}"
+
+
+def sweep_codes(text):
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise SystemExit(f"--codes: {text} is not a list of codes") from None
+    if not codes or any(not 0 <= code <= 7 for code in codes) or len(set(codes)) != len(codes):
+        raise SystemExit(f"--codes: {text} must name distinct codes from 0 to 7")
+    return codes
+
+
+def sweep(root, header, netlist, target, codes, corner):
+    """Settling against code at this corner, every step, a row written as each code ends.
+
+    A failed code keeps its row with the reason, so a long sweep that stops
+    early still leaves what it found.
+    """
     names = [name for name, _, _ in settling_steps()]
     fields = ["code", "settling_ns", "worst_step"] + [f"{name}_ns" for name in names] + ["status"]
-    rows = []
-    for code in range(8):
-        row = {"code": code}
-        try:
-            figures = corner_settling(root / f"code{code}", header, netlist, code)
-            name, value = measure.worst(figures)
-            row.update(settling_ns=f"{value:.3f}", worst_step=name, status="ok")
-            row.update({f"{step}_ns": f"{figures[step]:.3f}" for step in names})
-        except (ngspice.SimulationError, measure.MeasureError) as failure:
-            row.update(status=f"failed: {failure}")
-        rows.append(row)
     target.parent.mkdir(parents=True, exist_ok=True)
+    succeeded = 0
     with open(target, "w", newline="") as handle:
-        handle.write("# settling against trim code, made by benches/residue.py --sweep (make trim-sweep)\n")
+        handle.write(f"# settling against trim code at {corner}, "
+                     "made by benches/residue.py --sweep (make trim-sweep)\n")
         writer = csv.DictWriter(handle, fieldnames=fields, restval="")
         writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        print(f"code {row['code']}: {row.get('settling_ns') or row['status']}", file=sys.stderr)
-    print(f"sweep_codes = {sum(1 for row in rows if row['status'] == 'ok')}")
+        handle.flush()
+        for code in codes:
+            row = {"code": code}
+            try:
+                figures = corner_settling(root / f"code{code}", header, netlist, code)
+                name, value = measure.worst(figures)
+                row.update(settling_ns=f"{value:.3f}", worst_step=name, status="ok")
+                row.update({f"{step}_ns": f"{figures[step]:.3f}" for step in names})
+                succeeded += 1
+            except (ngspice.SimulationError, measure.MeasureError) as failure:
+                row.update(status=f"failed: {failure}")
+            writer.writerow(row)
+            handle.flush()
+            print(f"code {code}: {row.get('settling_ns') or row['status']}", file=sys.stderr)
+    print(f"sweep_codes = {succeeded}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+# test_residue.py : gain-error reads of the residue bench
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import mdacbench  # noqa: E402
+import residue  # noqa: E402
+
+
+def readings(gains, offset=0.0):
+    """Reads of an MDAC whose residue in region D is gains[D] (4 vin - D VR) + offset."""
+    found = {}
+    for decision, gain in gains.items():
+        for side in (-1, 1):
+            vin = decision * 0.125 + side * 0.12
+            held = gain * (4 * vin - decision * 0.5) + offset
+            found[(decision, side)] = dict(vin=vin, decision=decision, held=held, outcm=0.6, sumcm=0.35)
+    return found
+
+
+def test_gain_job_forces_each_region_about_its_centre():
+    _, schedule, reads = residue.gain_job(Path("unused"), "", "unused.spice", 3)
+    assert sorted(reads) == [(d, s) for d in (-1, 0, 1) for s in (-1, 1)]
+    for (decision, side), index in reads.items():
+        cycle = schedule.cycles[index]
+        assert cycle["code"] == decision
+        assert 4 * cycle["vin"] - decision * mdacbench.VR == pytest.approx(side * 0.48)
+    assert min(reads.values()) > len(mdacbench.warmup())
+
+
+def test_gain_deck_reads_the_probes_of_both_forms():
+    (_, _, text), _, _ = residue.gain_job(Path("unused"), "", "unused.spice", 3)
+    assert "let held = v(xload.held)" in text
+    assert "let sumcm = (v(xdut.sump)+v(xdut.sumn))/2" in text
+    assert "wrdata out.dat held outcm sumcm" in text
+
+
+def test_region_gain_errors_known_answer():
+    errors = residue.region_gain_errors(readings({-1: 0.999, 0: 0.998, 1: 0.9995}, offset=3e-3))
+    assert errors[-1] == pytest.approx(0.1, rel=1e-6)
+    assert errors[0] == pytest.approx(0.2, rel=1e-6)
+    assert errors[1] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_region_gain_errors_catch_sign():
+    errors = residue.region_gain_errors(readings({0: -1.0}))
+    assert errors[0] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("gains", [{-1: 0.999, 0: 0.997, 1: 0.9995}, {1: 0.9995, 0: 0.997, -1: 0.999}])
+def test_worst_region_in_either_order(gains):
+    errors = residue.region_gain_errors(readings(gains))
+    assert measure.worst(errors.items()) == (0, pytest.approx(0.3, rel=1e-6))
+
+
+def test_region_with_a_missing_or_wrong_read_fails():
+    partial = readings({-1: 1.0, 0: 1.0})
+    del partial[(0, 1)]
+    with pytest.raises(measure.MeasureError):
+        residue.region_gain_errors(partial)
+    mixed = readings({0: 1.0})
+    mixed[(0, 1)]["decision"] = 1
+    with pytest.raises(measure.MeasureError):
+        residue.region_gain_errors(mixed)
+    with pytest.raises(measure.MeasureError):
+        residue.region_gain_errors({})
+
+
+def test_gain_readings_refuse_garbled_data(tmp_path):
+    _, schedule, reads = residue.gain_job(tmp_path, "", "unused.spice", 3)
+    (tmp_path / "out.dat").write_text("0 1 2\n1e-9 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        residue.gain_readings(tmp_path, schedule, reads)
+    (tmp_path / "out.dat").write_text("0 0.1 0.6 0.35\n1e-9 0.1 0.6 0.35\n")
+    with pytest.raises(measure.MeasureError):
+        residue.gain_readings(tmp_path, schedule, reads)
+
+
+def test_region_names():
+    assert [residue.region_name(d) for d in (-1, 0, 1)] == ["dm1", "d0", "dp1"]
+
+
+def test_gain_readings_take_each_read_at_the_end_of_its_own_amplify(tmp_path):
+    _, schedule, reads = residue.gain_job(tmp_path, "", "unused.spice", 3)
+    rows = []
+    for step in range(int(schedule.stop / 0.25e-9)):
+        t = step * 0.25e-9
+        current = max(index for index, cycle in enumerate(schedule.cycles)
+                      if index == 0 or cycle["ph1_rise"] <= t)
+        cycle = schedule.cycles[current]
+        held = current if cycle["ph2_rise"] <= t < cycle["ph2_fall"] + 0.5e-9 else -1
+        rows.append(f"{t:.6e} {held} 0.6 {0.35 + 0.001 * current}\n")
+    (tmp_path / "out.dat").write_text("".join(rows))
+    found = residue.gain_readings(tmp_path, schedule, reads)
+    for key, index in reads.items():
+        assert found[key]["held"] == pytest.approx(index)
+        assert found[key]["sumcm"] == pytest.approx(0.35 + 0.001 * index)
+        assert found[key]["vin"] == schedule.cycles[index]["vin"]
+
+
+# ---------------------------------------------------------------- trim sweep
+
+def test_sweep_codes_parse_and_refuse():
+    assert residue.sweep_codes("3") == [3]
+    assert residue.sweep_codes("0,1,2,3,4,5,6,7") == list(range(8))
+    for text in ("", "8", "1,1", "one", "2;3"):
+        with pytest.raises(SystemExit):
+            residue.sweep_codes(text)
+
+
+def test_sweep_records_every_code_and_its_failure(tmp_path, monkeypatch):
+    names = [name for name, _, _ in residue.settling_steps()]
+
+    def settling(folder, header, netlist, code):
+        if code == 5:
+            raise residue.ngspice.SimulationError("timestep too small")
+        return {name: 10.0 + code + (5.0 if name == "d+1hi" else 0.0) for name in names}
+
+    monkeypatch.setattr(residue, "corner_settling", settling)
+    target = tmp_path / "runs" / "trim_sweep_ss_hot.csv"
+    residue.sweep(tmp_path, "", "unused.spice", target, [3, 5], "ss_hot")
+    lines = target.read_text().splitlines()
+    assert lines[0].startswith("# settling against trim code at ss_hot, made by benches/residue.py")
+    assert lines[1].startswith("code,settling_ns,worst_step,fs_up_ns")
+    assert lines[2].startswith("3,18.000,d+1hi,13.000") and lines[2].endswith(",ok")
+    assert lines[3].startswith("5,,,") and "failed: timestep too small" in lines[3]
