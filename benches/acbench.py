@@ -2,13 +2,15 @@
 # ------------------------------------------------------------------------------
 # acbench.py : MDAC loop stability and amplify-phase noise
 # ------------------------------------------------------------------------------
-# The loops are broken inside a copy of the netlist, never in the cells: a
-# voltage source and a current source at the OTA inputs (differential loop)
-# and at the stage-2 drains (every common-mode loop), combined by
-# Middlebrook's double injection. Summing and CMFB nodes are charge-held and
-# have no DC path in a static phase. Each gets a 1 GH inductor, a short at
-# the operating point and an open above a few hundred Hz: the summing nodes to
-# vcmi, and the CMFB node to a servo that puts the output common mode on vcm.
+# The loops are broken inside a copy of the netlist, never in the cells. The
+# mdac subcircuit is first flattened, so the schematic reads like the
+# extracted netlist (x1/n as x1_n) and one set of breaks serves both. The
+# differential loop is broken at the gates on the summing nodes and every
+# common-mode loop at the stage-2 drains, with Middlebrook's double
+# injection. Summing and CMFB nodes hold charge and have no DC path in a
+# static phase. Each gets a 1 GH inductor, a short at the operating point and
+# an open above a few hundred Hz: the summing nodes to vcmi, and the CMFB
+# node to a servo that puts the output common mode on vcm.
 import argparse
 import math
 import re
@@ -18,20 +20,28 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-from mdacbench import NEXT_STAGE, fixture  # noqa: E402
+from mdacbench import NEXT_STAGE, fixture, selects  # noqa: E402
 
 SERVO_LEVEL = 0.35        # CMFB node near vcmi, where its refresh caps put it
-CONTROLS = ("cmfb",)
+CONTROL = "xota_cmfb"
+SUMMING = ("sump", "sumn")
+OUTPUTS = ("outp", "outn")
+RAILS = ("vdd", "vss")
 FREQUENCIES = "dec 40 100k 20g"
 BOLTZMANN = 1.380649e-23
 CAP_UNIT = 125e-15
+HOLD_HENRY = 1e9
+SERVO_GAIN = 10
+CM_CODE = 3               # trim code of the common-mode loop runs
 
 
-# ---------------------------------------------------------------- netlist surgery
+# ---------------------------------------------------------------- netlist reading
 
 def logical_lines(text):
+    """Lines with continuations joined and inline comments dropped."""
     lines = []
     for line in text.splitlines():
+        line = re.sub(r"\s\$.*$", "", line).rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -44,123 +54,281 @@ def subckt_span(lines, name):
                   if line.lower().split()[:2] == [".subckt", name]), None)
     if start is None:
         raise ngspice.SimulationError(f"netlist: no subcircuit {name}")
-    end = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    end = next((i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise ngspice.SimulationError(f"netlist: subcircuit {name} has no .ends")
     return start, end
 
 
+NODE_COUNT = {"c": 2, "r": 2, "l": 2, "d": 2, "m": 4}
+
+
+def element(line):
+    """(tokens, node positions, model) of a device line, or None for comments and controls."""
+    tokens = line.split()
+    if not tokens or tokens[0][0] in "*.+":
+        return None
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        plain = [k for k, token in enumerate(tokens) if "=" not in token]
+        return tokens, plain[1:-1], tokens[plain[-1]].lower()
+    if kind in NODE_COUNT:
+        count = NODE_COUNT[kind]
+        model = tokens[count + 1].lower() if kind in "dm" else kind
+        return tokens, list(range(1, count + 1)), model
+    return tokens, [], kind
+
+
 def nodes_and_model(line):
-    tokens = [token for token in line.split() if "=" not in token]
-    return tokens[1:-1], tokens[-1].lower()
+    parsed = element(line)
+    if parsed is None:
+        return [], ""
+    tokens, positions, model = parsed
+    return [tokens[k].lower() for k in positions], model
 
 
-def break_ota_inputs(lines, mode):
-    """Break the OTA inputs inside mdac: 'voltage' or 'current' injection, or a 'dc' offset."""
+def mos_terminals(parsed):
+    """Drain, gate and source positions of a MOS device line, or None."""
+    tokens, positions, model = parsed
+    kind = tokens[0][0].lower()
+    if kind == "m" or (kind == "x" and re.fullmatch(r"sg13_(lv|hv)_[np]mos", model)):
+        return positions[0], positions[1], positions[2]
+    return None
+
+
+# ---------------------------------------------------------------- flattening
+
+def subcircuits(lines):
+    """Ports, body and whether it takes parameters, for every subcircuit in the netlist."""
+    found = {}
+    for index, line in enumerate(lines):
+        tokens = line.lower().split()
+        if tokens[:1] == [".subckt"] and len(tokens) > 1:
+            _, end = subckt_span(lines, tokens[1])
+            ports = [token for token in tokens[2:] if "=" not in token]
+            found[tokens[1]] = (ports, lines[index + 1:end], len(ports) < len(tokens) - 2)
+    return found
+
+
+def expand(body, definitions, prefix, mapping, depth=0):
+    """Device lines of body with every instance of a defined subcircuit expanded in place."""
+    if depth > 10:
+        raise ngspice.SimulationError("netlist: subcircuits nested too deep")
+    flat = []
+    for line in body:
+        parsed = element(line)
+        if parsed is None:
+            if depth == 0:
+                flat.append(line)
+            elif line.strip().startswith("."):
+                raise ngspice.SimulationError(f"netlist: cannot flatten '{line.strip()}'")
+            continue
+        tokens, positions, model = parsed
+        kind = tokens[0][0].lower()
+        if kind == "x" and model in definitions:
+            ports, child, parameters = definitions[model]
+            if parameters or any("=" in token for token in tokens):
+                raise ngspice.SimulationError(f"netlist: {tokens[0]} ({model}) has parameters")
+            nodes = [mapping(tokens[k]) for k in positions]
+            if len(nodes) != len(ports):
+                raise ngspice.SimulationError(f"netlist: {tokens[0]} has {len(nodes)} nodes, "
+                                              f"{model} {len(ports)} ports")
+            inner = Renaming(prefix + tokens[0].lower() + "_", dict(zip(ports, nodes)))
+            flat += expand(child, definitions, inner.prefix, inner, depth + 1)
+            continue
+        if depth == 0:
+            flat.append(line)
+            continue
+        if kind not in "xcrlm" or not positions:
+            raise ngspice.SimulationError(f"netlist: cannot flatten element {tokens[0]}")
+        renamed = list(tokens)
+        renamed[0] = tokens[0][0] + prefix + tokens[0]
+        for k in positions:
+            renamed[k] = mapping(tokens[k])
+        flat.append(" ".join(renamed))
+    return flat
+
+
+class Renaming:
+    """Node names inside one instance: ports take the parent's nodes, the rest get its prefix."""
+
+    def __init__(self, prefix, ports):
+        self.prefix = prefix
+        self.ports = ports
+
+    def __call__(self, node):
+        node = node.lower()
+        if node in self.ports:
+            return self.ports[node]
+        return node if node == "0" else self.prefix + node
+
+
+def flat_lines(netlist_text, top="mdac"):
+    """The netlist with the top subcircuit flattened; other definitions are kept unused."""
+    lines = logical_lines(netlist_text)
+    start, end = subckt_span(lines, top)
+    definitions = subcircuits(lines)
+    lines[start + 1:end] = expand(lines[start + 1:end], definitions, "", lambda node: node)
+    return lines
+
+
+def mdac_nodes(lines):
     start, end = subckt_span(lines, "mdac")
+    present = set(lines[start].lower().split()[2:])
+    for line in lines[start + 1:end]:
+        present.update(nodes_and_model(line)[0])
+    return present
+
+
+def require_nodes(lines, names):
+    missing = [name for name in names if name not in mdac_nodes(lines)]
+    if missing:
+        raise ngspice.SimulationError("netlist: mdac has no node " + ", ".join(missing))
+
+
+# ---------------------------------------------------------------- loop breaks
+
+def break_summing_gates(lines, mode):
+    """Move every MOS gate on a summing node to its break node.
+
+    mode is 'voltage' or 'current' injection, or 'dc' for an input offset.
+    """
+    start, end = subckt_span(lines, "mdac")
+    moved = {node: 0 for node in SUMMING}
     for index in range(start + 1, end):
-        nodes, model = nodes_and_model(lines[index])
-        if lines[index].lower().startswith("x") and model == "ota":
-            sum_n, sum_p = nodes[2], nodes[3]
-            lines[index] = lines[index].replace(f" {sum_n} {sum_p} ", " brkxn brkxp ", 1)
-            break
-    else:
-        raise ngspice.SimulationError("netlist: no ota instance in mdac")
+        parsed = element(lines[index])
+        if parsed is None:
+            continue
+        terminals = mos_terminals(parsed)
+        if terminals is None:
+            continue
+        tokens, gate_at = list(parsed[0]), terminals[1]
+        gate = tokens[gate_at].lower()
+        if gate in moved:
+            tokens[gate_at] = "brkxp" if gate == "sump" else "brkxn"
+            lines[index] = " ".join(tokens)
+            moved[gate] += 1
+    absent = [node for node, count in moved.items() if count == 0]
+    if absent:
+        raise ngspice.SimulationError("netlist: no MOS gate on " + ", ".join(absent))
+    sum_p, sum_n = SUMMING
     if mode == "voltage":
         added = [f"Vinjp brkxp {sum_p} dc 0 ac 0.5", f"Vinjn brkxn {sum_n} dc 0 ac -0.5"]
     elif mode == "dc":
         added = [f"Vinj brkxp {sum_p} dc 0", f"Einj brkxn {sum_n} brkxp {sum_p} -1"]
-    else:
+    elif mode == "current":
         added = ["Vbxp brkmp brkxp 0", f"Vbyp brkmp {sum_p} 0", "Iinjp 0 brkmp dc 0 ac 0.5",
                  "Vbxn brkmn brkxn 0", f"Vbyn brkmn {sum_n} 0", "Iinjn 0 brkmn dc 0 ac -0.5"]
+    else:
+        raise ValueError(mode)
     lines[end:end] = added
-    return sum_p, sum_n
+    return moved
 
 
 def break_outputs(lines, mode):
-    """Break both OTA outputs at the stage-2 drains, injecting in common mode."""
-    start, end = subckt_span(lines, "ota")
-    moved = 0
+    """Move the channel end on each output of every MOS that ties an output to a rail.
+
+    The injection is common mode. Extracted devices may list drain and source
+    either way round, so both ends are looked at.
+    """
+    start, end = subckt_span(lines, "mdac")
+    found = {(side, rail): 0 for side in OUTPUTS for rail in RAILS}
     for index in range(start + 1, end):
-        nodes, model = nodes_and_model(lines[index])
-        if (model.startswith("sg13_lv_") and len(nodes) == 4 and nodes[0] in ("outp", "outn")
-                and nodes[2] in ("vdd", "vss")):
-            tokens = lines[index].split()
-            tokens[1] = f"drv{nodes[0]}"
-            lines[index] = " ".join(tokens)
-            moved += 1
-    if moved < 4:
-        raise ngspice.SimulationError(f"netlist: {moved} output devices found in ota, expected 4")
+        parsed = element(lines[index])
+        if parsed is None:
+            continue
+        terminals = mos_terminals(parsed)
+        if terminals is None:
+            continue
+        tokens = list(parsed[0])
+        drain, _, source = terminals
+        for here, there in ((drain, source), (source, drain)):
+            side, rail = tokens[here].lower(), tokens[there].lower()
+            if (side, rail) in found:
+                tokens[here] = f"drv{side}"
+                lines[index] = " ".join(tokens)
+                found[(side, rail)] += 1
+                break
+    absent = [f"{side} to {rail}" for (side, rail), count in found.items() if count == 0]
+    if absent:
+        raise ngspice.SimulationError("netlist: no output device from " + ", ".join(absent))
     added = []
-    for side in ("outp", "outn"):
+    for side in OUTPUTS:
         if mode == "voltage":
             added.append(f"Vinj{side} {side} drv{side} dc 0 ac 1")
-        else:
+        elif mode == "current":
             added += [f"Vbx{side} brkm{side} {side} 0", f"Vby{side} brkm{side} drv{side} 0",
                       f"Iinj{side} 0 brkm{side} dc 0 ac 1"]
+        else:
+            raise ValueError(mode)
     lines[end:end] = added
+    return found
 
 
-HOLD_HENRY = 1e9
-SERVO_GAIN = 10
+def hold_summing_nodes(lines):
+    require_nodes(lines, SUMMING)
+    _, end = subckt_span(lines, "mdac")
+    lines[end:end] = [f"Lhold_{node} {node} vcmi {HOLD_HENRY:g}" for node in SUMMING]
 
 
-def hold_summing_nodes(lines, nodes):
-    start, end = subckt_span(lines, "mdac")
-    lines[end:end] = [f"Lhold_{node} {node} vcmi {HOLD_HENRY:g}" for node in nodes]
+def hold_control(lines):
+    """DC-only output common-mode servo on the CMFB node; a rising control lowers the output."""
+    require_nodes(lines, (CONTROL,))
+    _, end = subckt_span(lines, "mdac")
+    lines[end:end] = [f"Lhold_cmfb {CONTROL} hold_cmfb {HOLD_HENRY:g}",
+                      f"Ehold_cmfb hold_cmfb 0 vol='{SERVO_LEVEL} + {SERVO_GAIN}"
+                      f" * ((v(outp) + v(outn)) / 2 - v(vcm))'"]
 
 
-def hold_controls(lines):
-    """DC-only output common-mode servo on each CMFB node; a rising control lowers the output."""
-    start, end = subckt_span(lines, "ota")
-    added = []
-    for control in CONTROLS:
-        added += [f"Lhold_{control} {control} hold_{control} {HOLD_HENRY:g}",
-                  f"Ehold_{control} hold_{control} 0 vol='{SERVO_LEVEL} + {SERVO_GAIN}"
-                  f" * ((v(outp) + v(outn)) / 2 - v(vcm))'"]
-    lines[end:end] = added
+def netlist_with(netlist_text, config, breaker):
+    lines = flat_lines(netlist_text)
+    breaker(lines)
+    if config != "sampling":
+        hold_summing_nodes(lines)
+    hold_control(lines)
+    return lines
 
 
 # ---------------------------------------------------------------- static phases
 
-STATIC = {
+PHASES = {
     "amplify": dict(ph1=0, ph1e=0, ph2=1, ph2e=1),
     "sampling": dict(ph1=1, ph1e=1, ph2=0, ph2e=0),
 }
 
 
-def static_sources(config):
+def static_sources(config, decision=3):
+    """Static phases and selects; the selects are those of decision D in amplify, all off in sampling."""
     lines = []
-    for name, level in STATIC[config].items():
+    for name, level in PHASES[config].items():
         lines.append(f"V{name} {name} 0 {'{vdd}' if level else 0}")
         lines.append(f"V{name}b {name}b 0 {0 if level else '{vdd}'}")
-    amplify = config == "amplify"
-    for index in range(3):
-        lines.append(f"Vselp{index} selp{index} 0 {'{vdd}' if amplify else 0}")
-        lines.append(f"Vseln{index} seln{index} 0 0")
-        lines.append(f"Vselz{index} selz{index} 0 0")
+    chosen = selects(decision) if config == "amplify" else ([False] * 3,) * 3
+    for kind, levels in zip("pnz", chosen):
+        for index, level in enumerate(levels):
+            lines.append(f"Vsel{kind}{index} sel{kind}{index} 0 {'{vdd}' if level else 0}")
     lines += ["Vinp inp vcm_in 0", "Vinn inn vcm_in 0"]
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------- runs
-
-def held_next_stage(folder):
+def held_next_stage():
     """The next stage with its plates held, for the sampling phase, where it is disconnected."""
-    text = NEXT_STAGE.read_text()
     holds = "".join(f"Lhold_{node} {node} {level} {HOLD_HENRY:g}\n"
-                    for node, level in (("topp", "vcmi"), ("topn", "vcmi"), ("botp", "topp"), ("botn", "topn")))
-    path = Path(folder) / "next_stage_held.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text.replace(".ends next_stage", holds + ".ends next_stage"))
-    return path
+                    for node, level in (("topp", "vcmi"), ("topn", "vcmi"),
+                                        ("botp", "topp"), ("botn", "topn")))
+    text = NEXT_STAGE.read_text()
+    if ".ends next_stage" not in text:
+        raise ngspice.SimulationError(f"{NEXT_STAGE}: no .ends next_stage")
+    return text.replace(".ends next_stage", holds + ".ends next_stage")
 
 
-def ac_deck(title, header, lines, code, config, extra="", folder=None):
-    load = NEXT_STAGE if config == "amplify" else held_next_stage(folder)
+def ac_deck(title, header, lines, code, config, extra="", decision=3):
+    load = held_next_stage() if config == "sampling" else None
     return f"""* {title}
 {header}
 {chr(10).join(lines)}
 {fixture(code, load)}
-{static_sources(config)}
+{static_sources(config, decision)}
 * 1 Tohm on every node helps the operating point converge; it is far below
 * every impedance of the loop above 100 kHz
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -173,26 +341,19 @@ run
 """
 
 
+# ---------------------------------------------------------------- runs
+
 def complex_columns(path, count):
     rows = measure.read_columns(path, 1 + 2 * count)
     freq = [row[0] for row in rows]
     return freq, [[complex(row[1 + 2 * k], row[2 + 2 * k]) for row in rows] for k in range(count)]
 
 
-def netlist_with(netlist_text, config, breaker):
-    lines = logical_lines(netlist_text)
-    breaker(lines)
-    if config == "amplify":
-        hold_summing_nodes(lines, ("sump", "sumn"))
-    hold_controls(lines)
-    return lines
-
-
 def differential_loop(root, header, netlist_text, code):
-    """Loop gain T(f) and OTA gain A(f) of the amplify phase for one trim code."""
+    """Loop gain T(f), OTA gain A(f) and input capacitance of the amplify phase for one trim code."""
     jobs = []
     for mode in ("voltage", "current"):
-        lines = netlist_with(netlist_text, "amplify", lambda l, m=mode: break_ota_inputs(l, m))
+        lines = netlist_with(netlist_text, "amplify", lambda l, m=mode: break_summing_gates(l, m))
         if mode == "voltage":
             extra = ("let vx = v(xdut.brkxp)-v(xdut.brkxn)\nlet vy = v(xdut.sump)-v(xdut.sumn)\n"
                      "let vo = v(outp)-v(outn)\nlet ix = -(i(v.xdut.vinjp)-i(v.xdut.vinjn))\n"
@@ -203,7 +364,7 @@ def differential_loop(root, header, netlist_text, code):
         deck = ac_deck(f"differential loop, {mode} injection, code {code}", header, lines, code,
                        "amplify", extra)
         jobs.append((root / f"dm{code}_{mode}", "ac", deck))
-    ngspice.run_all(jobs, workers=2)
+    ngspice.run_all(jobs)
     freq, (vx, vy, vo, ix) = complex_columns(jobs[0][0] / "ac.dat", 4)
     _, (ixc, iyc) = complex_columns(jobs[1][0] / "ac.dat", 2)
     loop = [measure.middlebrook(-y / x, b / a) for x, y, a, b in zip(vx, vy, ixc, iyc)]
@@ -212,24 +373,29 @@ def differential_loop(root, header, netlist_text, code):
     return freq, loop, ota, input_cap
 
 
-def common_mode_loop(root, header, netlist_text, config, code):
+def cm_configurations():
+    """(name, phase, decision): every decision in amplify, then sampling."""
+    configs = [(f"amplify_d{decision:+d}", "amplify", decision) for decision in range(-3, 4)]
+    return configs + [("sampling", "sampling", 0)]
+
+
+def common_mode_loop(root, header, netlist_text, name, config, decision):
     """Common-mode loop gain T(f), every common-mode path closed through the outputs."""
     jobs = []
     for mode in ("voltage", "current"):
         lines = netlist_with(netlist_text, config, lambda l, m=mode: break_outputs(l, m))
         if mode == "voltage":
             extra = ("let vx = (v(outp)+v(outn))/2\n"
-                     "let vy = (v(xdut.xota.drvoutp)+v(xdut.xota.drvoutn))/2\n"
+                     "let vy = (v(xdut.drvoutp)+v(xdut.drvoutn))/2\n"
                      "set wr_singlescale\nwrdata ac.dat vx vy")
         else:
-            extra = ("let ix = i(v.xdut.xota.vbxoutp)+i(v.xdut.xota.vbxoutn)\n"
-                     "let iy = i(v.xdut.xota.vbyoutp)+i(v.xdut.xota.vbyoutn)\n"
+            extra = ("let ix = i(v.xdut.vbxoutp)+i(v.xdut.vbxoutn)\n"
+                     "let iy = i(v.xdut.vbyoutp)+i(v.xdut.vbyoutn)\n"
                      "set wr_singlescale\nwrdata ac.dat ix iy")
-        folder = root / f"cm_{config}_{mode}"
-        deck = ac_deck(f"common-mode loop, {config}, {mode} injection", header, lines, code,
-                       config, extra, folder)
-        jobs.append((folder, "ac", deck))
-    ngspice.run_all(jobs, workers=2)
+        deck = ac_deck(f"common-mode loop, {name}, {mode} injection", header, lines, CM_CODE,
+                       config, extra, decision)
+        jobs.append((root / f"cm_{name}_{mode}", "ac", deck))
+    ngspice.run_all(jobs)
     freq, (vx, vy) = complex_columns(jobs[0][0] / "ac.dat", 2)
     _, (ix, iy) = complex_columns(jobs[1][0] / "ac.dat", 2)
     return freq, [measure.middlebrook(-y / x, b / a) for x, y, a, b in zip(vx, vy, ix, iy)]
@@ -259,7 +425,7 @@ def slope_at(offsets, output, target):
 
 def dc_gain(root, header, netlist_text, code):
     """Smallest OTA differential gain at zero and at +/-0.25 V a side of output."""
-    lines = netlist_with(netlist_text, "amplify", lambda l: break_ota_inputs(l, "dc"))
+    lines = netlist_with(netlist_text, "amplify", lambda l: break_summing_gates(l, "dc"))
     [(offsets, output)] = dc_sweep(root, "dc_coarse", header, lines, code, [(-5e-3, 5e-3, 5e-6)])
     sweeps = []
     for target in (0.0, 0.5, -0.5):
@@ -280,32 +446,55 @@ def loop_bench(root, header, netlist_path):
         freq, loop, _, _ = differential_loop(root, header, netlist_text, code)
         margins[f"code{code}"], crossings[code] = measure.phase_margin(freq, loop)
     cm_margins = {}
-    for config in ("sampling", "amplify"):
-        freq, loop = common_mode_loop(root, header, netlist_text, config, 3)
-        cm_margins[config], _ = measure.phase_margin(freq, loop)
+    for name, config, decision in cm_configurations():
+        freq, loop = common_mode_loop(root, header, netlist_text, name, config, decision)
+        cm_margins[name], _ = measure.phase_margin(freq, loop)
     worst_code, worst_margin = measure.worst(margins, key=min)
     worst_cm, worst_cm_margin = measure.worst(cm_margins, key=min)
     gain = dc_gain(root, header, netlist_text, 3)
     for name, value in margins.items():
         print(f"{name}: {value:.1f} deg at {crossings[int(name[4:])] / 1e6:.1f} MHz", file=sys.stderr)
     for name, value in cm_margins.items():
-        print(f"{name}: {value:.1f} deg", file=sys.stderr)
-    print(f"worst {worst_code}, {worst_cm}", file=sys.stderr)
+        print(f"cm {name}: {value:.1f} deg", file=sys.stderr)
+    print(f"worst {worst_code}, cm {worst_cm}", file=sys.stderr)
     print(f"phase_margin_deg = {worst_margin:.2f}")
     print(f"cm_phase_margin_deg = {worst_cm_margin:.2f}")
     print(f"dc_gain_db = {gain:.2f}")
     print(f"unity_mhz = {crossings[int(worst_code[4:])] / 1e6:.1f}")
 
 
-def summing_wire(netlist_text):
-    lines = logical_lines(netlist_text)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE value such as 20f, 1.5e-14 or 3.2fF."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?",
+                         text.strip().lower())
+    if not found:
+        raise measure.MeasureError(f"netlist: unreadable value {text}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def summing_wire(lines):
+    """Wiring capacitance on sump: cparasitic loads in the schematic, C elements when extracted."""
     start, end = subckt_span(lines, "mdac")
     total = 0.0
     for line in lines[start + 1:end]:
-        nodes, model = nodes_and_model(line)
-        match = re.search(r"\bc=([0-9.]+)f", line)
-        if model == "cparasitic" and "sump" in nodes and match:
-            total += float(match.group(1)) * 1e-15
+        parsed = element(line)
+        if parsed is None:
+            continue
+        tokens, positions, model = parsed
+        nodes = [tokens[k].lower() for k in positions]
+        if "sump" not in nodes or nodes.count("sump") > 1:
+            continue
+        if model == "c":
+            total += spice_number(tokens[3])
+        elif model == "cparasitic":
+            values = [token.split("=", 1)[1] for token in tokens if token.lower().startswith("c=")]
+            if len(values) != 1:
+                raise measure.MeasureError(f"netlist: {tokens[0]} has no c=")
+            total += spice_number(values[0])
     return total
 
 
@@ -326,7 +515,7 @@ echo "noise total $&onoise_total"
 
     freq, _, _, input_cap = differential_loop(root, header, netlist_text, 3)
     at = min(range(len(freq)), key=lambda k: abs(freq[k] - 1e6))
-    parasitic = input_cap[at] + summing_wire(netlist_text)
+    parasitic = input_cap[at] + summing_wire(flat_lines(netlist_text))
     sampled = 4 * CAP_UNIT
     kelvin = temperature + 273.15
     ktc = math.sqrt(2 * BOLTZMANN * kelvin * (sampled + parasitic)) / sampled

@@ -137,7 +137,7 @@ class Schedule:
 
 NEXT_STAGE = Path(__file__).resolve().parent / "next_stage.spice"
 
-FIXTURE = """.include {next_stage}
+FIXTURE = """{next_stage}
 
 * supplies and references through their source impedance
 Vdd    vdd     0  {{vdd}}
@@ -164,6 +164,7 @@ XLOAD outp outn ph2 ph2b ph2e ph1 vcmi vdd 0 next_stage
 """
 
 
-def fixture(code, next_stage=NEXT_STAGE):
+def fixture(code, next_stage=None):
+    """Sources, MDAC and load for trim code; next_stage replaces the load's own text."""
     bits = {f"trim{bit}": ("{vdd}" if code >> bit & 1 else "0") for bit in range(3)}
-    return FIXTURE.format(next_stage=next_stage, **bits)
+    return FIXTURE.format(next_stage=next_stage or NEXT_STAGE.read_text(), **bits)

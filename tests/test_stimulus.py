@@ -44,3 +44,11 @@ def test_schedule_keeps_phases_apart():
     for before, after in zip(schedule.cycles, schedule.cycles[1:]):
         assert after["ph1_rise"] > before["ph2_fall"]
     assert schedule.cycles[-1]["code"] == 2
+
+
+def test_fixture_carries_the_load_with_its_probe_and_the_code():
+    text = mdacbench.fixture(3)
+    assert ".subckt next_stage" in text and "Bheld held" in text
+    assert "Vtrim0 trim0 0 {vdd}" in text and "Vtrim1 trim1 0 {vdd}" in text
+    assert "Vtrim2 trim2 0 0" in text
+    assert mdacbench.fixture(4, "* held load\n").startswith("* held load")
