@@ -34,7 +34,11 @@ def settling_steps():
     return steps
 
 
-SEARCH_STEPS = [("fs_up", -FULL_SCALE, FULL_SCALE), ("d+0hi", -FULL_SCALE, OFFSET)]
+# The short search runs take the steps that set the worst at every corner of
+# the repaired MDAC: the full-scale step and the entries from the far side
+# into the outer regions and into the middle.
+SEARCH_NAMES = ("fs_up", "d-3hi", "d+0lo", "d+2lo")
+SEARCH_STEPS = [step for step in settling_steps() if step[0] in SEARCH_NAMES]
 
 SETTLING_COLUMNS = {"residue": "v(outp)-v(outn)"}
 GAIN_COLUMNS = {

@@ -33,7 +33,7 @@ xmsun   sug   vdd   vss   vss   sg13_lv_nmos w=0.5u l=20u  ng=1  $ about 1 uA, h
 * PMOS cascode gate hangs from the tail node, so the input pair keeps about
 * 0.2 V (5 uA in 44 kohm) while the tail level moves with the corner
 xrpc    tail  pcs   vss         rppd         w=0.5u l=85u        $ 44 kohm
-xmpcd   vbpc  vbpc  pcs   vdd   sg13_lv_pmos w=13.2u l=0.35u ng=2 $ same density as the PMOS cascodes
+xmpcd   vbpc  vbpc  pcs   vdd   sg13_lv_pmos w=16.4u l=0.35u ng=2 $ same density as the PMOS cascodes
 xmpcs   vbpc  ibias vss   vss   sg13_lv_nmos w=20u  l=4u   ng=4  $ 5 uA
 
 * ------------------------------------------------------------------------------
@@ -44,16 +44,16 @@ xmtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=36  $ 90 uA: 2 x 30
 
 * input pair, bulk on vdd: the body effect lifts the tail level and gives
 * the cascodes below room at the fast corner
-xmip    d1p   inp   tail  vdd   sg13_lv_pmos w=30u  l=0.3u ng=6  $ 1 uA/um, input cap about 55 fF
-xmin    d1n   inn   tail  vdd   sg13_lv_pmos w=30u  l=0.3u ng=6  $ as xmip
+xmip    d1p   inp   tail  vdd   sg13_lv_pmos w=35u  l=0.35u ng=7 $ 0.8 uA/um, L above minimum for gain, input cap about 70 fF
+xmin    d1n   inn   tail  vdd   sg13_lv_pmos w=35u  l=0.35u ng=7 $ as xmip
 
 * The CMFB steers part of the tail current to ground. Steering is the only
 * place in stage 1 where a rising control voltage raises the stage 1 output,
 * which the loop sign through the inverting second stage needs.
 xmst    vss   cmfb  tail  vdd   sg13_lv_pmos w=15u  l=0.3u ng=3  $ 0.6 x input pair, about 25 uA at cmfb = vcmi
 
-xmpcp   o1p   vbpc  d1p   vdd   sg13_lv_pmos w=80u  l=0.35u ng=16 $ wide for a low saturation voltage at ss_hot, short for its source pole
-xmpcn   o1n   vbpc  d1n   vdd   sg13_lv_pmos w=80u  l=0.35u ng=16 $ as xmpcp
+xmpcp   o1p   vbpc  d1p   vdd   sg13_lv_pmos w=100u l=0.35u ng=20 $ wide for a low saturation voltage at ss_hot, short for its source pole
+xmpcn   o1n   vbpc  d1n   vdd   sg13_lv_pmos w=100u l=0.35u ng=20 $ as xmpcp
 
 xmncp   o1p   vbnc  s1p   vss   sg13_lv_nmos w=120u l=4u   ng=24 $ long for gain, wide for room at ff_hot where o1 is lowest
 xmncn   o1n   vbnc  s1n   vss   sg13_lv_nmos w=120u l=4u   ng=24 $ as xmncp
@@ -92,17 +92,17 @@ xmeqp   outp  ph1b  outn  vdd   sg13_lv_pmos w=8u   l=0.3u ng=2  $ output TG, ca
 xcsp    outp  cmfb              cap_cmim     w=5.8u l=5.8u       $ 50 fF, small load on the outputs
 xcsn    outn  cmfb              cap_cmim     w=5.8u l=5.8u       $ as xcsp
 
-* The refresh caps come as a 13:20 pair, one charged to vcm and one emptied
-* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 13/33 of
-* vcm (0.236 V), so cmfb settles near vcmi with no internal reference. The
+* The refresh caps come as a 15:18 pair, one charged to vcm and one emptied
+* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 15/33 of
+* vcm (0.273 V), so cmfb settles near vcmi with no internal reference. The
 * level follows the steering threshold over corners, and this ratio centres
-* the output common mode between 0.56 V at ff_hot and 0.63 V at ss_cold.
+* the output common mode on vcm at tt.
 * They total about four times the sense caps, so four fifths of the error goes
 * each cycle after power-up; they load the outputs only while these are shorted.
-xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=13  $ 13 units of 6.3 fF
-xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=13  $ as xcrtp
-xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=20  $ 20 units of 6.3 fF
-xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=20  $ as xcetp
+xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=15  $ 15 units of 6.3 fF
+xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=15  $ as xcrtp
+xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=18  $ 18 units of 6.3 fF
+xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=18  $ as xcetp
 
 * ph2: charge and empty
 xmr1n   rtp   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ small, 60 fF settles in well under 1 ns

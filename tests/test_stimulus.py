@@ -52,3 +52,10 @@ def test_fixture_carries_the_load_with_its_probe_and_the_code():
     assert "Vtrim0 trim0 0 {vdd}" in text and "Vtrim1 trim1 0 {vdd}" in text
     assert "Vtrim2 trim2 0 0" in text
     assert mdacbench.fixture(4, "* held load\n").startswith("* held load")
+
+
+def test_search_steps_are_settling_steps_with_the_full_scale_step():
+    names = [name for name, _, _ in residue.settling_steps()]
+    assert [name for name, _, _ in residue.SEARCH_STEPS] == [name for name in names if name in residue.SEARCH_NAMES]
+    assert len(residue.SEARCH_STEPS) == len(residue.SEARCH_NAMES)
+    assert "fs_up" in residue.SEARCH_NAMES
