@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: all stage test unit signoff pending trim-sweep plots clean
+.PHONY: all stage test unit signoff pending trim-sweep tracking crossings mismatch-residue plots clean
 
 # ---------------------------------------------------------------- use
 all: stage
@@ -33,16 +33,48 @@ pending:
 SWEEP_CORNERS ?= tt ss_cold ss_hot ff_hot
 SWEEP_CODES   ?= 0,1,2,3,4,5,6,7
 
-# Every corner runs even when one fails, and the target fails at the end.
+# The corners run side by side, two cores each. Every corner runs even when
+# one fails, and the target fails at the end.
 trim-sweep:
-	@status=0; \
+	@mkdir -p build
+	@status=0; pids=""; \
 	for corner in $(SWEEP_CORNERS); do \
 	    echo "== trim sweep at $$corner, codes $(SWEEP_CODES)"; \
-	    signoff sim benches/trim_sweep.toml trim_sweep --corner $$corner -j 2 \
-	        -D codes=$(SWEEP_CODES) --out build/trim_sweep/$$corner || status=1; \
-	    cat runs/trim_sweep_$$corner.csv || status=1; \
+	    signoff sim benches/trim_sweep.toml trim_sweep --corner $$corner --schematic -j 2 \
+	        -D codes=$(SWEEP_CODES) --out build/trim_sweep/$$corner > build/trim_sweep_$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SWEEP_CORNERS); do cat runs/trim_sweep_$$corner.csv || status=1; done; \
 	exit $$status
+
+# ---------------------------------------------------------------- recorded runs
+TRACK_CODE ?= 3
+
+tracking:
+	@mkdir -p build/tracking; status=0; pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/tracking.toml tracking --corner $$corner --schematic -j 2 \
+	        -D frozen=$(TRACK_CODE) --out build/tracking/$$corner > build/tracking/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/record.py runs/k_tracking.csv "k tracking with the tt code frozen, make tracking" \
+	    $(foreach corner,$(SWEEP_CORNERS),build/tracking/$(corner)) || status=1; \
+	cat runs/k_tracking.csv; exit $$status
+
+crossings:
+	signoff sim benches/crossings.toml loop thresholds stage --corner ff_hot_low,ff_wcs,ss_bcs \
+	    -j $(JOBS) --out build/crossings; \
+	status=$$?; \
+	$(PYTHON) benches/record.py runs/crossings.csv "block benches at the crossings, make crossings" build/crossings \
+	    && cat runs/crossings.csv && exit $$status
+
+mismatch-residue:
+	signoff sim benches/mismatch.toml residue --corner tt --samples 2 -j 4 --out build/mismatch; \
+	status=$$?; \
+	$(PYTHON) benches/record.py runs/mismatch_residue.csv "residue on mismatch samples, make mismatch-residue" build/mismatch \
+	    && cat runs/mismatch_residue.csv && exit $$status
 
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt

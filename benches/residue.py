@@ -14,7 +14,7 @@ import ngspice  # noqa: E402
 from mdacbench import AMPLIFY, EARLY, VR, Schedule, fixture, warmup  # noqa: E402
 
 STRETCH = 400e-9       # amplify phase for the settling figure
-SEARCH_STRETCH = 150e-9
+SEARCH_STRETCH = 80e-9  # settled to 1e-6 by then at a 4.5 ns closed-loop time constant
 BAND = 1e-3            # 0.1% of final value
 FULL_SCALE = 0.5
 HELD_READ = 0.1e-9     # before ph2 falls, after ph2e has fallen
@@ -116,6 +116,13 @@ def settling_figures(folder, schedule, measured, steps):
     return figures
 
 
+def start_levels(folder, schedule, measured, steps):
+    """Residue at each ph2 rise, after the outputs ran open loop through the non-overlap gap."""
+    data = waveforms(folder, SETTLING_COLUMNS)
+    return {name: measure.sample(data["time"], data["residue"], schedule.cycles[index]["ph2_rise"])
+            for index, (name, _, _) in zip(measured, steps)}
+
+
 def gain_job(folder, header, netlist, code):
     """Warm-up, one unread pair at D = 0, then a low and a high input in each forced region."""
     cycles = warmup() + [(-GAIN_SPAN, AMPLIFY, 0), (GAIN_SPAN, AMPLIFY, 0)]
@@ -177,8 +184,11 @@ def search(root, header, netlist):
             for job, (code, schedule, measured) in zip(jobs, plans)}
 
 
-def corner_settling(root, header, netlist, code, steps=None, runs=4):
-    """Every settling step at this corner, the steps shared among a few runs."""
+def corner_settling(root, header, netlist, code, steps=None, runs=4, starts=None):
+    """Every settling step at this corner, the steps shared among a few runs.
+
+    Where starts is a dictionary, the residue at each ph2 rise goes into it.
+    """
     steps = steps or settling_steps()
     jobs, plans = [], []
     for index in range(runs):
@@ -191,6 +201,8 @@ def corner_settling(root, header, netlist, code, steps=None, runs=4):
     figures = {}
     for job, (schedule, measured, chosen) in zip(jobs, plans):
         figures.update(settling_figures(job[0], schedule, measured, chosen))
+        if starts is not None:
+            starts.update(start_levels(job[0], schedule, measured, chosen))
     return figures
 
 
@@ -212,7 +224,9 @@ def main():
     searched = search(root, ngspice.search_header(header), netlist)
     code, _ = measure.worst(searched.items(), key=min)
 
-    figures = corner_settling(root, header, netlist, code)
+    starts = {}
+    figures = corner_settling(root, header, netlist, code, starts=starts)
+    start_name, start_level = measure.worst({name: abs(value) for name, value in starts.items()})
     worst_name, worst_value = measure.worst(figures)
     job, schedule, reads = gain_job(root / "gain", header, netlist, code)
     ngspice.run(*job)
@@ -229,9 +243,11 @@ def main():
               f"output cm {reading['outcm']:.4f} V, summing cm {reading['sumcm']:.4f} V", file=sys.stderr)
     for decision, value in gain_errors.items():
         print(f"gain error D {decision:+d}: {value:.4f} %", file=sys.stderr)
-    print(f"worst step {worst_name}, worst gain region D {worst_region:+d}", file=sys.stderr)
+    print(f"worst step {worst_name}, worst gain region D {worst_region:+d}, "
+          f"largest residue at ph2 rise {start_name}", file=sys.stderr)
     print(f"trim_code = {code}")
     print(f"settling_ns = {worst_value:.3f}")
+    print(f"amplify_start_mv = {start_level * 1e3:.2f}")
     print(f"gain_error_pct = {gain_error:.4f}")
     for decision, value in gain_errors.items():
         print(f"gain_error_{region_name(decision)}_pct = {value:.4f}")

@@ -103,7 +103,6 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--frozen", type=int, required=True, help="production code picked at tt")
     parser.add_argument("--sweep", required=True, help="trim sweep CSV of this corner")
-    parser.add_argument("--out", required=True, help="CSV row written for this corner")
     arguments = parser.parse_args()
     if not 0 <= arguments.frozen <= 7:
         raise SystemExit("--frozen must be a code from 0 to 7")
@@ -119,22 +118,17 @@ def main():
     searched = residue.search(root, ngspice.search_header(header), netlist)
     own, _ = measure.worst(searched.items(), key=min)
 
-    row = dict(corner=env["corner"], frozen_code=arguments.frozen, own_code=own, best_code=best,
-               rf_frozen_kohm=rf[arguments.frozen] / 1e3, rf_own_kohm=rf[own] / 1e3,
-               rf_opt_kohm=rf_opt / 1e3, k_frozen=rf[arguments.frozen] / rf_opt, k_own=rf[own] / rf_opt,
-               settling_frozen_ns=settling.get(arguments.frozen, float("nan")),
-               settling_own_ns=settling.get(own, float("nan")))
-    with open(arguments.out, "w", newline="") as handle:
-        handle.write("# k tracking at one corner, made by benches/tracking.py (make tracking)\n")
-        writer = csv.DictWriter(handle, fieldnames=list(row))
-        writer.writeheader()
-        writer.writerow({key: f"{value:.4g}" if isinstance(value, float) else value for key, value in row.items()})
     for code in CODES:
-        print(f"code {code}: r_f {rf[code] / 1e3:.3f} kohm", file=sys.stderr)
-    print(f"k_frozen = {row['k_frozen']:.3f}")
-    print(f"k_own = {row['k_own']:.3f}")
+        print(f"code {code}: r_f {rf[code] / 1e3:.3f} kohm, settling "
+              f"{settling.get(code, float('nan')):.2f} ns", file=sys.stderr)
+    print(f"frozen_code = {arguments.frozen}")
     print(f"own_code = {own}")
+    print(f"best_code = {best}")
+    print(f"rf_frozen_kohm = {rf[arguments.frozen] / 1e3:.3f}")
+    print(f"rf_own_kohm = {rf[own] / 1e3:.3f}")
     print(f"rf_opt_kohm = {rf_opt / 1e3:.3f}")
+    print(f"k_frozen = {rf[arguments.frozen] / rf_opt:.3f}")
+    print(f"k_own = {rf[own] / rf_opt:.3f}")
 
 
 if __name__ == "__main__":

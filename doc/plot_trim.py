@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# plot_trim.py : settling against trim code, from the recorded sweep
+# plot_trim.py : settling against trim code at every corner, from the sweeps
 # ------------------------------------------------------------------------------
+import argparse
 import csv
-import sys
-from pathlib import Path
 
 import matplotlib
 
@@ -12,27 +11,44 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(source, target):
-    with open(source) as handle:
-        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+def read(path):
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     good = [row for row in rows if row["status"] == "ok"]
-    if len(good) != len(rows) or not good:
-        raise SystemExit(f"{source}: {len(rows) - len(good)} codes failed, nothing plotted")
-    codes = [int(row["code"]) for row in good]
+    if not good:
+        raise SystemExit(f"{path}: no code settled, nothing plotted")
+    return good, len(rows) - len(good)
 
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    axes.plot(codes, [float(row["settling_ns"]) for row in good], "o-", label="worst of 16 steps")
-    axes.plot(codes, [float(row["fs_up_ns"]) for row in good], "s--", label="full-scale step")
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("target")
+    parser.add_argument("sweeps", nargs="+", help="CORNER=runs/trim_sweep_CORNER.csv, with the picked code as CORNER:CODE=...")
+    parser.add_argument("--title", default="MDAC settling against trim code")
+    arguments = parser.parse_args()
+
+    figure, axes = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    for item in arguments.sweeps:
+        label, path = item.split("=", 1)
+        corner, _, picked = label.partition(":")
+        rows, failed = read(path)
+        codes = [int(row["code"]) for row in rows]
+        worst = [float(row["settling_ns"]) for row in rows]
+        line, = axes.plot(codes, worst, "o-", label=corner + (f" ({failed} failed)" if failed else ""))
+        if picked:
+            code = int(picked)
+            if code in codes:
+                axes.plot([code], [worst[codes.index(code)]], "*", markersize=14, color=line.get_color())
     axes.axhline(40, color="grey", linewidth=0.8)
     axes.set_xlabel("trim code (r_f falls with code)")
-    axes.set_ylabel("settling to 0.1% (ns)")
-    axes.set_title("MDAC settling, schematic, tt", fontsize=10)
+    axes.set_ylabel("worst-step settling to 0.1% (ns)")
+    axes.set_title(arguments.title, fontsize=9)
     axes.set_ylim(0, 45)
-    axes.legend(fontsize=8, loc="lower right")
+    axes.legend(fontsize=8, loc="lower right", title="star: picked code", title_fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(target)
+    figure.savefig(arguments.target)
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]), Path(sys.argv[2]))
+    main()

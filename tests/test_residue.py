@@ -129,3 +129,37 @@ def test_sweep_records_every_code_and_its_failure(tmp_path, monkeypatch):
     assert lines[1].startswith("code,settling_ns,worst_step,fs_up_ns")
     assert lines[2].startswith("3,18.000,d+1hi,13.000") and lines[2].endswith(",ok")
     assert lines[3].startswith("5,,,") and "failed: timestep too small" in lines[3]
+
+
+# ---------------------------------------------------------------- start of amplify
+
+def write_settling_run(folder, schedule, level_at_rise):
+    """out.dat of a run whose residue ramps to level_at_rise[step] at each ph2 rise and holds."""
+    rows, time = [], 0.0
+    cycles = schedule.cycles
+    while time <= schedule.stop:
+        value = 0.0
+        for index, level in level_at_rise.items():
+            rise = cycles[index]["ph1_fall"]
+            if rise <= time <= cycles[index]["ph2_fall"]:
+                value = level * min(1.0, (time - rise) / (cycles[index]["ph2_rise"] - rise))
+        rows.append(f"{time:.15e} {value:.15e}")
+        time += 0.1e-9
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "out.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_start_levels_read_each_step_at_its_ph2_rise(tmp_path):
+    steps = [step for step in residue.settling_steps() if step[0] in ("fs_up", "d-3hi")]
+    _, schedule, measured = residue.settling_job(tmp_path, "", "unused.spice", 3, steps, residue.SEARCH_STRETCH)
+    write_settling_run(tmp_path, schedule, {measured[0]: 0.012, measured[1]: -0.030})
+    levels = residue.start_levels(tmp_path, schedule, measured, steps)
+    assert levels["fs_up"] == pytest.approx(0.012, abs=2e-4)
+    assert levels["d-3hi"] == pytest.approx(-0.030, abs=2e-4)
+
+
+def test_start_levels_of_a_missing_run_fail(tmp_path):
+    steps = residue.SEARCH_STEPS
+    _, schedule, measured = residue.settling_job(tmp_path, "", "unused.spice", 3, steps, residue.SEARCH_STRETCH)
+    with pytest.raises(FileNotFoundError):
+        residue.start_levels(tmp_path, schedule, measured, steps)
