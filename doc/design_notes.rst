@@ -5,9 +5,13 @@ BUDSET Design Notes
 1. Design failures met
 ======================
 
-Each failure below was seen in a simulation of the first-cut circuits or
-benches. The cause and the fix are given for each. Figures are from the
-schematic at tt unless a corner is named.
+Each failure below was seen in a simulation of the circuits or benches. The
+cause and the fix are given for each. Figures are from the schematic at tt
+unless a corner is named. Sections 1.1 to 1.11 were met on the first cut,
+sections 1.12 onwards during the repairs of its review and the drawing of
+the MDAC core. Their figures come from ``signoff sim signoff/budset.toml
+BENCH --corner CORNER`` runs on the schematic with the wire loads of the time,
+unless another command is named.
 
 1.1 Phase margin of 52 degrees at code 0
 ----------------------------------------
@@ -130,3 +134,127 @@ benches.
 - ngspice leaves a port unconnected when one subcircuit instance repeats a
   node name on two ports (tp3 and tn2 share a ladder node), so the taps reach
   the ports through their own leads.
+
+1.12 Zero state floating in common mode
+---------------------------------------
+
+The first zero state joined the P and N bottom plates through a transmission
+gate. Their common mode floated, so a step into D = 0 pulled the output
+common mode from 0.604 to 0.504 V and left a slow tail, and D = 0 settled in
+28.4 to 28.8 ns at every trim code. Each zero-state plate now goes to vcm
+through its own gate and 3.2 kohm ballast, 4 kohm at tt like a DAC branch.
+The residue bench then gave 11.8 ns for both D = 0 steps at tt with the
+first-cut OTA, and 16.0 ns for the worst step.
+
+1.13 Gain error read in one region
+----------------------------------
+
+The gain error was first read with D forced to 0 alone and gave 0.209% at
+ss_hot, while the stage bench gave 0.087 LSB there. Both figures reproduce on
+the first-cut MDAC. The D = 0 figure held for that region only, because its
+floating zero-state plates let the output common mode fall to 0.518 V and the
+summing node to 0.279 V, which cut the OTA gain. With D forced to -1 or +1
+the same MDAC gave 0.123%, and with -3 or +3 it gave 0.105%. The stage's
+full-scale cycles are D = -3 and +3, where the reference term's error nearly
+cancels the gain error. The bench now takes the worst over D = -1, 0 and +1
+and prints both common modes at each read.
+
+1.14 A single slope hides gain error
+------------------------------------
+
+A least-squares line through residue + D VR against the input barely moves
+when the whole residue is scaled, and 0.2% reads as 0.029% on the stage
+stimulus. The stage figure is therefore one slope with an offset for each
+decision region.
+
+1.15 Time steps closer than wrdata prints
+-----------------------------------------
+
+At tt the residue bench stopped because two time steps near 1.4867 us were
+closer than the 8 digits that wrdata writes. The decks now set numdgt to 15.
+
+1.16 OTA gain at the hot corners
+--------------------------------
+
+The first-cut OTA gave 71.6 dB at ss_hot and 74.3 dB at ff_hot over
++/-0.25 V a side, against the 78 dB of the gain budget. Its stage 1 stacks
+five devices (tail, input, PMOS cascode, NMOS cascode, NMOS load), and an
+operating-point run at ss_hot left every one of them within 0.01 to 0.03 V of
+its saturation voltage. At ff_hot the stack had room to spare, but the
+first-stage output sits at the gate voltage of the stage-2 NMOS, 0.377 V
+there, which starved the two NMOS devices below it while the tail kept
+0.5 V. At +0.25 V a side the stage-2 PMOS load had 0.23 V at ss_hot and went
+linear.
+
+The stage-1 current was lowered from 38 to 29 uA a side and its devices were
+widened, so every device runs nearer weak inversion with a lower saturation
+voltage. The PMOS cascodes are 100 um wide, the NMOS cascodes 120 um at 4 um,
+and the input pair 35 um at 0.35 um. The stage-2 NMOS went from 1.5 to 1.2 um,
+which lowers the first-stage output where the PMOS stack is shortest
+(ss_hot), and the stage-2 PMOS load is 560 um at 0.7 um, so it stays saturated
+at 0.85 V out of 1.08 V. The loop bench then gave at least 78.4 dB at every
+corner.
+
+1.17 Start-up device left on at ff_hot
+--------------------------------------
+
+Doubling the diode of the PMOS master lowered the gate drive of the device
+that releases the start-up path. At ff_hot its current fell below that of the
+always-on pull-down, the start-up device stayed on, vbnc sat at 0.95 V, the
+NMOS cascodes went linear and the DC gain read 58 dB. The release device was
+widened, and later widened again to 24 um, which brought the start-up bench
+at ss_cold from 4 to 3 cycles.
+
+1.18 Slower settling after the gain repair
+------------------------------------------
+
+With the gain repaired, the loop crossed over at the same 45 MHz as before,
+yet the worst step took 26 ns at tt instead of 16 ns. The step response
+showed a slew-limited first part, because the slew current of stage 1 had
+fallen from 76 to 58 uA, and a slow tail from a 6.8 kohm nulling resistor,
+whose left-half-plane zero near the loop crossover formed a doublet. The
+nulling resistor went to 5.7 kohm, stage 2 to 450 uA to lift its pole, and
+the Miller capacitors from 294 to 254 fF for a crossover near 42 MHz. The
+worst step then settled in 16.4 ns at tt and 25.8 ns at ss_hot.
+
+1.19 Wire loads far above the estimates
+---------------------------------------
+
+The first drawing of the MDAC core was extracted (``signoff extract
+signoff/mdac.toml mdac``) while the OTA was being redesigned. It gave about
+95 fF on each output, 57 fF on each first-stage output, 39 and 27 fF on the
+summing nodes and 34 to 41 fF on the bottom plates, against estimates of 26,
+3, 23 and 5 fF. With those loads the phase margin at ff_hot fell by about
+4.5 degrees. The schematic estimates were raised to the extracted totals
+before the OTA sizes were settled, so the schematic and the drawn core see
+nearly the same loads.
+
+1.20 Phase margin at the top trim codes
+---------------------------------------
+
+Above r_f = m r_s the feedback network puts a pole below its zero, and at
+code 0 it costs about 10 degrees at the loop crossover. The trim picks the
+code with the least worst-step settling, and that optimum lies where the
+whole loop has about 66 degrees at every process. The codes above it, which
+the range must hold so that the optimum is an inner code at every process,
+therefore have less. The loop bench gives 62.2 to 65 degrees at code 0 and 70
+to 74 degrees at code 7 on the schematic. The spec's 60 degrees holds at
+every code, and the 66 degree budget holds from code 2 down at every corner.
+Raising the OTA's own margin moves the optimum to a higher r_f and leaves the
+top code where it was, so the shortfall is listed as open.
+
+1.21 Output common mode after the OTA change
+--------------------------------------------
+
+With the new stage 1 the switched-capacitor CMFB set the output common mode
+to 0.556 V at tt. A 15:18 refresh pair gave 0.606 to 0.645 V over the
+corners. The 14:19 pair centres it between about 0.59 and 0.63 V.
+
+1.22 Trim search on the wrong steps
+-----------------------------------
+
+The first search used the full-scale step and a step into D = 0. With the
+zero state repaired the worst steps are the entries from the far side into
+the outer regions, and the search on the old pair picked code 2 at tt where
+the worst step favoured code 3. The search now uses the full-scale step and
+the steps into D = -3, 0 and +2, on an 80 ns amplify phase.

@@ -131,3 +131,74 @@ specification, and each case was then checked against the circuits.
      - Each D region is entered at D VR/4 +/- 50 mV, where the residue is
        about +/-0.2 V. The settling measurement refuses a final value of zero.
      - ``residue.settling_ns``, measurement tests
+
+2. Review of the first cut
+==========================
+
+The first-cut circuits were reviewed at four corners on the schematic. The
+six faults below were found, and each was repaired before the MDAC core was
+drawn. The figures of the last column come from the commands named in
+section 1.2 of the design notes and in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - The zero state joined the P and N bottom plates, so their common mode
+       floated. A step into D = 0 settled in 28.4 to 28.8 ns at every trim
+       code at tt, so the worst step ignored the trim and the search picked
+       an arbitrary code.
+     - blocks the technique
+     - Each zero-state plate goes to vcm through its own transmission gate
+       and 3.2 kohm ballast, 4 kohm at tt like a DAC branch. D = 0 then
+       settled in 11.8 ns at tt with the first-cut OTA.
+     - ``residue.settling_ns`` step log at every corner; trim sweeps at every
+       corner (``runs/trim_sweep_*.csv``)
+   * - D2
+     - The trim range sat below the measured optimum, so the search picked
+       an end code, and the single-stage optimum formula gave 1.6 to 2.1
+       times the measured value.
+     - blocks the technique
+     - The range runs from 9.3 to 4.6 kohm at tt in steps of about 10%. The
+       search picks code 3 at the tt and ss processes and code 4 at the ff
+       process, each an inner code with a minimum on both sides.
+     - trim sweeps at every corner; ``make tracking``
+       (``runs/k_tracking.csv``)
+   * - D3
+     - The gain error was read with D forced to 0 alone, in the floating zero
+       state (0.209% at ss_hot), while the stage bench read 0.087 LSB there.
+     - bench is wrong
+     - Both figures were right for what they read. The D = 0 figure held for
+       that region only, where the floating plates pulled the output common
+       mode to 0.518 V. The gain error is now the worst over D forced to -1,
+       0 and +1, and the bench prints both common modes at each read. The
+       stage bench prints its own slope figure.
+     - ``residue.gain_error_pct``; ``stage.stage_gain_error_pct``
+   * - D4
+     - The common-mode margin was read with the selects of one decision.
+     - bench is wrong
+     - The margin is the worst over D = -3 to +3 in amplify and the sampling
+       phase.
+     - ``loop.cm_phase_margin_deg``
+   * - D5
+     - The outer comparators' thresholds moved about 1 mV per mV of input
+       common mode.
+     - erodes margin
+     - A comparator front end with tailed input pairs. The thresholds bench
+       takes the worst over input common mode 0.57, 0.60 and 0.63 V.
+     - ``thresholds.threshold_error_mv`` on 20 samples
+   * - D6
+     - Phase margin 64.5 deg at ff_hot, DC gain 71.6 dB at ss_hot.
+     - erodes margin
+     - The OTA was redesigned for 78 dB over +/-0.25 V a side at every corner
+       (section 1.16 of the design notes). The margin of 66 deg holds at the
+       lower trim codes but not at the top ones, for the reason in section
+       1.20 of the design notes, and that shortfall is listed as open.
+     - ``loop.phase_margin_deg`` and ``loop.dc_gain_db`` at every corner, on
+       the schematic and on the extracted MDAC
