@@ -23,6 +23,7 @@ import ngspice  # noqa: E402
 from mdacbench import NEXT_STAGE, fixture, selects  # noqa: E402
 
 SERVO_LEVEL = 0.35        # CMFB node near vcmi, where its refresh caps put it
+SERVO_TARGET = 0.6        # output common mode, vcm
 CONTROL = "xota_cmfb"
 SUMMING = ("sump", "sumn")
 OUTPUTS = ("outp", "outn")
@@ -332,6 +333,9 @@ def ac_deck(title, header, lines, code, config, extra="", decision=3):
 * 1 Tohm on every node helps the operating point converge; it is far below
 * every impedance of the loop above 100 kHz
 .option method=gear reltol=1e-4 rshunt=1e12
+* The servo also holds with both outputs at vdd and the CMFB node above the
+* rail, so the operating point starts from the intended levels
+.nodeset v(outp)={SERVO_TARGET} v(outn)={SERVO_TARGET} v(xdut.{CONTROL})={SERVO_LEVEL}
 .ac {FREQUENCIES}
 .control
 run
@@ -402,16 +406,21 @@ def common_mode_loop(root, header, netlist_text, name, config, decision):
 
 
 def dc_sweep(root, name, header, lines, code, sweeps):
-    """Differential output against OTA input offset (twice the source value) for each sweep."""
-    commands = []
+    """Differential output against OTA input offset (twice the source value) for each sweep.
+
+    Each sweep is a run of its own. A sweep that starts from where the last
+    one ended can land on the servo's second operating point, with both
+    outputs at vdd.
+    """
+    jobs = []
     for index, (low, high, step) in enumerate(sweeps):
-        commands += [f"dc v.xdut.vinj {low:.4e} {high:.4e} {step:.4e}",
-                     "let vo = v(outp)-v(outn)", "set wr_singlescale", f"wrdata sweep{index}.dat vo"]
-    text = ac_deck(f"OTA DC transfer, code {code}", header, lines, code, "amplify", "\n".join(commands))
-    folder = ngspice.run(root / name, "dc", text.replace(f".ac {FREQUENCIES}\n", ""))
+        commands = [f"dc v.xdut.vinj {low:.4e} {high:.4e} {step:.4e}",
+                    "let vo = v(outp)-v(outn)", "set wr_singlescale", "wrdata sweep.dat vo"]
+        text = ac_deck(f"OTA DC transfer, code {code}", header, lines, code, "amplify", "\n".join(commands))
+        jobs.append((root / name / f"sweep{index}", "dc", text.replace(f".ac {FREQUENCIES}\n", "")))
     results = []
-    for index in range(len(sweeps)):
-        rows = measure.read_columns(folder / f"sweep{index}.dat", 2)
+    for folder in ngspice.run_all(jobs, workers=min(3, len(jobs))):
+        rows = measure.read_columns(folder / "sweep.dat", 2)
         results.append(([2 * row[0] for row in rows], [row[1] for row in rows]))
     return results
 

@@ -27,7 +27,7 @@ xrbnc   rbnc  vss   vss         rppd         w=0.5u l=35u        $ 18 kohm
 * vbnc and vbp need each other. xmsu charges vbnc and its 10 pF of cascode
 * gates until vbp carries current, then xmsup lifts its gate to vdd.
 xmsu    vbnc  sug   vdd   vdd   sg13_lv_pmos w=2u   l=0.5u ng=1  $ tens of uA while the bias is off
-xmsup   sug   vbp   vdd   vdd   sg13_lv_pmos w=24u  l=0.5u ng=6  $ outpulls xmsun as soon as vbp conducts, even at ss_cold
+xmsup   sug   vbp   vdd   vdd   sg13_lv_pmos w=12u  l=0.5u ng=3  $ releases once the master carries 30% of its current
 xmsun   sug   vdd   vss   vss   sg13_lv_nmos w=0.5u l=20u  ng=1  $ about 1 uA, holds sug low until then
 
 * PMOS cascode gate hangs from the tail node, so the input pair keeps about

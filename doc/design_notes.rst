@@ -195,15 +195,21 @@ which lowers the first-stage output where the PMOS stack is shortest
 at 0.85 V out of 1.08 V. The loop bench then gave at least 78.4 dB at every
 corner.
 
-1.17 Start-up device left on at ff_hot
---------------------------------------
+1.17 Start-up release at the wrong strength
+------------------------------------------
 
 Doubling the diode of the PMOS master lowered the gate drive of the device
 that releases the start-up path. At ff_hot its current fell below that of the
 always-on pull-down, the start-up device stayed on, vbnc sat at 0.95 V, the
-NMOS cascodes went linear and the DC gain read 58 dB. The release device was
-widened, and later widened again to 24 um, which brought the start-up bench
-at ss_cold from 4 to 3 cycles.
+NMOS cascodes went linear and the DC gain read 58 dB. Widening the release
+device threefold (24 um) then brought the start-up bench at ss_cold from 4 to
+3 cycles, but the loop bench at ss_hot found a second operating point: with
+the bias loop at 1.6 uA instead of 9.6 uA, vbnc at 0.19 V and both outputs at
+vdd, the wide release device already outpulled the pull-down and held the
+start-up off. The release device is now 12 um, so it releases once the master
+carries about 30% of its current. From that low state an operating point
+seeded at every corner returns to the intended one, and the start-up bench
+gives 3 cycles at ss_cold.
 
 1.18 Slower settling after the gain repair
 ------------------------------------------
@@ -250,7 +256,16 @@ With the new stage 1 the switched-capacitor CMFB set the output common mode
 to 0.556 V at tt. A 15:18 refresh pair gave 0.606 to 0.645 V over the
 corners. The 14:19 pair centres it between about 0.59 and 0.63 V.
 
-1.22 Trim search on the wrong steps
+1.22 Loop bench on the servo's second operating point
+-----------------------------------------------------
+
+The DC servo that holds the CMFB node in the AC benches also holds with both
+outputs at vdd and the node above the rail. At ss_cold one code's operating
+point, and at ss_hot a DC sweep that started where the previous one ended,
+landed there and gave no loop gain. The AC decks now seed the operating point
+with the intended levels (.nodeset), and each DC sweep runs on its own.
+
+1.23 Trim search on the wrong steps
 -----------------------------------
 
 The first search used the full-scale step and a step into D = 0. With the

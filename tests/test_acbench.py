@@ -189,3 +189,8 @@ def test_slope_at_targets_and_refuses_unreached():
     assert acbench.slope_at(offsets, output, 0.5) == pytest.approx(8000.0)
     with pytest.raises(measure.MeasureError):
         acbench.slope_at(offsets, output, 0.9)
+
+
+def test_deck_starts_the_servo_at_its_intended_levels():
+    deck = acbench.ac_deck("t", "* header", [".subckt mdac a", ".ends mdac"], 3, "amplify")
+    assert ".nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xota_cmfb)=0.35" in deck
