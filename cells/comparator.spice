@@ -1,47 +1,62 @@
 * ------------------------------------------------------------------------------
-* comparator.spice : dynamic latch comparator, differential-difference input
+* comparator.spice : dynamic latch comparator, tailed crossed input pairs
 * ------------------------------------------------------------------------------
 
 .subckt comparator vdd vss inp inn refp refn clk outp outn
 
 * ------------------------------------------------------------------------------
-* Input stage
+* Bias
 * ------------------------------------------------------------------------------
-* Node xa collects the currents of inp and refn, node xb those of inn and
-* refp, so da falls first when (inp - inn) > (refp - refn). The clocked
-* switches sit above the input devices, so their sources stay at vss and no
-* tail node swings at the clock edge. The input devices still draw channel
-* charge from their gates on the rising clock, which subadc balances.
-xm1   xa    inp   vss   vss  sg13_lv_nmos  w=4u    l=1u    $ 4 um2 for the 10 mV sigma
-xm2   xb    inn   vss   vss  sg13_lv_nmos  w=4u    l=1u    $ 4 um2 for the 10 mV sigma
-xm3   xb    refp  vss   vss  sg13_lv_nmos  w=4u    l=1u    $ matches the input pair
-xm4   xa    refn  vss   vss  sg13_lv_nmos  w=4u    l=1u    $ matches the input pair
-xms1  da    clk   xa    vss  sg13_lv_nmos  w=4u    l=0.3u  $ evaluation switch
-xms2  db    clk   xb    vss  sg13_lv_nmos  w=4u    l=0.3u  $ evaluation switch
+* Each comparator makes its own tail bias, as the cell has no bias port.
+xrb   vdd   nb    vss  rppd  w=0.5u  l=335u                 $ about 170 kohm, 5 uA at tt
+xmb   nbs   nb    vss   vss  sg13_lv_nmos  w=4u    l=1u     $ half of a tail, 5 uA
+xmbc  nb    nb    nbs   vss  sg13_lv_nmos  w=16u   l=0.5u   $ half of a tail cascode
 
-* integration caps
-* da and db must fall slowly compared with the latch tail turning on. Without
-* these caps they reach vss first, and the gate-drain kick of xmi1 and xmi2
-* then sets the latch the wrong way.
-xcda  da    vss   cap_cmim      w=8.5u  l=8.5u  $ 108 fF, about 0.5 ns fall at tt
-xcdb  db    vss   cap_cmim      w=8.5u  l=8.5u  $ 108 fF, about 0.5 ns fall at tt
+* ------------------------------------------------------------------------------
+* Input pairs
+* ------------------------------------------------------------------------------
+* Pair a weighs inp against refp and pair b inn against refn, so at every
+* threshold both pairs sit near balance, and an input common-mode error reaches
+* both as the same small differential input. With equal tails their currents
+* cancel on xa and xb, so the threshold does not follow the common mode.
+xm1   xa    inp   sa    vss  sg13_lv_nmos  w=20u   l=1u     $ weak inversion, 20 um2 for offset
+xm2   xb    refp  sa    vss  sg13_lv_nmos  w=20u   l=1u     $ matches xm1
+xm3   xb    inn   sb    vss  sg13_lv_nmos  w=20u   l=1u     $ matches xm1
+xm4   xa    refn  sb    vss  sg13_lv_nmos  w=20u   l=1u     $ matches xm1
+
+* tails
+* On the outer comparators the two tail drains sit 0.3 V apart. A plain
+* 1 um tail then gave 15% more current on the high side and 12 mV of threshold
+* movement over the input common mode at ss_cold, so each tail is a
+* self-cascode.
+xmta  ta    nb    vss   vss  sg13_lv_nmos  w=8u    l=1u     $ 13 uA at tt
+xmtac sa    nb    ta    vss  sg13_lv_nmos  w=32u   l=0.5u   $ self-cascode, low saturation voltage
+xmtb  tb    nb    vss   vss  sg13_lv_nmos  w=8u    l=1u     $ 13 uA at tt
+xmtbc sb    nb    tb    vss  sg13_lv_nmos  w=32u   l=0.5u   $ self-cascode, low saturation voltage
+
+* cascodes
+* Gates at vdd hold xa and xb through most of the fall of da and db, which
+* keeps the drain swing off the input gates until the decision.
+xmca  da    vdd   xa    vss  sg13_lv_nmos  w=2u    l=0.5u   $ small, keeps da light
+xmcb  db    vdd   xb    vss  sg13_lv_nmos  w=2u    l=0.5u   $ small, keeps da light
 
 * precharge
-xmr1  da    clk   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  $ precharge within reset
-xmr2  db    clk   vdd   vdd  sg13_lv_pmos  w=1u    l=0.3u  $ precharge within reset
+xmr1  da    clk   vdd   vdd  sg13_lv_pmos  w=2u    l=0.3u   $ recharges da and xa within about 1.2 ns
+xmr2  db    clk   vdd   vdd  sg13_lv_pmos  w=2u    l=0.3u   $ recharges da and xa within about 1.2 ns
 
 * ------------------------------------------------------------------------------
 * Latch
 * ------------------------------------------------------------------------------
 * While da and db are high, xmi1 and xmi2 hold both latch nodes at vss. The
-* side whose input node falls first is released first and rises.
-xmi1  lp    da    vss   vss  sg13_lv_nmos  w=2u    l=0.5u  $ area, offset is divided only by stage one gain
-xmi2  ln    db    vss   vss  sg13_lv_nmos  w=2u    l=0.5u  $ area, offset is divided only by stage one gain
-xml1  lp    ln    vss   vss  sg13_lv_nmos  w=1u    l=0.5u  $ regeneration, area for offset
-xml2  ln    lp    vss   vss  sg13_lv_nmos  w=1u    l=0.5u  $ regeneration, area for offset
-xml3  lp    ln    tl    vdd  sg13_lv_pmos  w=2u    l=0.5u  $ regeneration, area for offset
-xml4  ln    lp    tl    vdd  sg13_lv_pmos  w=2u    l=0.5u  $ regeneration, area for offset
-xmtl  tl    clkb  vdd   vdd  sg13_lv_pmos  w=4u    l=0.3u  $ latch tail, off in reset
+* tails discharge da and db at a fixed rate, and the side that falls first
+* releases its latch node, which rises.
+xmi1  lp    da    vss   vss  sg13_lv_nmos  w=1u    l=0.5u   $ weaker raises offset, stronger slows ss_hot
+xmi2  ln    db    vss   vss  sg13_lv_nmos  w=1u    l=0.5u   $ weaker raises offset, stronger slows ss_hot
+xml1  lp    ln    vss   vss  sg13_lv_nmos  w=1u    l=0.5u   $ regeneration, area for offset
+xml2  ln    lp    vss   vss  sg13_lv_nmos  w=1u    l=0.5u   $ regeneration, area for offset
+xml3  lp    ln    tl    vdd  sg13_lv_pmos  w=3u    l=0.3u   $ regeneration, outpulls xmi
+xml4  ln    lp    tl    vdd  sg13_lv_pmos  w=3u    l=0.3u   $ regeneration, outpulls xmi
+xmtl  tl    clkb  vdd   vdd  sg13_lv_pmos  w=4u    l=0.3u   $ latch tail, off in reset
 
 * ------------------------------------------------------------------------------
 * Clock inverter

@@ -14,36 +14,18 @@
 xladder  refp refn tp5 tp4 tp3 tp2 tp1 tp0 tn5 tn4 tn3 tn2 tn1 tn0 vss  ladder
 
 * ------------------------------------------------------------------------------
-* Input resistors
-* ------------------------------------------------------------------------------
-* Every comparator draws a gate charge from its inputs and its taps when it
-* starts to evaluate. The ladder taps recover through kilohms, the driven input
-* through far less, and the difference reads as a threshold shift of several
-* tens of mV on the outer comparators. Each comparator therefore takes its input
-* through rppd of about the kickback impedance of its own taps, so both pairs
-* see the same disturbance. The lengths were set by nominal threshold runs.
-xrinp5  inp  inp5  vss  rppd  w=1u  l=10.5u   $ matches tap kickback impedance
-xrinn5  inn  inn5  vss  rppd  w=1u  l=10.5u   $ matches tap kickback impedance
-xrinp4  inp  inp4  vss  rppd  w=1u  l=18u     $ matches tap kickback impedance
-xrinn4  inn  inn4  vss  rppd  w=1u  l=18u     $ matches tap kickback impedance
-xrinp3  inp  inp3  vss  rppd  w=1u  l=24u     $ matches tap kickback impedance
-xrinn3  inn  inn3  vss  rppd  w=1u  l=24u     $ matches tap kickback impedance
-xrinp2  inp  inp2  vss  rppd  w=1u  l=24u     $ matches tap kickback impedance
-xrinn2  inn  inn2  vss  rppd  w=1u  l=24u     $ matches tap kickback impedance
-xrinp1  inp  inp1  vss  rppd  w=1u  l=18u     $ matches tap kickback impedance
-xrinn1  inn  inn1  vss  rppd  w=1u  l=18u     $ matches tap kickback impedance
-xrinp0  inp  inp0  vss  rppd  w=1u  l=10.5u   $ matches tap kickback impedance
-xrinn0  inn  inn0  vss  rppd  w=1u  l=10.5u   $ matches tap kickback impedance
-
-* ------------------------------------------------------------------------------
 * Comparators
 * ------------------------------------------------------------------------------
-xcmp5  vdd vss inp5 inn5 tp5 tn5 clk outp5 outn5  comparator
-xcmp4  vdd vss inp4 inn4 tp4 tn4 clk outp4 outn4  comparator
-xcmp3  vdd vss inp3 inn3 tp3 tn3 clk outp3 outn3  comparator
-xcmp2  vdd vss inp2 inn2 tp2 tn2 clk outp2 outn2  comparator
-xcmp1  vdd vss inp1 inn1 tp1 tn1 clk outp1 outn1  comparator
-xcmp0  vdd vss inp0 inn0 tp0 tn0 clk outp0 outn0  comparator
+* The inputs take no series resistors. The tails do not move at the clock
+* edge, and what kickback remains reaches both pairs of a comparator alike.
+* Putting back the 10.5 to 24 um rppd of the earlier comparator left every
+* threshold at tt unchanged.
+xcmp5  vdd vss inp  inn  tp5 tn5 clk outp5 outn5  comparator
+xcmp4  vdd vss inp  inn  tp4 tn4 clk outp4 outn4  comparator
+xcmp3  vdd vss inp  inn  tp3 tn3 clk outp3 outn3  comparator
+xcmp2  vdd vss inp  inn  tp2 tn2 clk outp2 outn2  comparator
+xcmp1  vdd vss inp  inn  tp1 tn1 clk outp1 outn1  comparator
+xcmp0  vdd vss inp  inn  tp0 tn0 clk outp0 outn0  comparator
 
 * ------------------------------------------------------------------------------
 * Wire loads
