@@ -25,10 +25,10 @@ xm3   xb    inn   sb    vss  sg13_lv_nmos  w=20u   l=1u     $ matches xm1
 xm4   xa    refn  sb    vss  sg13_lv_nmos  w=20u   l=1u     $ matches xm1
 
 * tails
-* On the outer comparators the two tail drains sit 0.3 V apart. A plain
-* 1 um tail then gave 15% more current on the high side and 12 mV of threshold
-* movement over the input common mode at ss_cold, so each tail is a
-* self-cascode.
+* On the outer comparators the two tail drains sit 0.3 V apart. Plain 1 um
+* tails gave the high side 18% more current at tt and moved the threshold of
+* comparator 5 by 12 mV over the input common mode at ss_cold, so each tail
+* is a self-cascode.
 xmta  ta    nb    vss   vss  sg13_lv_nmos  w=8u    l=1u     $ 13 uA at tt
 xmtac sa    nb    ta    vss  sg13_lv_nmos  w=32u   l=0.5u   $ self-cascode, low saturation voltage
 xmtb  tb    nb    vss   vss  sg13_lv_nmos  w=8u    l=1u     $ 13 uA at tt
