@@ -126,11 +126,14 @@ benches.
   about 85 mV. A half-size dummy switch brought it to 10 to 25 mV.
 - A second SC loop on the first-stage outputs settled far too slowly and was
   removed.
-- Without capacitors on its integrating nodes the comparator latch was set
-  backwards by gate-drain coupling, at 62 mV and at 0.8 V of overdrive.
+- Without capacitors on its integrating nodes the first-cut comparator latch
+  was set backwards by gate-drain coupling, at 62 mV and at 0.8 V of
+  overdrive. Those capacitors went with that front end (section 1.24).
 - Kickback from twelve kilohm ladder taps against a 100 ohm input line moved
-  the outer thresholds by 40 to 45 mV. Each comparator input now has an rppd
-  that matches its tap impedance.
+  the outer thresholds of the first-cut comparator by 40 to 45 mV, and each
+  input took an rppd that matched its tap impedance. The tailed front end of
+  section 1.24 gives the same thresholds with and without them, so they were
+  removed.
 - ngspice leaves a port unconnected when one subcircuit instance repeats a
   node name on two ports (tp3 and tn2 share a ladder node), so the taps reach
   the ports through their own leads.
@@ -273,3 +276,40 @@ zero state repaired the worst steps are the entries from the far side into
 the outer regions, and the search on the old pair picked code 2 at tt where
 the worst step favoured code 3. The search now uses the full-scale step and
 the steps into D = -3, 0 and +2, on an 80 ns amplify phase.
+
+1.24 Comparator thresholds moving with the input common mode
+------------------------------------------------------------
+
+The first-cut comparator weighed the input against the taps with tail-less
+NMOS pairs, whose current difference scales with their own common-mode
+overdrive, so the outer thresholds moved about 1 mV per mV of input common
+mode. The front end is now two tailed pairs, inp against refp and inn against
+refn, so at every threshold both pairs sit near balance and a common-mode
+error reaches both alike. With plain 1 um tails the two tails of an outer
+comparator sit 0.3 V apart, the high one carried 18% more current at tt, and
+comparator 5 still moved 8 mV at tt and 12 mV at ss_cold over 0.57 to 0.63 V.
+Self-cascode tails and 20/1 um input devices brought that to 1.6 mV at every
+corner (``signoff sim signoff/budset.toml thresholds --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0``).
+
+1.25 Comparator latch offset, cascodes and reset
+------------------------------------------------
+
+Weak latch hold devices (0.5/1 um) released early and gave 10 mV of threshold
+sigma from the latch alone, and 1/0.5 um devices give 4 mV with a 1.1 ns
+decision at ss_cold. Cascodes of 8/1 um held the pair drains so high at
+ss_hot that small overdrives took over 2.8 ns and the bisection recorded
+invalid decisions, so they are 2/0.5 um. The tails discharge the
+integrating nodes while the decision is held, and 1 um precharge devices then
+released the outputs 2.5 to 3.0 ns after the clock fell at tt. 2 um devices
+bring it to 1.2 ns, as before. The decision times come from a deck outside
+CI with 1 mV of overdrive.
+
+1.26 Threshold bench run time
+-----------------------------
+
+A plain bisection at three common modes is 162 transient runs of the sub-ADC.
+The outer two common modes are now searched within 5 mV of the 0.60 V result
+and searched again over the full window only when a result lies at its edge,
+and the deck skips the direct operating-point attempt that always failed.
+One sample takes about 2.4 minutes at tt.
