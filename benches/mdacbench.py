@@ -13,7 +13,6 @@ AMPLIFY = 48e-9        # normal ph2 high
 EARLY = 0.5e-9         # ph1e and ph2e lead
 GAP12 = 1.5e-9         # ph1 fall to ph2 rise
 GAP21 = 2.5e-9         # ph2 fall to next ph1 rise
-INPUT_LEAD = 30e-9     # input moves this long before its sampling phase starts
 FAST = 8e-9            # sampling and amplify of a settling cycle
 
 
@@ -99,11 +98,17 @@ class Schedule:
         return windows
 
     def input_points(self):
+        """The input moves as the previous amplify phase ends.
+
+        A 1 ns input edge inside an amplify phase couples a millivolt into the
+        extracted core's outputs, which a real input, moving at most 16 mV/ns,
+        never does.
+        """
         points = [(0.0, self.cycles[0]["vin"])]
         for previous, cycle in zip(self.cycles, self.cycles[1:]):
             if cycle["vin"] == previous["vin"]:
                 continue
-            moment = max(cycle["ph1_rise"] - INPUT_LEAD, previous["ph2_rise"] + DECISION)
+            moment = previous["ph2_fall"]
             points += [(moment, points[-1][1]), (moment + 1e-9, cycle["vin"])]
         return points
 

@@ -59,3 +59,16 @@ def test_search_steps_are_settling_steps_with_the_full_scale_step():
     assert [name for name, _, _ in residue.SEARCH_STEPS] == [name for name in names if name in residue.SEARCH_NAMES]
     assert len(residue.SEARCH_STEPS) == len(residue.SEARCH_NAMES)
     assert "fs_up" in residue.SEARCH_NAMES
+
+
+def test_input_never_moves_inside_an_amplify_phase():
+    steps = residue.settling_steps()[:4]
+    _, schedule, _ = residue.settling_job(Path("unused"), "", "unused.spice", 3, steps, residue.SEARCH_STRETCH)
+    points = schedule.input_points()
+    moves = [t for (t, v), (_, w) in zip(points, points[1:]) if v != w]
+    assert moves
+    for cycle in schedule.cycles:
+        assert not any(cycle["ph2_rise"] <= t < cycle["ph2_fall"] for t in moves)
+    for cycle in schedule.cycles[1:]:
+        level = [v for t, v in points if t <= cycle["ph1_rise"]][-1]
+        assert level == cycle["vin"]
