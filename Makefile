@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # Makefile : BUDSET benches, tests and sign-off
 # ------------------------------------------------------------------------------
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS    ?= $(shell nproc)
+PYTHON   ?= python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS     ?= $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test unit signoff pending trim-sweep plots clean
+.PHONY: all stage test unit signoff pending trim-sweep plots layout layout-png clean
 
 # ---------------------------------------------------------------- use
 all: stage
@@ -19,7 +21,7 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \
@@ -37,6 +39,16 @@ trim-sweep:
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
 	$(PYTHON) doc/plot_trim.py runs/trim_sweep_tt.csv doc/trim_sweep_tt.png
+
+# ---------------------------------------------------------------- layout
+layout: build/gds/mdac.gds
+
+build/gds/mdac.gds: layout/mdac.py layout/netlist.py cells/mdac.spice cells/ota.spice cells/trim_switch.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/mdac.py -rd out=$@
+
+layout-png: build/gds/mdac.gds
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=doc/mdac_layout.png
 
 clean:
 	rm -rf build
