@@ -125,19 +125,4 @@ XZ0NN bot0n selz0  rz0n  vss sg13_lv_nmos w=3.6u l=0.3u
 XZ0NP bot0n selzb0 rz0n  vdd sg13_lv_pmos w=18u  l=0.3u
 XZ0NB rz0n  vcm    vss rppd w=0.5u l=6u
 
-* ---------------------------------------------------------------- wire loads
-* Totals from the first extraction of the drawn core
-XWSP  sump  vss cparasitic c=35f                             $ top plates and input gates
-XWSN  sumn  vss cparasitic c=35f
-XWOP  outp  vss cparasitic c=40f                             $ output to next stage
-XWON  outn  vss cparasitic c=40f
-XWFP  botfp vss cparasitic c=40f                             $ bottom-plate runs to both switch rows
-XWFN  botfn vss cparasitic c=40f
-XW2P  bot2p vss cparasitic c=35f
-XW1P  bot1p vss cparasitic c=35f
-XW0P  bot0p vss cparasitic c=35f
-XW2N  bot2n vss cparasitic c=35f
-XW1N  bot1n vss cparasitic c=35f
-XW0N  bot0n vss cparasitic c=35f
-
 .ends mdac

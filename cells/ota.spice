@@ -134,16 +134,4 @@ xms8    ebn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
 * several times its own size, so a dummy of half their total takes it back.
 xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ half of 4 x 0.5u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-xwo1p   o1p   vss               cparasitic   c=60f             $ Miller node over the cascode and stage 2 fingers
-xwo1n   o1n   vss               cparasitic   c=60f
-xwop    outp  vss               cparasitic   c=50f             $ stage 2 drain fingers
-xwon    outn  vss               cparasitic   c=50f
-xwip    inp   vss               cparasitic   c=3f
-xwin    inn   vss               cparasitic   c=3f
-xwcm    cmfb  vss               cparasitic   c=30f
-
 .ends ota

@@ -61,8 +61,4 @@ XN1   a    g0    m1    vss sg13_lv_nmos w=0.3u  l=0.3u   $ 9.5 k, narrowest cont
 XP1   a    g0b   m1    vdd sg13_lv_pmos w=1.5u  l=0.3u   $ 5x n
 XR1   m1   b     vss rppd w=0.5u l=105u                  $ 54.2 k ballast, 85% of the branch
 
-* ---------------------------------------------------------------- wiring
-XCA   a    vss   cparasitic c=4f                         $ branch tops
-XCB   b    vss   cparasitic c=6f                         $ ballast heads
-
 .ends trim_switch
