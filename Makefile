@@ -7,7 +7,7 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test unit signoff pending trim-sweep plots layout layout-png clean
+.PHONY: all stage test unit signoff pending trim-sweep plots layout layout-png layout-wiring clean
 
 # ---------------------------------------------------------------- use
 all: stage
@@ -59,6 +59,10 @@ build/gds/mdac.gds: layout/mdac.py layout/netlist.py cells/mdac.spice cells/ota.
 
 layout-png: build/gds/mdac.gds
 	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=doc/mdac_layout.png
+
+layout-wiring: build/gds/mdac.gds
+	signoff extract signoff/mdac.toml mdac
+	$(PYTHON) layout/wiring.py build/extracted/mdac.spice
 
 clean:
 	rm -rf build

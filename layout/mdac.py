@@ -20,7 +20,11 @@ import netlist  # noqa: E402
 # ------------------------------------------------------------------------------
 # kind, w (um, per device as in the schematic), l (um), m, drawn fingers.
 # A device drawn in several units (interleaved pairs) splits its fingers
-# evenly over the units. Keys are patterns on the schematic's names.
+# evenly over the units. An rppd drawn in two legs is folded once. Keys are
+# patterns on the schematic's names.
+
+REFRESH = 15                                  # CMFB refresh units, xcrtp and xcrtn
+EMPTY = 18                                    # CMFB emptied units, xcetp and xcetn
 
 SIZES = {
     "mdac": {
@@ -48,50 +52,50 @@ SIZES = {
         "XP2I":           ("pmos",  2.0,  0.13, 1,  1),
         "XN[10]I":        ("nmos",  0.5,  0.13, 1,  1),
         "XP[10]I":        ("pmos",  1.0,  0.13, 1,  1),
-        "XNB":            ("nmos",  1.9,  0.3,  1,  1),
-        "XPB":            ("pmos",  9.5,  0.3,  1,  2),
-        "XN4":            ("nmos",  1.6,  0.3,  1,  1),
-        "XP4":            ("pmos",  8.0,  0.3,  1,  2),
-        "XN2":            ("nmos",  0.8,  0.3,  1,  1),
-        "XP2":            ("pmos",  4.0,  0.3,  1,  1),
-        "XN1":            ("nmos",  0.4,  0.3,  1,  1),
-        "XP1":            ("pmos",  2.0,  0.3,  1,  1),
-        "XRB":            ("rppd",  0.5, 11.4,  1,  1),
-        "XR4":            ("rppd",  0.5, 13.4,  1,  1),
-        "XR2":            ("rppd",  0.5, 27.0,  1,  1),
-        "XR1":            ("rppd",  0.5, 54.2,  1,  1),
+        "XNB":            ("nmos",  1.53, 0.3,  1,  1),
+        "XPB":            ("pmos",  7.7,  0.3,  1,  2),
+        "XN4":            ("nmos",  0.88, 0.3,  1,  1),
+        "XP4":            ("pmos",  4.4,  0.3,  1,  1),
+        "XN2":            ("nmos",  0.45, 0.3,  1,  1),
+        "XP2":            ("pmos",  2.24, 0.3,  1,  1),
+        "XN1":            ("nmos",  0.3,  0.3,  1,  1),
+        "XP1":            ("pmos",  1.5,  0.3,  1,  1),
+        "XRB":            ("rppd",  0.5, 14.2,  1,  1),
+        "XR4":            ("rppd",  0.5, 24.4,  1,  1),
+        "XR2":            ("rppd",  0.5, 49.3,  1,  1),
+        "XR1":            ("rppd",  0.5, 105.0, 1,  2),
     },
     "ota": {
-        "xmbn":           ("nmos", 40.0,  4.0,  1,  4),
-        "xmbn[24]":       ("nmos", 20.0,  4.0,  1,  4),
+        "xmbn":           ("nmos", 80.0,  4.0,  1,  4),
+        "xmbn[24]":       ("nmos", 40.0,  4.0,  1,  2),
         "xmbn[35]":       ("nmos", 10.0,  0.5,  1,  2),
-        "xmbp":           ("pmos",  4.0,  0.5,  2,  2),
-        "xmbp2":          ("pmos",  4.0,  1.0,  2,  2),
-        "xmpbnc":         ("pmos",  4.0,  0.5,  2,  2),
-        "xmnbnc":         ("nmos", 20.0,  3.0,  1,  4),
+        "xmbp":           ("pmos",  4.0,  0.5,  4,  4),
+        "xmbp2":          ("pmos", 12.4,  0.7,  1,  2),
+        "xmpbnc":         ("pmos",  4.0,  0.5,  4,  4),
+        "xmnbnc":         ("nmos", 40.0,  4.0,  1,  2),
         "xrbnc":          ("rppd",  0.5, 35.0,  1,  1),
         "xmsu":           ("pmos",  2.0,  0.5,  1,  1),
-        "xmsup":          ("pmos",  4.0,  0.5,  1,  1),
+        "xmsup":          ("pmos",  8.0,  0.5,  1,  2),
         "xmsun":          ("nmos",  0.5, 20.0,  1,  1),
-        "xrpc":           ("rppd",  0.5, 85.0,  1,  1),
-        "xmpcd":          ("pmos",  3.75, 0.35, 1,  1),
-        "xmpcs":          ("nmos", 10.0,  4.0,  1,  2),
-        "xmtail":         ("pmos",  4.0,  0.5, 23, 23),
-        "xmi[pn]":        ("pmos", 25.0,  0.3,  1,  4),
+        "xrpc":           ("rppd",  0.5, 85.0,  1,  2),
+        "xmpcd":          ("pmos", 16.4,  0.35, 1,  2),
+        "xmpcs":          ("nmos", 20.0,  4.0,  1,  2),
+        "xmtail":         ("pmos",  4.0,  0.5, 36,  9),
+        "xmi[pn]":        ("pmos", 35.0,  0.35, 1, 10),
         "xmst":           ("pmos", 15.0,  0.3,  1,  3),
-        "xmpc[pn]":       ("pmos", 30.0,  0.35, 1,  6),
-        "xmnc[pn]":       ("nmos", 80.0,  3.0,  1,  8),
-        "xmnl[pn]":       ("nmos", 80.0,  4.0,  1,  8),
-        "xmn2[pn]":       ("nmos", 50.0,  1.5,  1,  5),
-        "xmp2[pn]":       ("pmos",  4.0,  1.0, 50, 20),
-        "xrz[pn]":        ("rppd",  2.0, 36.0,  1,  1),
-        "xcc[pn]":        ("cmim", 14.0, 14.0,  1,  1),
+        "xmpc[pn]":       ("pmos", 100.0, 0.35, 1,  8),
+        "xmnc[pn]":       ("nmos", 120.0, 4.0,  1,  6),
+        "xmnl[pn]":       ("nmos", 120.0, 4.0,  1,  6),
+        "xmn2[pn]":       ("nmos", 90.0,  1.2,  1,  6),
+        "xmp2[pn]":       ("pmos", 560.0, 0.7,  1, 35),
+        "xrz[pn]":        ("rppd",  2.0, 44.0,  1,  1),
+        "xcc[pn]":        ("cmim", 13.0, 13.0,  1,  1),
         "xmeq1":          ("nmos",  2.0,  0.3,  1,  1),
         "xmeqn":          ("nmos",  4.0,  0.3,  1,  2),
         "xmeqp":          ("pmos",  8.0,  0.3,  1,  2),
-        "xcs[pn]":        ("cmim",  8.2,  8.2,  1,  1),
-        "xcrt[pn]":       ("cmim",  2.0,  2.0, 13, 13),
-        "xcet[pn]":       ("cmim",  2.0,  2.0, 20, 20),
+        "xcs[pn]":        ("cmim",  5.8,  5.8,  1,  1),
+        "xcrt[pn]":       ("cmim",  2.0,  2.0, REFRESH, REFRESH),
+        "xcet[pn]":       ("cmim",  2.0,  2.0, EMPTY, EMPTY),
         "xm[rs][1-4]p":   ("pmos",  1.0,  0.3,  1,  1),
         "xm[rs][1-8]n":   ("nmos",  1.0,  0.3,  1,  1),
         "xmr[3-8]":       ("nmos",  1.0,  0.3,  1,  1),
@@ -103,10 +107,14 @@ SIZES = {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# P-side rows sit left of the capacitor array and N-side rows right of it,
-# drawn as mirror images. The OTA rows run full width below. Each row has a
-# gate channel above and a source/drain channel below, one Metal3 track per
-# net; Metal4 trunks beside the array join the channels.
+# The capacitor array sits at the top of a centre column with the OTA core
+# below it. The P-side switches and output stage stand left of that column
+# and the N side right of it, drawn as mirror images, so that each output
+# stays on its own side between its trim switch and its stage 2. Each row
+# has a gate channel above and a source/drain channel below, one Metal3
+# track per net; Metal4 trunks beside the centre column join the channels.
+# Side rows list their devices outward to inward (the last one is nearest
+# the centre).
 
 ROWS_P = [
     ("pmos", ["XTRP.XP0A", "XTRP.XP0B", "XTRP.XP0I", "XTRP.XP1A", "XTRP.XP1B", "XTRP.XP1I",
@@ -115,14 +123,18 @@ ROWS_P = [
     ("nmos", ["XTRP.XN0A", "XTRP.XN0B", "XTRP.XN0I", "XTRP.XN1A", "XTRP.XN1B", "XTRP.XN1I",
               "XTRP.XN2A", "XTRP.XN2B", "XTRP.XN2I", "XDZ0N", "XDZ1N", "XDZ2N",
               "XDP0N", "XDP1N", "XDP2N"]),
-    ("rppd", ["~XTRP.XR1"]),
-    ("rppd", ["~XTRP.XR2", "~XTRP.XR4", "~XTRP.XRB"]),
     ("pmos", ["XRP0P", "XRP1P", "XRP2P", "XTRP.XP1", "XTRP.XP2", "XTRP.XP4", "XTRP.XPB",
-              "XZ0PP", "XZ1PP", "XZ2PP", "XS0PP", "XS1PP", "XS2PP", "XSFPP"]),
+              "XSFPP", "XZ0PP", "XS0PP", "XZ1PP", "XS1PP", "XZ2PP", "XS2PP"]),
     ("nmos", ["XRN0P", "XRN1P", "XRN2P", "XTRP.XN1", "XTRP.XN2", "XTRP.XN4", "XTRP.XNB",
-              "XZ0PN", "XZ1PN", "XZ2PN", "XS0PN", "XS1PN", "XS2PN", "XSFPN"]),
-    ("rppd", ["XZ0PB", "XZ1PB", "XZ2PB",
-              "XRN0B", "XRP0B", "XRN1B", "XRP1B", "XRN2B", "XRP2B"]),
+              "XSFPN", "XZ0PN", "XS0PN", "XZ1PN", "XS1PN", "XZ2PN", "XS2PN"]),
+    ("rppd", ["XZ0PB", "XRP0B", "XRN0B", "XZ1PB", "XRP1B", "XRN1B", "XZ2PB", "XRP2B", "XRN2B"]),
+    ("rppd", ["XTRP.XR4~", "XTRP.XRB~"]),
+    ("rppd", ["XTRP.XR2~"]),
+    ("rppd", ["XTRP.XR1~"]),
+    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", "XOTA.xmp2p"]),
+    ("cmim", ["XOTA.xccp"]),
+    ("rppd", ["~XOTA.xrzp"]),
+    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmn2p"]),
 ]
 
 ROWS_N = [
@@ -130,45 +142,53 @@ ROWS_N = [
               "XTRN.XP2A", "XTRN.XP2B", "XTRN.XP2I", "XDN0P", "XDN1P", "XDN2P"]),
     ("nmos", ["XTRN.XN0A", "XTRN.XN0B", "XTRN.XN0I", "XTRN.XN1A", "XTRN.XN1B", "XTRN.XN1I",
               "XTRN.XN2A", "XTRN.XN2B", "XTRN.XN2I", "XDN0N", "XDN1N", "XDN2N"]),
-    ("rppd", ["~XTRN.XR1"]),
-    ("rppd", ["~XTRN.XR2", "~XTRN.XR4", "~XTRN.XRB"]),
     ("pmos", ["XRN0N", "XRN1N", "XRN2N", "XTRN.XP1", "XTRN.XP2", "XTRN.XP4", "XTRN.XPB",
-              "XZ0NP", "XZ1NP", "XZ2NP", "XS0NP", "XS1NP", "XS2NP", "XSFNP"]),
+              "XSFNP", "XZ0NP", "XS0NP", "XZ1NP", "XS1NP", "XZ2NP", "XS2NP"]),
     ("nmos", ["XRP0N", "XRP1N", "XRP2N", "XTRN.XN1", "XTRN.XN2", "XTRN.XN4", "XTRN.XNB",
-              "XZ0NN", "XZ1NN", "XZ2NN", "XS0NN", "XS1NN", "XS2NN", "XSFNN"]),
-    ("rppd", ["XZ0NB", "XZ1NB", "XZ2NB",
-              "XRP0C", "XRN0C", "XRP1C", "XRN1C", "XRP2C", "XRN2C"]),
+              "XSFNN", "XZ0NN", "XS0NN", "XZ1NN", "XS1NN", "XZ2NN", "XS2NN"]),
+    ("rppd", ["XZ0NB", "XRP0C", "XRN0C", "XZ1NB", "XRP1C", "XRN1C", "XZ2NB", "XRP2C", "XRN2C"]),
+    ("rppd", ["XTRN.XR4~", "XTRN.XRB~"]),
+    ("rppd", ["XTRN.XR2~"]),
+    ("rppd", ["XTRN.XR1~"]),
+    ("pmos", ["XOTA.xms4p", "XOTA.xms2p", "XOTA.xmp2n"]),
+    ("cmim", ["XOTA.xccn"]),
+    ("rppd", ["~XOTA.xrzn"]),
+    ("nmos", ["XOTA.xms4n", "XOTA.xms2n", "XOTA.xmn2n"]),
 ]
 
-# The OTA is drawn last and takes whatever width its devices need. A pair
-# entry interleaves two matched devices in two-finger units with a dummy
-# finger at each end. A resistor stands with its first node up, or lies
-# flat with "~name".
+# A pair entry interleaves two matched devices in two-finger units with a
+# dummy finger at each end, and a mirror entry draws its second device
+# reversed. A resistor stands with its a end up, or lies flat with its a end
+# on the right ("~name") or its b end there ("name~"). Rows are centred on
+# x = 0.
 ROWS_OTA = [
-    ("pmos", ["XOTA.xmtail", ("pair", "XOTA.xmip", "XOTA.xmin"), "XOTA.xmst",
-              ("pair", "XOTA.xmpcp", "XOTA.xmpcn")]),
-    ("nmos", ["XOTA.xms1n", "XOTA.xms3n", "XOTA.xms5", "XOTA.xms7", "XOTA.xmr1n", "XOTA.xmr3",
-              "XOTA.xmr5", "XOTA.xmr7", "XTPP", "XOTA.xmeq1", "XOTA.xmeqn", "XOTA.xmsd", "XTPN",
-              "XOTA.xmr8", "XOTA.xmr6", "XOTA.xmr4", "XOTA.xmr2n", "XOTA.xms8", "XOTA.xms6",
-              "XOTA.xms4n", "XOTA.xms2n"]),
-    ("cmim", ["XOTA.xcrtp", "XOTA.xcetp", "XOTA.xcetn", "XOTA.xcrtn"]),
-    ("pmos", ["XOTA.xms1p", "XOTA.xms3p", "XOTA.xmr1p", "XOTA.xmbp", "XOTA.xmbp2", "XOTA.xmpbnc",
-              "XOTA.xmsu", "XOTA.xmsup", "XOTA.xmpcd", "XOTA.xmeqp", "XOTA.xmr2p", "XOTA.xms4p",
-              "XOTA.xms2p"]),
-    ("pmos", ["XOTA.xmp2p", "XOTA.xmp2n"]),
-    ("cmim", ["XOTA.xccp", "XOTA.xcsp", "XOTA.xcsn", "XOTA.xccn"]),
-    ("nmos", ["XOTA.xmn2p", "XOTA.xmbn", "XOTA.xmbn3", "XOTA.xmbn5", "XOTA.xmn2n"]),
-    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn")]),
+    ("nmos", [("mirror", "XTPP", "XTPN")]),
+    ("pmos", [("pair", "XOTA.xmip", "XOTA.xmin")]),
+    ("pmos", ["XOTA.xmpcp", "XOTA.xmtail", "XOTA.xmst", "XOTA.xmeqp", "XOTA.xmpcn"]),
+    ("cmim", ["XOTA.xcsp", "XOTA.xcsn"]),
+    ("nmos", ["XOTA.xmncp", "XOTA.xms5", "XOTA.xms7", "XOTA.xmsd", "XOTA.xmeq1", "XOTA.xmeqn",
+              "XOTA.xms8", "XOTA.xms6", "XOTA.xmncn"]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln")]),
-    ("nmos", ["XOTA.xmbn2", "XOTA.xmbn4", "XOTA.xmnbnc", "XOTA.xmpcs", "XOTA.xmsun"]),
-    ("rppd", ["~XOTA.xrzp", "~XOTA.xrbnc", "~XOTA.xrzn"]),
+    ("pmos", ["XOTA.xmr1p", "XOTA.xmbp", "XOTA.xmbp2", "XOTA.xmpbnc", "XOTA.xmsu", "XOTA.xmsup",
+              "XOTA.xmpcd", "XOTA.xmr2p"]),
+    ("nmos", ["XOTA.xmr1n", "XOTA.xmr3", "XOTA.xmr5", "XOTA.xmr7", "XOTA.xmr8", "XOTA.xmr6",
+              "XOTA.xmr4", "XOTA.xmr2n"]),
+    ("cmim", ["XOTA.xcrtp", "XOTA.xcetp", "XOTA.xcetn", "XOTA.xcrtn"]),
+    ("nmos", ["XOTA.xmbn2", "XOTA.xmbn4", "XOTA.xmnbnc", "XOTA.xmpcs"]),
+    ("nmos", ["XOTA.xmbn3", "XOTA.xmbn", "XOTA.xmsun", "XOTA.xmbn5"]),
+    ("rppd", ["~XOTA.xrbnc"]),
     ("rppd", ["~XOTA.xrpc"]),
 ]
 
 # Capacitor array: columns -1..2 and rows -1..4 on one pitch, the outer ring
-# dummies. P and N units alternate so that each side's four share a centroid.
+# dummies, the middle column gap widened. P and N units alternate so that
+# each side's four share a centroid.
 UNIT = 9.08
 PITCH = 16.5
+MIDDLE = 10.0         # extra width of the middle column gap, which holds two lanes apart
+LANE = 4.2            # middle lanes either side of x = 0
+DROP_KEEP = 6.0       # other trunks stay this far from a summing-node drop
+HAIRPIN_BEND = {0.5: 1.18}                    # extracted length of an rppd bend, by width
 ARRAY = {
     (0, 0): "XC2P", (1, 1): "XCFP", (0, 2): "XC1P", (1, 3): "XC0P",
     (1, 0): "XC2N", (0, 1): "XCFN", (1, 2): "XC1N", (0, 3): "XC0N",
@@ -300,8 +320,9 @@ CELLS = [os.path.join(ROOT, "cells", f) for f in ("ota.spice", "trim_switch.spic
 SUBCKTS = netlist.read(CELLS)
 PORTS = SUBCKTS["mdac"][0]
 DEVICES = {d.name: d for d in netlist.flatten(SUBCKTS, "mdac") if d.kind != "wire"}
-for message in netlist.size_errors(DEVICES.values(), SIZES):
-    print("warning: " + message)
+MISMATCHES = netlist.size_errors(DEVICES.values(), SIZES)
+if MISMATCHES:
+    raise RuntimeError("size table differs from the schematic:\n  " + "\n  ".join(MISMATCHES))
 
 
 def size(name):
@@ -323,11 +344,13 @@ def finger(name):
     return width
 
 
-def mos_items(name):
+def mos_items(name, reverse=False):
     device = DEVICES[name]
     kind, w, l, m, fingers = size(name)
     nets = device.nets
     strips = [nets["s"] if i % 2 == 0 else nets["d"] for i in range(fingers + 1)]
+    if reverse:
+        strips.reverse()
     return [dict(type="mos", kind=kind, l=l, wf=finger(name), strips=strips,
                  gates=[nets["g"]] * fingers)]
 
@@ -350,13 +373,16 @@ def pair_items(name_a, name_b):
 
 
 def expand(entry):
+    if isinstance(entry, tuple) and entry[0] == "mirror":
+        return mos_items(entry[1]) + mos_items(entry[2], reverse=True)
     if isinstance(entry, tuple):
         return pair_items(entry[1], entry[2])
-    name = entry.lstrip("~")
+    name = entry.strip("~")
     kind, w, l, m, fingers = size(name)
     nets = DEVICES[name].nets
     if kind == "rppd":
-        return [dict(type="rppd", w=w, l=l, nets=(nets["a"], nets["b"]), flat=entry.startswith("~"))]
+        ends = (nets["b"], nets["a"]) if entry.endswith("~") else (nets["a"], nets["b"])
+        return [dict(type="rppd", w=w, l=l, segments=fingers, nets=ends, flat="~" in entry)]
     if kind == "cmim":
         return [dict(type="cmim", w=w, l=l, m=m, nets=(nets["top"], nets["bot"]))]
     return mos_items(name)
@@ -404,11 +430,15 @@ def draw_mos(cell, x, item, terms):
 
 
 def draw_rppd(cell, x, item, terms):
-    w, l = item["w"], item["l"]
-    device = pcell("rppd", w=w, l=l)
+    w, l, segments = item["w"], item["l"], item["segments"]
     a, b = item["nets"]
+    if segments == 2:
+        return draw_hairpin(cell, x, item, terms)
+    if segments != 1:
+        raise ValueError(f"rppd in {segments} segments")
+    device = pcell("rppd", w=w, l=l)
     if item["flat"]:
-        # turned a quarter: the a end lands on the right, the b end on the left
+        # turned a quarter: the first end lands on the right
         cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Trans.R90, nm(x + l + 0.61), 0)))
         terms.append((a, x + l + 0.61 + 0.28, w / 2, "down"))
         terms.append((b, x + 0.61 - 0.28, w / 2, "down"))
@@ -423,11 +453,32 @@ def draw_rppd(cell, x, item, terms):
     return x + w, l + 0.43
 
 
+def draw_hairpin(cell, x, item, terms):
+    """A flat rppd folded once, both ends on the right. Each leg is drawn
+    short by half the bend, so that the extracted length is the schematic's."""
+    w, l = item["w"], item["l"]
+    if w not in HAIRPIN_BEND or not item["flat"]:
+        raise ValueError(f"no hairpin drawn for rppd w={w}")
+    leg = snap((l - HAIRPIN_BEND[w]) / 2)
+    device = pcell("rppd", w=w, l=leg, b="1")
+    right = x + leg + 0.7
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Trans.R90, nm(right), 0)))
+    lower, upper = w / 2, w + 0.18 + w / 2
+    square(cell, "V1", right + 0.28, lower, CUT)
+    terms.append((item["nets"][1], right + 0.28, lower, "down"))
+
+    # the upper end steps out on Metal1 so that its drop clears the lower one
+    box(cell, "M1", right + 0.13, upper - 0.23, right + 1.0, upper + 0.23)
+    square(cell, "V1", right + 0.8, upper, CUT)
+    terms.append((item["nets"][0], right + 0.8, upper, "down"))
+    return right + 1.0, 2 * w + 0.18
+
+
 def draw_cmim(cell, x, item, terms):
     """Units on one merged bottom plate under one TopMetal1 sheet."""
     w, l, m = item["w"], item["l"], item["m"]
     top_net, bottom_net = item["nets"]
-    per_row = m if m < 3 else math.ceil(m / 2)
+    per_row = math.ceil(math.sqrt(m))
     rows = math.ceil(m / per_row)
     pitch_x, pitch_y = w + 1.2, l + 1.2
     unit = pcell("cmim", w=w, l=l)
@@ -466,13 +517,11 @@ def sensitive(net):
 
 
 def interleave(nets):
-    """Track order with a quiet net or an empty track between sensitive ones."""
-    loud = sorted(n for n in nets if sensitive(n))
-    quiet = sorted(n for n in nets if not sensitive(n))
+    """Track order with an empty track either side of each sensitive net."""
     order = []
-    for net in loud:
-        order += [net, quiet.pop(0) if quiet else None]
-    return order + quiet
+    for net in sorted(n for n in nets if sensitive(n)):
+        order += [net, None]
+    return order + sorted(n for n in nets if not sensitive(n))
 
 
 class Row:
@@ -485,7 +534,6 @@ class Row:
         items = [item for entry in entries for item in expand(entry)]
         draw = {"mos": draw_mos, "rppd": draw_rppd, "cmim": draw_cmim}
 
-        self.flat = all(item.get("flat") for item in items)
         x, height = 1.6, 0.0
         for item in items:
             x_end, item_top = draw[item["type"]](self.cell, x, item, self.terms)
@@ -536,14 +584,15 @@ class Row:
 # ------------------------------------------------------------------------------
 
 class Array:
-    """Unit capacitors with a dummy ring. Bottom plates leave on Metal5 (Metal4
-    where two cross) through the gaps between rows, top plates join on
-    TopMetal1 in the gaps between columns."""
+    """Unit capacitors with a dummy ring. Bottom plates leave on Metal5 through
+    the gaps between rows, top plates join on Metal4 lanes in the gaps between
+    columns, and the two summing nodes are drawn as mirror images."""
 
-    def __init__(self, cell, ax, ay):
-        self.cell, self.ax, self.ay = cell, ax, ay
+    def __init__(self, cell, ay):
+        self.cell, self.ay = cell, ay
+        self.ax = -(3 * PITCH + MIDDLE + UNIT) / 2
         self.exits = []                       # (net, side, y) of Metal5 leaving the array
-        self.drops = {}                       # net -> (x, y) of a Metal4 drop
+        self.drops = {}                       # net -> [(x, y)] of Metal4 drops
         unit = pcell("cmim", w=UNIT, l=UNIT)
         for c in range(-1, 3):
             for r in range(-1, 5):
@@ -558,13 +607,13 @@ class Array:
         self.dummies()
 
     def mx(self, c):
-        return self.ax + (c + 1) * PITCH
+        return self.ax + (c + 1) * PITCH + (MIDDLE if c > 0 else 0.0)
 
     def my(self, r):
         return self.ay + (r + 1) * PITCH
 
     def gx(self, c):                          # middle of the gap left of column c
-        return self.mx(c) - (PITCH - UNIT) / 2
+        return (self.mx(c - 1) + UNIT + self.mx(c)) / 2
 
     def gy(self, r):                          # middle of the gap below row r
         return self.my(r) - (PITCH - UNIT) / 2
@@ -574,54 +623,52 @@ class Array:
         return device.nets["top"], device.nets["bot"]
 
     def bottom_plates(self):
+        """P plates leave to the left, N plates to the right. Where the two of
+        a row must cross, both step down to Metal4 under their own plate so
+        that the pair stays alike."""
         cell = self.cell
         for r in range(4):
-            upper, lower = self.gy(r) + 1.0, self.gy(r) - 1.0
+            sides = {c: "L" if self.nets(c, r)[1].endswith("p") else "R" for c in (0, 1)}
+            crossing = sides[0] == "R"
             for c in (0, 1):
                 net = self.nets(c, r)[1]
-                side = "L" if net.endswith("p") else "R"
+                side = sides[c]
                 xc = self.mx(c) + UNIT / 2
                 edge = self.left - 1.0 if side == "L" else self.right + 1.0
-                crossing = side == "L" and c == 1
-                if not crossing:
-                    box(cell, "M5", xc - 0.5, upper, xc + 0.5, self.my(r))
-                    wire(cell, "M5", xc, upper, edge, upper)
-                    self.exits.append((net, side, upper))
-                else:
-                    # this one passes under the other's tab on Metal4
+                ey = self.gy(r) + (1.0 if side == "R" or not crossing else -1.0)
+                if crossing:
                     stack(cell, xc, self.my(r) - 0.3, "M4", "M5")
-                    wire(cell, "M4", xc, self.my(r) - 0.3, xc, lower)
-                    wire(cell, "M4", xc, lower, edge, lower)
-                    stack(cell, edge, lower, "M4", "M5")
-                    self.exits.append((net, side, lower))
+                    wire(cell, "M4", xc, self.my(r) - 0.3, xc, ey)
+                    stack(cell, xc, ey, "M4", "M5")
+                else:
+                    box(cell, "M5", xc - 0.5, ey, xc + 0.5, self.my(r))
+                wire(cell, "M5", xc, ey, edge, ey)
+                self.exits.append((net, side, ey))
 
     def top_plates(self):
-        cell, half = self.cell, TM_WIDTH / 2
-        via_y = self.gy(0) - 0.6
-        p_net = self.nets(0, 0)[0]
-        n_net = self.nets(1, 0)[0]
-
-        # P side: a U through the outer gaps and the top gap
-        top_y = self.gy(4)
-        box(cell, "TM1", self.gx(0) - half, via_y - 0.63, self.gx(0) + half, top_y + half)
-        box(cell, "TM1", self.gx(0) - half, top_y - half, self.gx(2) + half, top_y + half)
-        box(cell, "TM1", self.gx(2) - half, self.my(1), self.gx(2) + half, top_y + half)
-        # N side: one strip in the middle gap
-        box(cell, "TM1", self.gx(1) - half, via_y - 0.63, self.gx(1) + half, self.my(3) + UNIT - 0.13)
-
-        for (c, r) in ARRAY:
+        """Each net has an outer lane and one of two middle lanes, on Metal4,
+        which run on down to the input pair, where the gate track joins them.
+        Every unit steps down to its lane beside itself. Metal4 keeps the
+        lanes lower in fringe than TopMetal1 and far from the plates."""
+        cell = self.cell
+        bottom = self.gy(0) - 1.3
+        left_net = self.nets(0, 0)[0]
+        lanes = {}
+        for (c, r), name in ARRAY.items():
             net = self.nets(c, r)[0]
-            gap = {(p_net, 0): 0, (p_net, 1): 2, (n_net, 0): 1, (n_net, 1): 1}[(net, c)]
+            if net == left_net:
+                x = self.gx(0) if c == 0 else LANE
+            else:
+                x = -LANE if c == 0 else self.gx(2)
             yc = self.my(r) + UNIT / 2
-            box(cell, "TM1", self.gx(gap), yc - 2.0, self.mx(c) + UNIT / 2, yc + 2.0)
+            half = TM_WIDTH / 2
+            box(cell, "TM1", x - half, yc - half, self.mx(c) + UNIT / 2, yc + half)
+            stack(cell, x, yc, "M4", "TM1")
+            lanes[(net, x)] = max(lanes.get((net, x), yc), yc)
 
-        for net, gap in ((p_net, 0), (n_net, 1)):
-            x = self.gx(gap)
-            stack(cell, x, via_y, "M5", "TM1")
-            box(cell, "M5", x - 0.4, via_y - 1.0, x + 0.4, via_y + 0.4)
-            stack(cell, x, via_y - 0.7, "M4", "M5", pads=False)
-            square(cell, "M4", x, via_y - 0.7, PAD)
-            self.drops[net] = (x, via_y - 0.7)
+        for (net, x), top in sorted(lanes.items(), key=lambda item: item[0][1]):
+            wire(cell, "M4", x, top, x, bottom)
+            self.drops.setdefault(net, []).append((x, bottom))
 
     def dummies(self):
         """Each dummy is shorted through a TopVia1 beside it; a TopMetal1 ring
@@ -665,33 +712,37 @@ def build(out):
     rows_p = [Row(f"row_p{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_P)]
     rows_n = [Row(f"row_n{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_N)]
     rows_f = [Row(f"row_ota{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_OTA)]
-    missing = set(DEVICES) - drawn_names()
-    if missing:
-        raise RuntimeError("devices not placed: " + " ".join(sorted(missing)))
+    placed = drawn_names()
+    missing = set(DEVICES) - set(placed)
+    twice = {name for name in placed if placed.count(name) > 1}
+    unknown = set(placed) - set(DEVICES)
+    if missing or twice or unknown:
+        raise RuntimeError("devices not placed: " + " ".join(sorted(missing)) +
+                           "; placed twice: " + " ".join(sorted(twice)) +
+                           "; not in the schematic: " + " ".join(sorted(unknown)))
 
     # ---------------------------------------------------------------- heights
-    array_height = 6 * PITCH + 6.0
-    side_height = sum(max(p.height, n.height) for p, n in zip(rows_p, rows_n))
-    upper_top = max(side_height, array_height)
-    y, y_rows = upper_top, {}
+    # y = 0 is the top edge of the array and of the side rows
+    y, y_rows = 0.0, {}
     for row_p, row_n in zip(rows_p, rows_n):
         y_rows[row_p.name] = y_rows[row_n.name] = y - max(row_p.top, row_n.top)
         y -= max(row_p.height, row_n.height)
-    upper_bottom = min(y, upper_top - array_height)
-    array = Array(top, -(3 * PITCH + UNIT) / 2, upper_bottom + 3.6)
+    array = Array(top, -(5 * PITCH + UNIT + 3.0))
+    array_bottom = array.my(-1) - 3.0
 
     # Side rows keep x from their inner end (negative outward) until the
-    # trunks beside the array have a width; flat resistor rows reach under
-    # those trunks up to the array. OTA rows are centred on x = 0.
+    # trunk fields have a width.
     tracks = []                                # [net, kind, y, x1, x2, frame]
     for side, rows in (("L", rows_p), ("R", rows_n)):
         for row in rows:
-            frame = side + "a" if row.flat else side
+            frame = side
             for net, spans in row.tracks.items():
                 for ty, x1, x2 in spans:
-                    tracks.append([net, side, ty + y_rows[row.name], x1 - row.width, x2 - row.width, frame])
+                    tracks.append([net, side, ty + y_rows[row.name],
+                                   x1 - row.width, x2 - row.width, frame])
 
-    # bus channel for nets on both sides that no OTA row carries
+    # bus channel over the top for nets on both sides that no OTA row carries,
+    # clear of the summing-node drops
     sides = {}
     for net, side, *rest in tracks:
         sides.setdefault(net, set()).add(side)
@@ -699,9 +750,8 @@ def build(out):
         sides.setdefault(net, set()).add(side)
     f_nets = {net for row in rows_f for net in row.tracks}
     bus_nets = sorted(n for n, s in sides.items() if {"L", "R"} <= s and n not in f_nets)
-    bus = {net: upper_bottom - 1.5 - i * TRACK
-           for i, net in enumerate(interleave(bus_nets + ["ph1eb"])) if net}
-    y = min(bus.values()) - 1.0
+    bus = {net: 1.5 + i * TRACK for i, net in enumerate(interleave(bus_nets + ["ph1eb"])) if net}
+    y = array_bottom - 1.0
     for row in rows_f:
         y_rows[row.name] = y - row.top
         y -= row.height
@@ -710,10 +760,25 @@ def build(out):
                 tracks.append([net, "F", ty + y_rows[row.name], x1 - row.width / 2,
                                x2 - row.width / 2, "G"])
 
+    # OTA tracks leave their rows just outside them, or outside the summing
+    # node drops where these pass
+    drop_x = max(abs(dx) for drops in array.drops.values() for dx, dy in drops) + 2.0
+    drop_y = min(t[2] for t in tracks if t[0] in array.drops) - 1.0
+    ends = {}                                  # (net, y) -> x where an OTA track leaves its row
+    for row in rows_f:
+        edge = row.width / 2 + 1.0
+        if y_rows[row.name] + row.top > drop_y:
+            edge = max(edge, drop_x)
+        for net, spans in row.tracks.items():
+            for ty, x1, x2 in spans:
+                ends[(net, ty + y_rows[row.name])] = edge
+    centre = max([array.right + 2.0] + [edge + 1.0 for edge in ends.values()])
+
     # ---------------------------------------------------------------- trunks
     # A net seen in one kind of row only gets a Metal4 trunk over those rows,
-    # near its tracks. A net that leaves its rows gets one beside the array on
-    # each side it reaches, and the OTA rows and the bus join those on Metal3.
+    # near its tracks. A net that leaves its rows gets a trunk beside the
+    # centre column on each side it reaches; OTA tracks run out to those
+    # trunks and the bus joins the two sides.
     places = {}
     for net, kind, ty, x1, x2, frame in tracks:
         places.setdefault(net, []).append((kind, ty, (x1 + x2) / 2))
@@ -723,12 +788,17 @@ def build(out):
         places.setdefault(net, []).append(("B", ty, None))
 
     busy = {"L": [], "R": [], "G": []}         # frame -> (x, y1, y2, keep)
-    for row in rows_f:
-        for px, py in M4_PADS.get(row.cell.name, []):
-            busy["G"].append((px - row.width / 2, y_rows[row.name] + py - 0.5,
-                              y_rows[row.name] + py + 0.5, 0.8))
-    for net, (dx, dy) in array.drops.items():
-        busy["G"].append((dx, min(t[2] for t in tracks if t[0] == net), dy, TRUNK))
+    for frame, rows, share in (("L", rows_p, 1.0), ("R", rows_n, 1.0), ("G", rows_f, 0.5)):
+        for row in rows:
+            for px, py in M4_PADS.get(row.cell.name, []):
+                busy[frame].append((px - share * row.width, y_rows[row.name] + py - 0.5,
+                                    y_rows[row.name] + py + 0.5, 0.8))
+    for net, drops in array.drops.items():
+        for dx, dy in drops:
+            busy["G"].append((dx, min(t[2] for t in tracks if t[0] == net), dy, DROP_KEEP))
+    for (net, ty), edge in ends.items():
+        for x in (-edge, edge):
+            busy["G"].append((x, ty - 0.5, ty + 0.5, TRUNK))
 
     def allot(frame, candidates, y1, y2, net):
         keep = 2 * TRUNK if sensitive(net) else TRUNK
@@ -739,15 +809,14 @@ def build(out):
                 return x
         raise RuntimeError(f"no room for the trunk of {net}")
 
-    def around(centre):
-        start = round(centre / TRUNK) * TRUNK
+    def around(middle):
+        start = round(middle / TRUNK) * TRUNK
         return [start + (k + 1) // 2 * TRUNK * (1 if k % 2 else -1) for k in range(2000)]
 
-    beside = {"L": [array.left - 4.0 - k * TRUNK for k in range(400)],
-              "R": [array.right + 4.0 + k * TRUNK for k in range(400)]}
+    exits = {e[0] for e in array.exits}
     trunks = {}                                 # (net, key) -> [frame, x, y1, y2]
-    for net in sorted(places, key=lambda n: (n not in dict((e[0], 1) for e in array.exits),
-                                             not sensitive(n), n)):
+    requests = []                               # (subfield, order, net, side, y1, y2)
+    for net in sorted(places, key=lambda n: (n in exits, not sensitive(n), n)):
         found = places[net]
         kinds = {k for k, _, _ in found}
         if net in array.drops or (len(found) < 2 and net not in PORTS):
@@ -756,30 +825,42 @@ def build(out):
             kind = kinds.pop()
             frame = "G" if kind == "F" else kind
             ys = [ty for _, ty, _ in found]
-            centre = sorted(x for _, _, x in found)[len(found) // 2]
+            middle = sorted(x for _, _, x in found)[len(found) // 2]
             if kind != "F":
-                centre = min(centre, -2.0)
-            x = allot(frame, around(centre), min(ys), max(ys), net)
+                middle = min(middle, -2.0)
+            x = allot(frame, around(middle), min(ys), max(ys), net)
             trunks[(net, kind)] = [frame, x, min(ys), max(ys)]
             continue
         for side in "LR":
             if kinds & {side, side + "x"}:
                 ys = [ty for k, ty, _ in found if k in (side, side + "x", "F", "B")]
-                x = allot("G", beside[side], min(ys), max(ys), net)
-                trunks[(net, side + "r")] = ["G", x, min(ys), max(ys)]
+                outer = sum(k == side for k, _, _ in found)
+                inner = sum(k in ("F", "B") for k, _, _ in found)
+                field, count = (side + "o", outer) if outer > inner else (side + "i", inner)
+                requests.append((field, -count, not sensitive(net), net, side, min(ys), max(ys)))
         if {"L", "R"} <= {k[0] for k in kinds} and not kinds & {"F", "B"}:
             raise RuntimeError(f"{net} reaches both sides with no joining track")
 
+    # Beside the centre column each side has an inner field, for trunks that
+    # mostly serve OTA tracks and the bus, and an outer one next to the side
+    # rows. The busiest trunks go nearest the rows they serve.
+    slots = [2.0 + k * TRUNK for k in range(400)]
+    for field in ("Li", "Lo", "Ri", "Ro"):
+        busy[field] = []
+    for field, *order, net, side, y1, y2 in sorted(requests):
+        x = allot(field, slots, y1, y2, net)
+        trunks[(net, side + "r")] = [field, x, y1, y2]
+
     width = {}
-    for side in "LR":
-        used = [abs(t[1] - beside[side][0]) for (n, k), t in trunks.items() if k == side + "r"]
-        width[side] = (max(used) if used else 0.0) + 2 * TRUNK + 2.0
-    left_edge = snap(array.left - 4.0 - width["L"])
-    right_edge = snap(array.right + 4.0 + width["R"])
+    for field in ("Li", "Lo", "Ri", "Ro"):
+        used = [t[1] for (n, k), t in trunks.items() if t[0] == field]
+        width[field] = max(used) + TRUNK if used else 0.0
+    left_edge = snap(-centre - width["Li"] - width["Lo"] - 2.0)
+    right_edge = snap(centre + width["Ri"] + width["Ro"] + 2.0)
 
     def absolute(frame, x):
-        return {"L": left_edge + x, "R": right_edge - x, "La": array.left - 4.0 + x,
-                "Ra": array.right + 4.0 - x}.get(frame, x)
+        return {"L": left_edge + x, "R": right_edge - x, "Lo": left_edge + x, "Ro": right_edge - x,
+                "Li": -centre - x, "Ri": centre + x}.get(frame, x)
 
     for t in tracks:
         t[3], t[4] = sorted((absolute(t[5], t[3]), absolute(t[5], t[4])))
@@ -788,10 +869,10 @@ def build(out):
 
     # ---------------------------------------------------------------- place rows
     for row in rows_p:
-        x = absolute("La" if row.flat else "L", -row.width)
+        x = absolute("L", -row.width)
         top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(x), nm(y_rows[row.name]))))
     for row in rows_n:
-        x = absolute("Ra" if row.flat else "R", -row.width)
+        x = absolute("R", -row.width)
         top.insert(pya.CellInstArray(row.cell.cell_index(),
                                      pya.Trans(pya.Trans.M90, nm(x), nm(y_rows[row.name]))))
     for row in rows_f:
@@ -802,23 +883,36 @@ def build(out):
     def targets(net, kinds):
         found = [t[1] for (n, k), t in trunks.items() if n == net and k in kinds]
         if "F" in kinds and net in array.drops:
-            found.append(array.drops[net][0])
+            found += [dx for dx, dy in array.drops[net]]
         return found
 
-    reach = {"L": ("L", "Lr"), "R": ("R", "Rr"), "F": ("F", "Lr", "Rr")}
+    # OTA tracks leave their rows on Metal5, above the side rows' Metal3
     for net, kind, ty, x1, x2, frame in tracks:
-        xs = targets(net, reach[kind])
-        x1, x2 = min([x1] + xs), max([x2] + xs)
+        if kind == "F":
+            local = targets(net, ("F",))
+            for tx in targets(net, ("Lr", "Rr")):
+                ex = math.copysign(ends[(net, ty)], tx)
+                stack(top, ex, ty, "M3", "M5")
+                wire(top, "M5", ex, ty, tx, ty)
+                square(top, "V4", tx, ty, CUT)
+                square(top, "M4", tx, ty, PAD)
+                x1, x2 = min(x1, ex), max(x2, ex)
+        else:
+            local = targets(net, (kind, kind + "r"))
+        x1, x2 = min([x1] + local), max([x2] + local)
         if x2 - x1 < 0.3:
             x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
         wire(top, "M3", x1, ty, x2, ty)
-        for tx in xs:
+        for tx in local:
             square(top, "V3", tx, ty, CUT)
+
+    # the bus runs on Metal5 as well, since side rows stand beside it
     for net, ty in bus.items():
         xs = targets(net, ("Lr", "Rr"))
-        wire(top, "M3", min(xs + [-1.0]), ty, max(xs + [1.0]), ty)
+        wire(top, "M5", min(xs + [-1.0]), ty, max(xs + [1.0]), ty)
         for tx in xs:
-            square(top, "V3", tx, ty, CUT)
+            square(top, "V4", tx, ty, CUT)
+            square(top, "M4", tx, ty, PAD)
 
     for net, side, ey in array.exits:
         tx = targets(net, (side + "r",))[0]
@@ -833,8 +927,9 @@ def build(out):
         wire(top, "M4", tx, y1, tx, y2)
 
     # summing nodes drop straight from the array to the input pair
-    for net, (dx, dy) in array.drops.items():
-        wire(top, "M4", dx, dy, dx, min(t[2] for t in tracks if t[0] == net))
+    for net, drops in array.drops.items():
+        for dx, dy in drops:
+            wire(top, "M4", dx, dy, dx, min(t[2] for t in tracks if t[0] == net))
 
     # ---------------------------------------------------------------- ports
     for net in PORTS:
@@ -843,7 +938,7 @@ def build(out):
             frame, tx, y1, y2 = found[0]
             label(top, "M4", net, tx, (y1 + y2) / 2)
         elif net in bus:
-            label(top, "M3", net, 0.0, bus[net])
+            label(top, "M5", net, 0.0, bus[net])
         else:
             spans = [t for t in tracks if t[0] == net]
             if not spans:
@@ -865,12 +960,12 @@ def label(cell, metal, text, x, y):
 
 
 def drawn_names():
-    names = set()
+    names = list(ARRAY.values())
     for rows in (ROWS_P, ROWS_N, ROWS_OTA):
         for kind, entries in rows:
             for entry in entries:
-                names.update(entry[1:] if isinstance(entry, tuple) else [entry.lstrip("~")])
-    return names | set(ARRAY.values())
+                names += entry[1:] if isinstance(entry, tuple) else [entry.strip("~")]
+    return names
 
 
 if __name__ == "__main__":
