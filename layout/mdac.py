@@ -35,13 +35,13 @@ SIZES = {
         "XD[PN][210]P":   ("pmos",  1.0,  0.13, 1,  1),
         "XDZ[210]N":      ("nmos",  1.0,  0.13, 1,  1),
         "XDZ[210]P":      ("pmos",  2.0,  0.13, 1,  1),
-        "XRP[210]P":      ("pmos", 10.0,  0.3,  1,  2),
-        "XRN[210]N":      ("pmos", 10.0,  0.3,  1,  2),
+        "XRP[210]P":      ("pmos", 10.0,  0.3,  1,  1),
+        "XRN[210]N":      ("pmos", 10.0,  0.3,  1,  1),
         "XRN[210]P":      ("nmos",  2.5,  0.3,  1,  1),
         "XRP[210]N":      ("nmos",  2.5,  0.3,  1,  1),
         "XR[PN][210][BC]": ("rppd", 0.5,  6.0,  1,  1),
         "XZ[210][PN]N":   ("nmos",  3.6,  0.3,  1,  1),
-        "XZ[210][PN]P":   ("pmos", 18.0,  0.3,  1,  4),
+        "XZ[210][PN]P":   ("pmos", 18.0,  0.3,  1,  1),
         "XZ[210][PN]B":   ("rppd",  0.5,  6.0,  1,  1),
         "XC[F210][PN]":   ("cmim",  9.08, 9.08, 1,  1),
     },
@@ -53,7 +53,7 @@ SIZES = {
         "XN[10]I":        ("nmos",  0.5,  0.13, 1,  1),
         "XP[10]I":        ("pmos",  1.0,  0.13, 1,  1),
         "XNB":            ("nmos",  1.53, 0.3,  1,  1),
-        "XPB":            ("pmos",  7.7,  0.3,  1,  2),
+        "XPB":            ("pmos",  7.7,  0.3,  1,  1),
         "XN4":            ("nmos",  0.88, 0.3,  1,  1),
         "XP4":            ("pmos",  4.4,  0.3,  1,  1),
         "XN2":            ("nmos",  0.45, 0.3,  1,  1),
@@ -66,32 +66,32 @@ SIZES = {
         "XR1":            ("rppd",  0.5, 105.0, 1,  2),
     },
     "ota": {
-        "xmbn":           ("nmos", 80.0,  4.0,  1,  4),
-        "xmbn[24]":       ("nmos", 40.0,  4.0,  1,  2),
+        "xmbn":           ("nmos", 80.0,  4.0,  1, 16),
+        "xmbn[24]":       ("nmos", 40.0,  4.0,  1,  8),
         "xmbn[35]":       ("nmos", 10.0,  0.5,  1,  2),
         "xmbp":           ("pmos",  4.0,  0.5,  4,  4),
         "xmbp2":          ("pmos", 12.4,  0.7,  1,  2),
         "xmpbnc":         ("pmos",  4.0,  0.5,  4,  4),
-        "xmnbnc":         ("nmos", 40.0,  4.0,  1,  2),
+        "xmnbnc":         ("nmos", 40.0,  4.0,  1,  8),
         "xrbnc":          ("rppd",  0.5, 35.0,  1,  1),
         "xmsu":           ("pmos",  2.0,  0.5,  1,  1),
         "xmsup":          ("pmos",  8.0,  0.5,  1,  2),
         "xmsun":          ("nmos",  0.5, 20.0,  1,  1),
         "xrpc":           ("rppd",  0.5, 85.0,  1,  2),
         "xmpcd":          ("pmos", 16.4,  0.35, 1,  2),
-        "xmpcs":          ("nmos", 20.0,  4.0,  1,  2),
-        "xmtail":         ("pmos",  4.0,  0.5, 36,  9),
-        "xmi[pn]":        ("pmos", 35.0,  0.35, 1, 10),
+        "xmpcs":          ("nmos", 20.0,  4.0,  1,  4),
+        "xmtail":         ("pmos",  4.0,  0.5, 36, 36),
+        "xmi[pn]":        ("pmos", 35.0,  0.35, 1,  7),
         "xmst":           ("pmos", 15.0,  0.3,  1,  3),
-        "xmpc[pn]":       ("pmos", 100.0, 0.35, 1,  8),
-        "xmnc[pn]":       ("nmos", 120.0, 4.0,  1,  6),
-        "xmnl[pn]":       ("nmos", 120.0, 4.0,  1,  6),
-        "xmn2[pn]":       ("nmos", 90.0,  1.2,  1,  6),
-        "xmp2[pn]":       ("pmos", 560.0, 0.7,  1, 35),
+        "xmpc[pn]":       ("pmos", 100.0, 0.35, 1, 20),
+        "xmnc[pn]":       ("nmos", 120.0, 4.0,  1, 24),
+        "xmnl[pn]":       ("nmos", 120.0, 4.0,  1, 24),
+        "xmn2[pn]":       ("nmos", 90.0,  1.2,  1, 18),
+        "xmp2[pn]":       ("pmos", 560.0, 0.7,  1, 70),
         "xrz[pn]":        ("rppd",  2.0, 44.0,  1,  1),
         "xcc[pn]":        ("cmim", 13.0, 13.0,  1,  1),
         "xmeq1":          ("nmos",  2.0,  0.3,  1,  1),
-        "xmeqn":          ("nmos",  4.0,  0.3,  1,  2),
+        "xmeqn":          ("nmos",  4.0,  0.3,  1,  1),
         "xmeqp":          ("pmos",  8.0,  0.3,  1,  2),
         "xcs[pn]":        ("cmim",  5.8,  5.8,  1,  1),
         "xcrt[pn]":       ("cmim",  2.0,  2.0, REFRESH, REFRESH),
@@ -131,7 +131,8 @@ ROWS_P = [
     ("rppd", ["XTRP.XR4~", "XTRP.XRB~"]),
     ("rppd", ["XTRP.XR2~"]),
     ("rppd", ["XTRP.XR1~"]),
-    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", "XOTA.xmp2p"]),
+    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", ("part", "XOTA.xmp2p", 35)]),
+    ("pmos", [("part", "XOTA.xmp2p", 35)]),
     ("cmim", ["XOTA.xccp"]),
     ("rppd", ["~XOTA.xrzp"]),
     ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmn2p"]),
@@ -150,32 +151,39 @@ ROWS_N = [
     ("rppd", ["XTRN.XR4~", "XTRN.XRB~"]),
     ("rppd", ["XTRN.XR2~"]),
     ("rppd", ["XTRN.XR1~"]),
-    ("pmos", ["XOTA.xms4p", "XOTA.xms2p", "XOTA.xmp2n"]),
+    ("pmos", ["XOTA.xms4p", "XOTA.xms2p", ("part", "XOTA.xmp2n", 35)]),
+    ("pmos", [("part", "XOTA.xmp2n", 35)]),
     ("cmim", ["XOTA.xccn"]),
     ("rppd", ["~XOTA.xrzn"]),
     ("nmos", ["XOTA.xms4n", "XOTA.xms2n", "XOTA.xmn2n"]),
 ]
 
-# A pair entry interleaves two matched devices in two-finger units with a
-# dummy finger at each end, and a mirror entry draws its second device
-# reversed. A resistor stands with its a end up, or lies flat with its a end
-# on the right ("~name") or its b end there ("name~"). Rows are centred on
-# x = 0.
+# A part entry draws some of a device's fingers. A pair entry interleaves
+# two matched devices, a mirror entry draws its second device reversed, and
+# a flip entry turns a capacitor so that its bottom plate leaves upward.
+# A resistor stands with its a end up, or lies flat with its a end on the
+# right ("~name") or its b end there ("name~"). Rows are centred on x = 0.
 ROWS_OTA = [
     ("nmos", [("mirror", "XTPP", "XTPN")]),
-    ("pmos", [("pair", "XOTA.xmip", "XOTA.xmin")]),
-    ("pmos", ["XOTA.xmpcp", "XOTA.xmtail", "XOTA.xmst", "XOTA.xmeqp", "XOTA.xmpcn"]),
-    ("cmim", ["XOTA.xcsp", "XOTA.xcsn"]),
-    ("nmos", ["XOTA.xmncp", "XOTA.xms5", "XOTA.xms7", "XOTA.xmsd", "XOTA.xmeq1", "XOTA.xmeqn",
-              "XOTA.xms8", "XOTA.xms6", "XOTA.xmncn"]),
-    ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln")]),
+    ("pmos", [("part", "XOTA.xmtail", 18), ("pair", "XOTA.xmip", "XOTA.xmin"),
+              ("part", "XOTA.xmtail", 18)]),
+    ("pmos", ["XOTA.xmpcp", "XOTA.xmst", "XOTA.xmeqp", "XOTA.xmpcn"]),
+    ("nmos", [("part", "XOTA.xmncp", 8), "XOTA.xmeq1", ("part", "XOTA.xmncn", 8)]),
+    ("nmos", [("part", "XOTA.xmncp", 8), "XOTA.xmeqn", ("part", "XOTA.xmncn", 8)]),
+    ("nmos", [("part", "XOTA.xmncp", 8), ("part", "XOTA.xmncn", 8)]),
+    ("nmos", ["XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3", "XOTA.xms7", "XOTA.xms5",
+              "XOTA.xmsd", "XOTA.xms6", "XOTA.xms8", "XOTA.xmr4", "XOTA.xmr6", "XOTA.xmr8",
+              "XOTA.xmr2n"]),
+    ("cmim", [("flip", "XOTA.xcsp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcetp"),
+              ("flip", "XOTA.xcetn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcsn")]),
+    ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
+    ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
+    ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("pmos", ["XOTA.xmr1p", "XOTA.xmbp", "XOTA.xmbp2", "XOTA.xmpbnc", "XOTA.xmsu", "XOTA.xmsup",
               "XOTA.xmpcd", "XOTA.xmr2p"]),
-    ("nmos", ["XOTA.xmr1n", "XOTA.xmr3", "XOTA.xmr5", "XOTA.xmr7", "XOTA.xmr8", "XOTA.xmr6",
-              "XOTA.xmr4", "XOTA.xmr2n"]),
-    ("cmim", ["XOTA.xcrtp", "XOTA.xcetp", "XOTA.xcetn", "XOTA.xcrtn"]),
-    ("nmos", ["XOTA.xmbn2", "XOTA.xmbn4", "XOTA.xmnbnc", "XOTA.xmpcs"]),
-    ("nmos", ["XOTA.xmbn3", "XOTA.xmbn", "XOTA.xmsun", "XOTA.xmbn5"]),
+    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn2", "XOTA.xmbn3"]),
+    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn4", "XOTA.xmbn5"]),
+    ("nmos", ["XOTA.xmnbnc", "XOTA.xmpcs", "XOTA.xmsun"]),
     ("rppd", ["~XOTA.xrbnc"]),
     ("rppd", ["~XOTA.xrpc"]),
 ]
@@ -188,7 +196,6 @@ PITCH = 16.5
 MIDDLE = 10.0         # extra width of the middle column gap, which holds two lanes apart
 LANE = 4.2            # middle lanes either side of x = 0
 DROP_KEEP = 6.0       # other trunks stay this far from a summing-node drop
-HAIRPIN_BEND = {0.5: 1.18}                    # extracted length of an rppd bend, by width
 ARRAY = {
     (0, 0): "XC2P", (1, 1): "XCFP", (0, 2): "XC1P", (1, 3): "XC0P",
     (1, 0): "XC2N", (0, 1): "XCFN", (1, 2): "XC1N", (0, 3): "XC0N",
@@ -220,6 +227,9 @@ PAD = 0.40            # lone via landing, above the minimum area
 GAP = {"nmos": 0.8, "pmos": 0.8, "rppd": 1.2, "cmim": 3.0}
 CHANNEL_MARGIN = 0.45
 TM_WIDTH = 1.64
+RPPD_KAPPA = 1.85     # rppd model: a bend adds 2 weff / kappa + ps to the length
+RPPD_WIDEN = 0.006    # rppd model: weff - w
+RPPD_SPACE = 0.18     # rppd PCell: leg spacing ps
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -344,39 +354,52 @@ def finger(name):
     return width
 
 
-def mos_items(name, reverse=False):
+def mos_items(name, count=None, reverse=False):
     device = DEVICES[name]
     kind, w, l, m, fingers = size(name)
     nets = device.nets
-    strips = [nets["s"] if i % 2 == 0 else nets["d"] for i in range(fingers + 1)]
+    count = count or fingers
+    strips = [nets["s"] if i % 2 == 0 else nets["d"] for i in range(count + 1)]
     if reverse:
         strips.reverse()
     return [dict(type="mos", kind=kind, l=l, wf=finger(name), strips=strips,
-                 gates=[nets["g"]] * fingers)]
+                 gates=[nets["g"]] * count)]
 
 
-def pair_items(name_a, name_b):
+def pair_items(name_a, name_b, count=None):
+    """Two matched devices in units of two fingers (one where the count is
+    odd), ABBA order, with a dummy finger at each end."""
     kind, w, l, m, fingers = size(name_a)
-    if size(name_b) != size(name_a) or fingers % 2:
+    count = count or fingers
+    if size(name_b) != size(name_a):
         raise ValueError(f"{name_a} and {name_b} cannot be interleaved")
     wf = finger(name_a)
+    unit = 2 if count % 2 == 0 else 1
     rail = "vdd" if kind == "pmos" else "vss"
     dummy = dict(type="mos", kind=kind, l=l, wf=wf, strips=[rail, rail], gates=[rail])
     items = [dummy]
-    for unit in range(fingers // 2):
-        order = (name_a, name_b) if unit % 2 == 0 else (name_b, name_a)
+    for index in range(count // unit):
+        order = (name_a, name_b) if index % 2 == 0 else (name_b, name_a)
         for name in order:
             nets = DEVICES[name].nets
-            items.append(dict(type="mos", kind=kind, l=l, wf=wf, gates=[nets["g"]] * 2,
-                              strips=[nets["s"], nets["d"], nets["s"]]))
+            strips = [nets["s"], nets["d"], nets["s"]][:unit + 1]
+            items.append(dict(type="mos", kind=kind, l=l, wf=wf, gates=[nets["g"]] * unit,
+                              strips=strips))
     return items + [dict(dummy)]
 
 
 def expand(entry):
-    if isinstance(entry, tuple) and entry[0] == "mirror":
-        return mos_items(entry[1]) + mos_items(entry[2], reverse=True)
     if isinstance(entry, tuple):
-        return pair_items(entry[1], entry[2])
+        form, *names = entry
+        if form == "mirror":
+            return mos_items(names[0]) + mos_items(names[1], reverse=True)
+        if form == "pair":
+            return pair_items(*names)
+        if form == "part":
+            return mos_items(*names)
+        if form == "flip":
+            return [dict(item, flip=True) for item in expand(names[0])]
+        raise ValueError(f"unknown row entry {entry}")
     name = entry.strip("~")
     kind, w, l, m, fingers = size(name)
     nets = DEVICES[name].nets
@@ -454,12 +477,13 @@ def draw_rppd(cell, x, item, terms):
 
 
 def draw_hairpin(cell, x, item, terms):
-    """A flat rppd folded once, both ends on the right. Each leg is drawn
-    short by half the bend, so that the extracted length is the schematic's."""
+    """A flat rppd folded once, both ends on the right. The legs are drawn so
+    that the kit's model, which counts the bend, gives it the effective
+    length of the straight resistor in the schematic."""
     w, l = item["w"], item["l"]
-    if w not in HAIRPIN_BEND or not item["flat"]:
-        raise ValueError(f"no hairpin drawn for rppd w={w}")
-    leg = snap((l - HAIRPIN_BEND[w]) / 2)
+    if not item["flat"]:
+        raise ValueError("a folded rppd is drawn flat only")
+    leg = snap((l - 2 * (w + RPPD_WIDEN) / RPPD_KAPPA - RPPD_SPACE) / 2)
     device = pcell("rppd", w=w, l=leg, b="1")
     right = x + leg + 0.7
     cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Trans.R90, nm(right), 0)))
@@ -475,37 +499,51 @@ def draw_hairpin(cell, x, item, terms):
 
 
 def draw_cmim(cell, x, item, terms):
-    """Units on one merged bottom plate under one TopMetal1 sheet."""
+    """Units on one merged bottom plate under one TopMetal1 sheet. The bottom
+    plate leaves downward and the top plate upward, or the other way round
+    where the item is flipped."""
     w, l, m = item["w"], item["l"], item["m"]
     top_net, bottom_net = item["nets"]
     per_row = math.ceil(math.sqrt(m))
     rows = math.ceil(m / per_row)
     pitch_x, pitch_y = w + 1.2, l + 1.2
-    unit = pcell("cmim", w=w, l=l)
     base = 1.6                                    # MIM bottom, above the plate tab
-    for k in range(m):
-        ux, uy = x + 0.6 + (k % per_row) * pitch_x, base + (k // per_row) * pitch_y
-        cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(nm(ux), nm(uy))))
     x2 = x + per_row * pitch_x
     y2 = base - 0.6 + rows * pitch_y
-    box(cell, "M5", x, base - 0.6, x2, y2)
-    box(cell, "TM1", x + 0.6, base, x2 - 0.6, y2 - 0.6)
-    middle = snap((x + x2) / 2)
-
-    # bottom plate: tab down to a stack
-    box(cell, "M5", middle - 0.4, 0.0, middle + 0.4, base - 0.6)
-    stack(cell, middle, 0.3, "M2", "M5")
-    M4_PADS.setdefault(cell.name, []).extend([(middle, 0.3), (middle, y2 + 1.6)])
-    terms.append((bottom_net, middle, 0.3, "down"))
-
-    # top plate: TopMetal1 tab over an island above the plate
     island = y2 + 0.6
-    box(cell, "TM1", middle - TM_WIDTH / 2, y2 - 0.6, middle + TM_WIDTH / 2, island + 1.1)
-    stack(cell, middle, island + 0.4, "M5", "TM1")
-    box(cell, "M5", middle - 0.4, island, middle + 0.4, island + 1.4)
-    stack(cell, middle, island + 1.0, "M2", "M5")
-    terms.append((top_net, middle, island + 1.0, "up"))
-    return x2, island + 1.7
+    height = island + 1.7
+    middle = snap((x + x2) / 2)
+    flip = item.get("flip", False)
+
+    def fy(y):
+        return height - y if flip else y
+
+    def side(direction):
+        return {"up": "down", "down": "up"}[direction] if flip else direction
+
+    def plate(layer, x1, y1, x2, y2):
+        box(cell, layer, x1, fy(y1), x2, fy(y2))
+
+    unit = pcell("cmim", w=w, l=l)
+    for k in range(m):
+        ux, uy = x + 0.6 + (k % per_row) * pitch_x, base + (k // per_row) * pitch_y
+        cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(nm(ux), nm(min(fy(uy), fy(uy + l))))))
+    plate("M5", x, base - 0.6, x2, y2)
+    plate("TM1", x + 0.6, base, x2 - 0.6, y2 - 0.6)
+
+    # bottom plate: tab to a stack
+    plate("M5", middle - 0.4, 0.0, middle + 0.4, base - 0.6)
+    stack(cell, middle, fy(0.3), "M2", "M5")
+    M4_PADS.setdefault(cell.name, []).extend([(middle, fy(0.3)), (middle, fy(y2 + 1.6))])
+    terms.append((bottom_net, middle, fy(0.3), side("down")))
+
+    # top plate: TopMetal1 tab over an island beyond the plate
+    plate("TM1", middle - TM_WIDTH / 2, y2 - 0.6, middle + TM_WIDTH / 2, island + 1.1)
+    stack(cell, middle, fy(island + 0.4), "M5", "TM1")
+    plate("M5", middle - 0.4, island, middle + 0.4, island + 1.4)
+    stack(cell, middle, fy(island + 1.0), "M2", "M5")
+    terms.append((top_net, middle, fy(island + 1.0), side("up")))
+    return x2, height
 
 
 # ------------------------------------------------------------------------------
@@ -712,14 +750,9 @@ def build(out):
     rows_p = [Row(f"row_p{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_P)]
     rows_n = [Row(f"row_n{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_N)]
     rows_f = [Row(f"row_ota{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_OTA)]
-    placed = drawn_names()
-    missing = set(DEVICES) - set(placed)
-    twice = {name for name in placed if placed.count(name) > 1}
-    unknown = set(placed) - set(DEVICES)
-    if missing or twice or unknown:
-        raise RuntimeError("devices not placed: " + " ".join(sorted(missing)) +
-                           "; placed twice: " + " ".join(sorted(twice)) +
-                           "; not in the schematic: " + " ".join(sorted(unknown)))
+    wrong = placement_errors()
+    if wrong:
+        raise RuntimeError("placement differs from the schematic:\n  " + "\n  ".join(wrong))
 
     # ---------------------------------------------------------------- heights
     # y = 0 is the top edge of the array and of the side rows
@@ -735,11 +768,10 @@ def build(out):
     tracks = []                                # [net, kind, y, x1, x2, frame]
     for side, rows in (("L", rows_p), ("R", rows_n)):
         for row in rows:
-            frame = side
             for net, spans in row.tracks.items():
                 for ty, x1, x2 in spans:
                     tracks.append([net, side, ty + y_rows[row.name],
-                                   x1 - row.width, x2 - row.width, frame])
+                                   x1 - row.width, x2 - row.width, side])
 
     # bus channel over the top for nets on both sides that no OTA row carries,
     # clear of the summing-node drops
@@ -959,13 +991,31 @@ def label(cell, metal, text, x, y):
     cell.shapes(layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
 
 
-def drawn_names():
-    names = list(ARRAY.values())
+def placement_errors():
+    """Devices the rows leave out, repeat or draw with fewer or more fingers."""
+    drawn = {name: 1 for name in ARRAY.values()}
     for rows in (ROWS_P, ROWS_N, ROWS_OTA):
         for kind, entries in rows:
             for entry in entries:
-                names += entry[1:] if isinstance(entry, tuple) else [entry.strip("~")]
-    return names
+                if not isinstance(entry, tuple):
+                    name = entry.strip("~")
+                    whole = size(name)[4] if size(name)[0] in ("nmos", "pmos") else 1
+                    drawn[name] = drawn.get(name, 0) + whole
+                elif entry[0] == "part":
+                    drawn[entry[1]] = drawn.get(entry[1], 0) + entry[2]
+                elif entry[0] == "flip":
+                    drawn[entry[1]] = drawn.get(entry[1], 0) + 1
+                else:
+                    count = entry[3] if len(entry) > 3 else size(entry[1])[4]
+                    for name in entry[1:3]:
+                        drawn[name] = drawn.get(name, 0) + count
+    errors = [f"{name} is not in the schematic" for name in sorted(set(drawn) - set(DEVICES))]
+    for name in sorted(DEVICES):
+        kind, fingers = size(name)[0], size(name)[4]
+        wanted = fingers if kind in ("nmos", "pmos") else 1
+        if drawn.get(name, 0) != wanted:
+            errors.append(f"{name}: {drawn.get(name, 0)} drawn, {wanted} wanted")
+    return errors
 
 
 if __name__ == "__main__":

@@ -104,13 +104,17 @@ def lookup(sizes, device):
 
 
 def size_errors(devices, sizes):
-    """Differences between the layout table and the schematic, one line each."""
+    """Differences between the layout table and the schematic, one line each.
+
+    A transistor must be drawn in as many fingers as the schematic gives it
+    (ng times m), so that every extracted finger has the schematic's width.
+    """
     errors = []
     for device in devices:
         if device.kind == "wire":
             continue
         try:
-            kind, w, l, m = lookup(sizes, device)[:4]
+            kind, w, l, m, fingers = lookup(sizes, device)
         except KeyError as error:
             errors.append(str(error.args[0]))
             continue
@@ -119,9 +123,15 @@ def size_errors(devices, sizes):
                  "w": value(device.params.get("w", "0")) * 1e6,
                  "l": value(device.params.get("l", "0")) * 1e6,
                  "m": int(value(device.params.get("m", "1")))}
-        for key in ("kind", "w", "l", "m"):
-            same = drawn[key] == given[key] if key in ("kind", "m") \
+        keys = ["kind", "w", "l", "m"]
+        if device.kind in ("nmos", "pmos"):
+            drawn["fingers"] = fingers
+            given["fingers"] = int(value(device.params.get("ng", "1"))) * given["m"]
+            keys.append("fingers")
+        for key in keys:
+            same = drawn[key] == given[key] if key in ("kind", "m", "fingers") \
                 else abs(drawn[key] - given[key]) < 1e-6
             if not same:
-                errors.append(f"{device.name}: {key} is {given[key]} in the schematic, {drawn[key]} in the layout")
+                errors.append(f"{device.name}: {key} is {given[key]} in the schematic, "
+                              f"{drawn[key]} in the layout")
     return errors

@@ -77,6 +77,17 @@ def test_multiplier_and_kind_are_checked(devices):
     assert "XI.XM1: kind is nmos in the schematic, pmos in the layout" in errors
 
 
+@pytest.mark.parametrize("drawn, given", [(4, 2), (1, 2)])
+def test_fingers_follow_ng_times_m(tmp_path, drawn, given):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt top a g s b\nXM1 a g s b sg13_lv_nmos w=8u l=0.3u ng={given}\n.ends top\n")
+    found = netlist.flatten(netlist.read([path]), "top")
+    sizes = {"top": {"XM1": ("nmos", 8.0, 0.3, 1, drawn)}}
+    assert netlist.size_errors(found, sizes) == [f"XM1: fingers is {given} in the schematic, {drawn} in the layout"]
+    sizes = {"top": {"XM1": ("nmos", 8.0, 0.3, 1, given)}}
+    assert netlist.size_errors(found, sizes) == []
+
+
 def test_device_missing_from_the_table(devices):
     sizes = {"inner": SIZES["inner"]}
     assert netlist.size_errors(devices.values(), sizes) == ["no size for XC (top XC)"]
