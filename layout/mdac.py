@@ -23,8 +23,8 @@ import netlist  # noqa: E402
 # evenly over the units. An rppd drawn in two legs is folded once. Keys are
 # patterns on the schematic's names.
 
-REFRESH = 15                                  # CMFB refresh units, xcrtp and xcrtn
-EMPTY = 18                                    # CMFB emptied units, xcetp and xcetn
+REFRESH = 14                                  # CMFB refresh units, xcrtp and xcrtn
+EMPTY = 19                                    # CMFB emptied units, xcetp and xcetn
 
 SIZES = {
     "mdac": {
@@ -75,7 +75,7 @@ SIZES = {
         "xmnbnc":         ("nmos", 40.0,  4.0,  1,  8),
         "xrbnc":          ("rppd",  0.5, 35.0,  1,  1),
         "xmsu":           ("pmos",  2.0,  0.5,  1,  1),
-        "xmsup":          ("pmos",  8.0,  0.5,  1,  2),
+        "xmsup":          ("pmos", 12.0,  0.5,  1,  3),
         "xmsun":          ("nmos",  0.5, 20.0,  1,  1),
         "xrpc":           ("rppd",  0.5, 85.0,  1,  2),
         "xmpcd":          ("pmos", 16.4,  0.35, 1,  2),
