@@ -938,7 +938,7 @@ def build(out):
         for tx in local:
             square(top, "V3", tx, ty, CUT)
 
-    # the bus runs on Metal5 as well, since side rows stand beside it
+    # bus over the top
     for net, ty in bus.items():
         xs = targets(net, ("Lr", "Rr"))
         wire(top, "M5", min(xs + [-1.0]), ty, max(xs + [1.0]), ty)
