@@ -43,7 +43,7 @@ trim-sweep:
 	@status=0; pids=""; \
 	for corner in $(SWEEP_CORNERS); do \
 	    echo "== trim sweep at $$corner, codes $(SWEEP_CODES)"; \
-	    signoff sim benches/trim_sweep.toml trim_sweep --corner $$corner --schematic -j 2 \
+	    signoff sim benches/trim_sweep.toml trim_sweep --corner $$corner -j 2 \
 	        -D codes=$(SWEEP_CODES) --out build/trim_sweep/$$corner > build/trim_sweep_$$corner.log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \
@@ -57,7 +57,7 @@ TRACK_CODE ?= 3
 tracking:
 	@mkdir -p build/tracking; status=0; pids=""; \
 	for corner in $(SWEEP_CORNERS); do \
-	    signoff sim benches/tracking.toml tracking --corner $$corner --schematic -j 2 \
+	    signoff sim benches/tracking.toml tracking --corner $$corner -j 2 \
 	        -D frozen=$(TRACK_CODE) --out build/tracking/$$corner > build/tracking/$$corner.log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \

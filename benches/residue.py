@@ -184,7 +184,7 @@ def search(root, header, netlist):
             for job, (code, schedule, measured) in zip(jobs, plans)}
 
 
-def corner_settling(root, header, netlist, code, steps=None, runs=4, starts=None):
+def corner_settling(root, header, netlist, code, steps=None, runs=4, starts=None, stretch=STRETCH):
     """Every settling step at this corner, the steps shared among a few runs.
 
     Where starts is a dictionary, the residue at each ph2 rise goes into it.
@@ -194,7 +194,7 @@ def corner_settling(root, header, netlist, code, steps=None, runs=4, starts=None
     for index in range(runs):
         chosen = steps[index::runs]
         job, schedule, measured = settling_job(root / f"steps{index}", header, netlist,
-                                               code, chosen, STRETCH)
+                                               code, chosen, stretch)
         jobs.append(job)
         plans.append((schedule, measured, chosen))
     ngspice.run_all(jobs)
@@ -210,6 +210,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", help="write settling against code to this CSV")
     parser.add_argument("--codes", default="0,1,2,3,4,5,6,7", help="codes of the sweep, with commas")
+    parser.add_argument("--stretch", type=float, default=STRETCH * 1e9, help="amplify phase of the sweep, ns")
     arguments = parser.parse_args()
 
     env = ngspice.environment()
@@ -218,7 +219,10 @@ def main():
     netlist = env["netlist"]
 
     if arguments.sweep:
-        sweep(root, header, netlist, Path(arguments.sweep), sweep_codes(arguments.codes), env["corner"])
+        if not 60 <= arguments.stretch <= 1000:
+            raise SystemExit("--stretch must lie from 60 to 1000 ns")
+        sweep(root, header, netlist, Path(arguments.sweep), sweep_codes(arguments.codes), env["corner"],
+              arguments.stretch * 1e-9)
         return
 
     searched = search(root, ngspice.search_header(header), netlist)
@@ -267,7 +271,7 @@ def sweep_codes(text):
     return codes
 
 
-def sweep(root, header, netlist, target, codes, corner):
+def sweep(root, header, netlist, target, codes, corner, stretch=STRETCH):
     """Settling against code at this corner, every step, a row written as each code ends.
 
     A failed code keeps its row with the reason, so a long sweep that stops
@@ -279,14 +283,15 @@ def sweep(root, header, netlist, target, codes, corner):
     succeeded = 0
     with open(target, "w", newline="") as handle:
         handle.write(f"# settling against trim code at {corner}, "
-                     "made by benches/residue.py --sweep (make trim-sweep)\n")
+                     f"made by benches/residue.py --sweep (make trim-sweep), "
+                     f"amplify phase {stretch * 1e9:.0f} ns\n")
         writer = csv.DictWriter(handle, fieldnames=fields, restval="")
         writer.writeheader()
         handle.flush()
         for code in codes:
             row = {"code": code}
             try:
-                figures = corner_settling(root / f"code{code}", header, netlist, code)
+                figures = corner_settling(root / f"code{code}", header, netlist, code, stretch=stretch)
                 name, value = measure.worst(figures)
                 row.update(settling_ns=f"{value:.3f}", worst_step=name, status="ok")
                 row.update({f"{step}_ns": f"{figures[step]:.3f}" for step in names})

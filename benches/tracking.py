@@ -14,6 +14,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 import residue  # noqa: E402
 
+SWITCH = Path(__file__).resolve().parents[1] / "cells" / "trim_switch.spice"
 PROBE = 1e-3           # volts across the switch
 LEVEL = 0.6            # switch terminal level, the output common mode
 CODES = range(8)
@@ -21,7 +22,12 @@ CODES = range(8)
 
 # ---------------------------------------------------------------- r_f per code
 
-def resistance_deck(header, netlist):
+def resistance_deck(header, netlist=SWITCH):
+    """DC runs of the feedback switch alone, one operating point a code.
+
+    The drawn core extracts flat, so the switch comes from its schematic, which
+    carries no wire loads.
+    """
     supply = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", header, re.MULTILINE)
     if not supply:
         raise ngspice.SimulationError("header: no .param vdd line")
@@ -112,7 +118,7 @@ def main():
     header = Path(env["header"]).read_text()
     netlist = env["netlist"]
 
-    rf = resistances(root / "rf", header, netlist)
+    rf = resistances(root / "rf", header, SWITCH)
     settling = read_sweep(arguments.sweep)
     rf_opt, best = optimum_resistance(settling, rf)
     searched = residue.search(root, ngspice.search_header(header), netlist)

@@ -92,17 +92,17 @@ xmeqp   outp  ph1b  outn  vdd   sg13_lv_pmos w=8u   l=0.3u ng=2  $ output TG, ca
 xcsp    outp  cmfb              cap_cmim     w=5.8u l=5.8u       $ 50 fF, small load on the outputs
 xcsn    outn  cmfb              cap_cmim     w=5.8u l=5.8u       $ as xcsp
 
-* The refresh caps come as a 14:19 pair, one charged to vcm and one emptied
-* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 14/33 of
-* vcm (0.255 V), so cmfb settles near vcmi with no internal reference. The
+* The refresh caps come as a 12:21 pair, one charged to vcm and one emptied
+* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 12/33 of
+* vcm (0.218 V), so cmfb settles near vcmi with no internal reference. The
 * level follows the steering threshold over corners, and this ratio centres
 * the output common mode between 0.59 V (ss_hot) and 0.63 V (ss_cold).
 * They total about four times the sense caps, so four fifths of the error goes
 * each cycle after power-up; they load the outputs only while these are shorted.
-xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=14  $ 14 units of 6.3 fF
-xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=14  $ as xcrtp
-xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=19  $ 19 units of 6.3 fF
-xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=19  $ as xcetp
+xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=12  $ 12 units of 6.3 fF
+xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=12  $ as xcrtp
+xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=21  $ 21 units of 6.3 fF
+xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=21  $ as xcetp
 
 * ph2: charge and empty
 xmr1n   rtp   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ small, 60 fF settles in well under 1 ns

@@ -23,8 +23,8 @@ import netlist  # noqa: E402
 # evenly over the units. An rppd drawn in two legs is folded once. Keys are
 # patterns on the schematic's names.
 
-REFRESH = 14                                  # CMFB refresh units, xcrtp and xcrtn
-EMPTY = 19                                    # CMFB emptied units, xcetp and xcetn
+REFRESH = 12                                  # CMFB refresh units, xcrtp and xcrtn
+EMPTY = 21                                    # CMFB emptied units, xcetp and xcetn
 
 SIZES = {
     "mdac": {

@@ -116,7 +116,7 @@ def test_sweep_codes_parse_and_refuse():
 def test_sweep_records_every_code_and_its_failure(tmp_path, monkeypatch):
     names = [name for name, _, _ in residue.settling_steps()]
 
-    def settling(folder, header, netlist, code):
+    def settling(folder, header, netlist, code, **options):
         if code == 5:
             raise residue.ngspice.SimulationError("timestep too small")
         return {name: 10.0 + code + (5.0 if name == "d+1hi" else 0.0) for name in names}
