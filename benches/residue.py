@@ -171,10 +171,26 @@ def region_gain_errors(readings):
 
 # ---------------------------------------------------------------- search and corner
 
-def search(root, header, netlist):
-    """Worst settling over the search steps for every code, at 1.2 V and 27 C."""
+def search(root, header, netlist, evaluate=None, start=(2, 3, 4)):
+    """Worst settling over the search steps, at 1.2 V and 27 C, for the codes a walk visits.
+
+    The walk runs the middle codes first, then the neighbours of the least
+    found, until the least lies between two codes that ran or at an end of
+    the range. The recorded sweeps show one minimum at every corner.
+    """
+    evaluate = evaluate or (lambda codes: search_round(root, header, netlist, codes))
+    found = {}
+    pending = list(start)
+    while pending:
+        found.update(evaluate(pending))
+        best = min(found, key=found.get)
+        pending = [code for code in (best - 1, best + 1) if 0 <= code <= 7 and code not in found]
+    return found
+
+
+def search_round(root, header, netlist, codes):
     jobs, plans = [], []
-    for code in range(8):
+    for code in codes:
         job, schedule, measured = settling_job(root / f"search{code}", header, netlist,
                                                code, SEARCH_STEPS, SEARCH_STRETCH)
         jobs.append(job)

@@ -244,13 +244,15 @@ nearly the same loads.
 Above r_f = m r_s the feedback network puts a pole below its zero, and at
 code 0 it costs about 10 degrees at the loop crossover. The trim picks the
 code with the least worst-step settling, and that optimum lies where the
-whole loop has about 66 degrees at every process. The codes above it, which
-the range must hold so that the optimum is an inner code at every process,
-therefore have less. The loop bench gives 62.2 to 65 degrees at code 0 and 70
-to 74 degrees at code 7 on the schematic. The spec's 60 degrees holds at
-every code, and the 66 degree budget holds from code 2 down at every corner.
-Raising the OTA's own margin moves the optimum to a higher r_f and leaves the
-top code where it was, so the shortfall is listed as open.
+whole loop has about 66 degrees at every process, so the codes above it have
+less. On the schematic with the lumped wire estimates of section 1.19 the
+loop bench gave 61.6 degrees (ss_cold) to 65 degrees at code 0. The same
+bench on the extracted core gives 66.1 degrees at code 0 at ff_hot and
+ss_cold and more elsewhere, and on the schematic without wire loads 68.3 and
+68.9 degrees. The lumped estimates put every femtofarad to ground, where the
+extraction puts part of it between nodes that move together (about 17 fF of
+the first-stage output's 82 fF is to its cascode source), so they cost 2 to
+5 degrees more than the drawn wiring does.
 
 1.21 Output common mode after the OTA change
 --------------------------------------------

@@ -163,3 +163,33 @@ def test_start_levels_of_a_missing_run_fail(tmp_path):
     _, schedule, measured = residue.settling_job(tmp_path, "", "unused.spice", 3, steps, residue.SEARCH_STRETCH)
     with pytest.raises(FileNotFoundError):
         residue.start_levels(tmp_path, schedule, measured, steps)
+
+
+# ---------------------------------------------------------------- trim search walk
+
+def walk(settling):
+    visited = []
+
+    def evaluate(codes):
+        visited.extend(codes)
+        return {code: settling[code] for code in codes}
+
+    found = residue.search(None, "", "unused.spice", evaluate=evaluate)
+    return min(found, key=found.get), visited
+
+
+@pytest.mark.parametrize("best", range(8))
+def test_search_walks_to_the_least_of_one_minimum(best):
+    settling = {code: 15.0 + 2.0 * abs(code - best) for code in range(8)}
+    code, visited = walk(settling)
+    assert code == best
+    assert len(visited) == len(set(visited))
+    assert best - 1 in visited or best == 0
+    assert best + 1 in visited or best == 7
+
+
+def test_search_stops_once_the_least_is_bracketed():
+    settling = {0: 30.0, 1: 25.0, 2: 21.0, 3: 18.0, 4: 20.0, 5: 24.0, 6: 27.0, 7: 29.0}
+    code, visited = walk(settling)
+    assert code == 3
+    assert sorted(visited) == [2, 3, 4]
