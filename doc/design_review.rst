@@ -197,8 +197,9 @@ section 1.2 of the design notes and in the README.
      - Phase margin 64.5 deg at ff_hot, DC gain 71.6 dB at ss_hot.
      - erodes margin
      - The OTA was redesigned for 78 dB over +/-0.25 V a side at every corner
-       (section 1.16 of the design notes). The margin of 66 deg holds at the
-       lower trim codes but not at the top ones, for the reason in section
-       1.20 of the design notes, and that shortfall is listed as open.
+       (section 1.16 of the design notes). On the extracted MDAC the worst
+       code keeps 66.1 deg (ff_hot and ss_cold). On the schematic with the
+       lumped wire estimates of the time the top codes had 61.6 to 65 deg
+       (section 1.20 of the design notes).
      - ``loop.phase_margin_deg`` and ``loop.dc_gain_db`` at every corner, on
        the schematic and on the extracted MDAC
