@@ -81,21 +81,8 @@ mismatch-residue:
 
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
-	$(PYTHON) doc/plot_trim.py runs/trim_sweep_tt.csv doc/trim_sweep_tt.png
-
-# ---------------------------------------------------------------- layout
-layout: build/gds/mdac.gds
-
-build/gds/mdac.gds: layout/mdac.py layout/netlist.py cells/mdac.spice cells/ota.spice cells/trim_switch.spice
-	@mkdir -p build/gds
-	$(KLAYOUT) -r layout/mdac.py -rd out=$@
-
-layout-png: build/gds/mdac.gds
-	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=doc/mdac_layout.png
-
-layout-wiring: build/gds/mdac.gds
-	signoff extract signoff/mdac.toml mdac
-	$(PYTHON) layout/wiring.py build/extracted/mdac.spice
+	$(PYTHON) doc/plot_trim.py doc/trim_sweep.png --tracking runs/k_tracking.csv \
+	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=runs/trim_sweep_$(corner).csv)
 
 clean:
 	rm -rf build
