@@ -35,16 +35,18 @@ pending:
 # ---------------------------------------------------------------- recorded sweeps
 SWEEP_CORNERS ?= tt ss_cold ss_hot ff_hot
 SWEEP_CODES   ?= 0,1,2,3,4,5,6,7
+SWEEP_RESUME  ?=
 
 # The corners run side by side, two cores each. Every corner runs even when
-# one fails, and the target fails at the end.
+# one fails, and the target fails at the end. SWEEP_RESUME=1 keeps the codes
+# that ended well in the CSVs of an earlier sweep at the same stretch.
 trim-sweep:
 	@mkdir -p build
 	@status=0; pids=""; \
 	for corner in $(SWEEP_CORNERS); do \
 	    echo "== trim sweep at $$corner, codes $(SWEEP_CODES)"; \
 	    signoff sim benches/trim_sweep.toml trim_sweep --corner $$corner -j 2 \
-	        -D codes=$(SWEEP_CODES) --out build/trim_sweep/$$corner > build/trim_sweep_$$corner.log 2>&1 & \
+	        -D codes=$(SWEEP_CODES) $(if $(SWEEP_RESUME),-D resume=--resume) --out build/trim_sweep/$$corner > build/trim_sweep_$$corner.log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
@@ -83,6 +85,20 @@ plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
 	$(PYTHON) doc/plot_trim.py doc/trim_sweep.png --tracking runs/k_tracking.csv \
 	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=runs/trim_sweep_$(corner).csv)
+
+# ---------------------------------------------------------------- layout
+layout: build/gds/mdac.gds
+
+build/gds/mdac.gds: layout/mdac.py layout/netlist.py cells/mdac.spice cells/ota.spice cells/trim_switch.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/mdac.py -rd out=$@
+
+layout-png: build/gds/mdac.gds
+	$(KLAYOUT) -r layout/png.py -rd gds=$< -rd png=doc/mdac_layout.png
+
+layout-wiring: build/gds/mdac.gds
+	signoff extract signoff/mdac.toml mdac
+	$(PYTHON) layout/wiring.py build/extracted/mdac.spice
 
 clean:
 	rm -rf build

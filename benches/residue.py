@@ -226,6 +226,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", help="write settling against code to this CSV")
     parser.add_argument("--codes", default="0,1,2,3,4,5,6,7", help="codes of the sweep, with commas")
+    parser.add_argument("--resume", action="store_true",
+                        help="keep the rows that ended well in the sweep file and run the other codes")
     parser.add_argument("--stretch", type=float, default=STRETCH * 1e9, help="amplify phase of the sweep, ns")
     arguments = parser.parse_args()
 
@@ -238,7 +240,7 @@ def main():
         if not 60 <= arguments.stretch <= 1000:
             raise SystemExit("--stretch must lie from 60 to 1000 ns")
         sweep(root, header, netlist, Path(arguments.sweep), sweep_codes(arguments.codes), env["corner"],
-              arguments.stretch * 1e-9)
+              arguments.stretch * 1e-9, resume=arguments.resume)
         return
 
     searched = search(root, ngspice.search_header(header), netlist)
@@ -287,24 +289,33 @@ def sweep_codes(text):
     return codes
 
 
-def sweep(root, header, netlist, target, codes, corner, stretch=STRETCH):
+def sweep(root, header, netlist, target, codes, corner, stretch=STRETCH, resume=False):
     """Settling against code at this corner, every step, a row written as each code ends.
 
     A failed code keeps its row with the reason, so a long sweep that stops
-    early still leaves what it found.
+    early still leaves what it found. With resume, the rows that ended well
+    in a file made at the same corner and stretch are kept and only the
+    other codes run.
     """
     names = [name for name, _, _ in settling_steps()]
     fields = ["code", "settling_ns", "worst_step"] + [f"{name}_ns" for name in names] + ["status"]
+    title = (f"# settling against trim code at {corner}, "
+             f"made by benches/residue.py --sweep (make trim-sweep), "
+             f"amplify phase {stretch * 1e9:.0f} ns")
+    kept = earlier_rows(target, title, fields, codes) if resume else {}
     target.parent.mkdir(parents=True, exist_ok=True)
-    succeeded = 0
+    succeeded = len(kept)
     with open(target, "w", newline="") as handle:
-        handle.write(f"# settling against trim code at {corner}, "
-                     f"made by benches/residue.py --sweep (make trim-sweep), "
-                     f"amplify phase {stretch * 1e9:.0f} ns\n")
+        handle.write(title + "\n")
         writer = csv.DictWriter(handle, fieldnames=fields, restval="")
         writer.writeheader()
         handle.flush()
         for code in codes:
+            if code in kept:
+                writer.writerow(kept[code])
+                handle.flush()
+                print(f"code {code}: {kept[code]['settling_ns']} (kept)", file=sys.stderr)
+                continue
             row = {"code": code}
             try:
                 figures = corner_settling(root / f"code{code}", header, netlist, code, stretch=stretch)
@@ -318,6 +329,24 @@ def sweep(root, header, netlist, target, codes, corner, stretch=STRETCH):
             handle.flush()
             print(f"code {code}: {row.get('settling_ns') or row['status']}", file=sys.stderr)
     print(f"sweep_codes = {succeeded}")
+
+
+def earlier_rows(target, title, fields, codes):
+    """Rows that ended well in an earlier sweep file of the same corner and stretch, by code."""
+    try:
+        lines = Path(target).read_text().splitlines()
+    except FileNotFoundError:
+        return {}
+    if not lines or lines[0] != title:
+        raise SystemExit(f"--resume: {target} was made at another corner or stretch")
+    rows = list(csv.DictReader(lines[1:]))
+    kept = {}
+    for row in rows:
+        if list(row) != fields or None in row.values():
+            raise SystemExit(f"--resume: {target} has a garbled row: {row}")
+        if row["status"] == "ok" and int(row["code"]) in codes:
+            kept[int(row["code"])] = row
+    return kept
 
 
 if __name__ == "__main__":

@@ -125,13 +125,17 @@ xms3n   etp   ph1   outp  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 xms3p   etp   ph1b  outp  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
 xms4n   etn   ph1   outn  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 xms4p   etn   ph1b  outn  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
-xms5    rbp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half size, little charge into cmfb
-xms6    rbn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
-xms7    ebp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
-xms8    ebn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
+* In ph2 the next four are off with cmfb about 0.3 V above their grounded
+* side, and whatever they leak the sense caps take from the outputs. At ff
+* and 105 C a 0.5/0.3 um device leaks 5.1 nA there and a 0.5/0.13 um one
+* 0.74 nA, as the halo implant lifts the threshold of the shortest devices.
+xms5    rbp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half size, little charge into cmfb; shortest L leaks least when off (halo)
+xms6    rbn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xms5
+xms7    ebp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xms5
+xms8    ebn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xms5
 
 * Charge from the four switches above shifts the output level in ph2 by
 * several times its own size, so a dummy of half their total takes it back.
-xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ half of 4 x 0.5u
+xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=1u   l=0.13u ng=1 $ half of 4 x 0.5u
 
 .ends ota

@@ -193,3 +193,40 @@ def test_search_stops_once_the_least_is_bracketed():
     code, visited = walk(settling)
     assert code == 3
     assert sorted(visited) == [2, 3, 4]
+
+
+def test_sweep_resume_keeps_good_rows_and_reruns_the_rest(tmp_path, monkeypatch):
+    names = [name for name, _, _ in residue.settling_steps()]
+    ran = []
+
+    def settling(folder, header, netlist, code, **options):
+        ran.append(code)
+        if code == 5 and len(ran) == 1:
+            raise residue.ngspice.SimulationError("timestep too small")
+        return {name: 10.0 + code for name in names}
+
+    monkeypatch.setattr(residue, "corner_settling", settling)
+    target = tmp_path / "trim_sweep_tt.csv"
+    residue.sweep(tmp_path, "", "unused.spice", target, [5, 3], "tt")
+    assert ran == [5, 3]
+    residue.sweep(tmp_path, "", "unused.spice", target, [3, 4, 5], "tt", resume=True)
+    assert ran == [5, 3, 4, 5]
+    rows = target.read_text().splitlines()[2:]
+    assert [row.split(",")[0] for row in rows] == ["3", "4", "5"]
+    assert rows[0].startswith("3,13.000,") and rows[2].startswith("5,15.000,")
+
+
+def test_sweep_resume_refuses_another_corner_or_a_garbled_file(tmp_path, monkeypatch):
+    names = [name for name, _, _ in residue.settling_steps()]
+    monkeypatch.setattr(residue, "corner_settling",
+                        lambda folder, header, netlist, code, **options: {name: 12.0 for name in names})
+    target = tmp_path / "trim_sweep_tt.csv"
+    residue.sweep(tmp_path, "", "unused.spice", target, [2], "tt")
+    with pytest.raises(SystemExit):
+        residue.sweep(tmp_path, "", "unused.spice", target, [2], "ss_hot", resume=True)
+    with pytest.raises(SystemExit):
+        residue.sweep(tmp_path, "", "unused.spice", target, [2], "tt", stretch=80e-9, resume=True)
+    lines = target.read_text().splitlines()
+    target.write_text("\n".join(lines[:2] + ["2,12.000,fs_up"]) + "\n")
+    with pytest.raises(SystemExit):
+        residue.sweep(tmp_path, "", "unused.spice", target, [2], "tt", resume=True)

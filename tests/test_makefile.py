@@ -1,0 +1,24 @@
+# ------------------------------------------------------------------------------
+# test_makefile.py : the sign-off target draws the MDAC before it runs
+# ------------------------------------------------------------------------------
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def dry_run(*targets):
+    return subprocess.run(["make", "-n", "-B", "-C", str(ROOT), *targets],
+                          capture_output=True, text=True, check=True).stdout
+
+
+def test_layout_target_draws_the_gds():
+    commands = dry_run("layout")
+    assert "layout/mdac.py" in commands and "build/gds/mdac.gds" in commands
+
+
+def test_signoff_draws_the_layout_first():
+    commands = dry_run("signoff").splitlines()
+    drawn = next(index for index, line in enumerate(commands) if "layout/mdac.py" in line)
+    signed = next(index for index, line in enumerate(commands) if "signoff run" in line)
+    assert drawn < signed
