@@ -7,7 +7,7 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test unit signoff pending trim-sweep tracking crossings mismatch-residue plots \
+.PHONY: all stage test unit signoff pending trim-sweep tracking crossings mismatch-residue schematic-results plots \
         layout layout-png layout-wiring clean
 
 # ---------------------------------------------------------------- use
@@ -80,6 +80,15 @@ mismatch-residue:
 	status=$$?; \
 	$(PYTHON) benches/record.py runs/mismatch_residue.csv "residue on mismatch samples, make mismatch-residue" build/mismatch \
 	    && cat runs/mismatch_residue.csv && exit $$status
+
+# The MDAC benches on the schematic, for the README beside the extracted
+# figures of signoff run.
+schematic-results:
+	signoff sim signoff/budset.toml residue loop noise stage startup --corner tt,ss_cold,ss_hot,ff_hot \
+	    --schematic -j $(JOBS) --out build/schematic; \
+	status=$$?; \
+	$(PYTHON) benches/record.py runs/schematic.csv "MDAC benches on the schematic, make schematic-results" build/schematic \
+	    && cat runs/schematic.csv && exit $$status
 
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt

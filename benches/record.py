@@ -27,13 +27,27 @@ def run_figures(folder):
     return figures
 
 
+def failure(folder):
+    """Last line that any log of a run folder without figures ends on."""
+    lines = [line.strip() for log in sorted(Path(folder).glob("*.log"))
+             for line in log.read_text().splitlines() if line.strip()]
+    return (lines[-1] if lines else "no log")[:160]
+
+
 def collect(roots):
-    """(bench, where, figure, value) for every run under each signoff output folder's spec/."""
+    """(bench, where, figure, value) for every run under each signoff output folder's spec/.
+
+    A run that printed no figure gives one row, figure 'failed', whose value
+    is the last line of its logs.
+    """
     rows = []
     for root in roots:
         for folder in sorted(Path(root).glob("spec/*/*/")):
             bench, where = folder.parent.name, folder.name
-            for name, value in run_figures(folder).items():
+            figures = run_figures(folder)
+            if not figures:
+                rows.append((bench, where, "failed", failure(folder)))
+            for name, value in figures.items():
                 rows.append((bench, where, name, value))
     if not rows:
         raise ValueError("no figures under " + ", ".join(str(root) for root in roots))
@@ -54,7 +68,8 @@ def main():
         handle.write(f"# {arguments.title}, made by benches/record.py\n")
         writer = csv.writer(handle)
         writer.writerow(["bench", "where", "figure", "value"])
-        writer.writerows((bench, where, name, f"{value:.6g}") for bench, where, name, value in rows)
+        writer.writerows((bench, where, name, value if isinstance(value, str) else f"{value:.6g}")
+                         for bench, where, name, value in rows)
     print(f"record: {len(rows)} figures in {arguments.target}", file=sys.stderr)
 
 

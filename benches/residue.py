@@ -34,10 +34,10 @@ def settling_steps():
     return steps
 
 
-# The short search runs take the steps that set the worst at every corner of
-# the repaired MDAC: the full-scale step and the entries from the far side
-# into the outer regions and into the middle.
-SEARCH_NAMES = ("fs_up", "d-3hi", "d+0lo", "d+2lo")
+# The short search runs take the steps that set the worst in the trim sweeps
+# of the extracted core: the full-scale step, the entries from the far side
+# into both outer regions and the entry into the middle.
+SEARCH_NAMES = ("fs_up", "d-3hi", "d+0lo", "d+3lo")
 SEARCH_STEPS = [step for step in settling_steps() if step[0] in SEARCH_NAMES]
 
 SETTLING_COLUMNS = {"residue": "v(outp)-v(outn)"}

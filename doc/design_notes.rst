@@ -277,7 +277,12 @@ The first search used the full-scale step and a step into D = 0. With the
 zero state repaired the worst steps are the entries from the far side into
 the outer regions, and the search on the old pair picked code 2 at tt where
 the worst step favoured code 3. The search now uses the full-scale step and
-the steps into D = -3, 0 and +2, on an 80 ns amplify phase.
+the steps into D = -3, 0 and +2, on an 80 ns amplify phase. The sweeps on
+the extracted core then had the entry into D = +3 from below worst at the
+top codes at tt and ss_hot, and never below the one into D = +2, so that
+step took the place of the D = +2 one. The search is a walk: it runs codes
+2, 3 and 4, then the neighbours of the least found until the least has a
+code that ran on each side or lies at an end of the range.
 
 1.24 Comparator thresholds moving with the input common mode
 ------------------------------------------------------------
@@ -315,3 +320,25 @@ The outer two common modes are now searched within 5 mV of the 0.60 V result
 and searched again over the full window only when a result lies at its edge,
 and the deck skips the direct operating-point attempt that always failed.
 One sample takes about 2.4 minutes at tt.
+
+1.27 Output common mode drifting at 105 C
+-----------------------------------------
+
+The first trim sweep on the extracted core at ff_hot had its worst step
+slowest at code 0 and getting slower with every code, with the minimum at
+the end of the range. Every step, whatever its sign, crept the same way
+after 20 ns: about 0.04% of a 0.2 V residue at 60 ns, falling linearly to
+zero at the end of the 150 ns phase, so the figure measured the length of
+the phase rather than the feedback network. A run of the same deck with the
+extra nodes saved showed the output common mode climbing from 572 to 615 mV
+over the phase at 105 C and holding within 3 mV at 27 C. In ph2 the four
+switches that join the refresh caps to cmfb are off with cmfb about 0.3 V
+above their grounded side, and at ff and 105 C each 0.5/0.3 um device leaked
+5.1 nA, which the sense caps drew from the outputs. The extracted wiring
+turns a little of that common-mode ramp into a differential one. The halo
+implant lifts the threshold of the shortest devices, so at 0.5/0.13 um each
+leaks 0.74 nA (a DC run of one device outside CI); at 0.5/1 um it leaked
+7.9 nA. With the four switches and their dummy at 0.13 um the output common
+mode moves 8 mV over the phase and the residue 22 uV after 40 ns, against
+43 mV and 200 uV before (ff_hot, code 4, a transient of the residue deck with
+the extracted core outside CI).

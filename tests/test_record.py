@@ -52,3 +52,15 @@ def test_csv_names_its_generator(tmp_path):
     lines = target.read_text().splitlines()
     assert lines[0] == "# k tracking, made by benches/record.py"
     assert lines[2] == "tracking,ss_hot,k_frozen,1.08"
+
+
+def test_a_run_without_figures_is_recorded_as_failed(tmp_path):
+    run_folder(tmp_path, "loop", "tt", "phase_margin_deg = 66.1\n")
+    run_folder(tmp_path, "stage", "ss_bcs", "doAnalyses: TRAN:  Timestep too small\n", name="run.log")
+    rows = record.collect([tmp_path])
+    assert ("stage", "ss_bcs", "failed", "doAnalyses: TRAN:  Timestep too small") in rows
+    assert ("loop", "tt", "phase_margin_deg", 66.1) in rows
+    target = tmp_path / "out.csv"
+    subprocess.run([sys.executable, str(ROOT / "benches/record.py"), str(target), "t", str(tmp_path)],
+                   check=True, capture_output=True)
+    assert "stage,ss_bcs,failed,doAnalyses: TRAN:  Timestep too small" in target.read_text()
