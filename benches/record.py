@@ -31,7 +31,7 @@ def failure(folder):
     """Last line that any log of a run folder without figures ends on."""
     lines = [line.strip() for log in sorted(Path(folder).glob("*.log"))
              for line in log.read_text().splitlines() if line.strip()]
-    return (lines[-1] if lines else "no log")[:160]
+    return (lines[-1] if lines else "no figure and empty logs (time-out or crash, see the signoff output)")[:160]
 
 
 def collect(roots):

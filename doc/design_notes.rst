@@ -342,3 +342,35 @@ leaks 0.74 nA (a DC run of one device outside CI); at 0.5/1 um it leaked
 mode moves 8 mV over the phase and the residue 22 uV after 40 ns, against
 43 mV and 200 uV before (ff_hot, code 4, a transient of the residue deck with
 the extracted core outside CI).
+
+1.28 Settling at ss_cold set by the common-mode step
+----------------------------------------------------
+
+On the extracted core at ss_cold every step to a 0.2 V residue ends on the
+same tail, about 0.15% of the residue at 25 ns, shrinking with a time
+constant near 12 ns and always short of the final value, whatever the sign
+of the residue or the size of the step. The full-scale steps, which end on
+0.5 V, carry a third of it. Over the same time the output common mode
+climbs about 22 mV from its ph1 level (619 mV) to its amplify level
+(641 mV), and the summing-node common mode 7 mV, through the CM loop, which
+is slowest at ss_cold. The tail is the same with the CMFB switches at 0.3 and
+at 0.13 um (two transients of the sweep's deck at code 2, outside CI), so it
+does not come from the leakage repair of section 1.27. The trim shortens it,
+from 35.9 ns at code 0 to 31.6 ns at code 3 in the sweep. A common-mode
+level in ph1 closer to the amplify level would remove it and has not been
+tried.
+
+1.29 Output common mode of the schematic against the drawn core
+---------------------------------------------------------------
+
+The switched-capacitor CMFB sets out - cmfb by a charge ratio of 6.3 fF
+units against 50 fF sense caps, so the wiring on its nodes counts. Without
+the wire loads the schematic holds the amplify-phase output common mode at
+0.515 V (ff_hot) to 0.563 V (ss_cold), read at the gain reads of the residue
+bench (``make schematic-results``), while the extracted core sits near
+0.64 V (section 1.28). The 12:21 refresh pair was chosen on the extracted
+core, so on the schematic the start-up bench finds the common mode outside
+its 50 mV window at tt, ss_hot and ff_hot and records no start-up count
+there. The start-up row is judged on the extracted core. A CMFB that compares
+the output level with vcm, rather than holding a charge ratio, would not
+depend on the wiring and has not been tried.
