@@ -28,10 +28,13 @@ def run_figures(folder):
 
 
 def failure(folder):
-    """Last line that any log of a run folder without figures ends on."""
+    """Why a run folder has no figures: its last error line, else the last line of its logs."""
     lines = [line.strip() for log in sorted(Path(folder).glob("*.log"))
              for line in log.read_text().splitlines() if line.strip()]
-    return (lines[-1] if lines else "no figure and empty logs (time-out or crash, see the signoff output)")[:160]
+    errors = [line for line in lines if "error" in line.lower()]
+    chosen = errors[-1] if errors else lines[-1] if lines else \
+        "no figure and empty logs (time-out or crash, see the signoff output)"
+    return chosen.replace(",", ";")[:160]
 
 
 def collect(roots):

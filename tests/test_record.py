@@ -64,3 +64,11 @@ def test_a_run_without_figures_is_recorded_as_failed(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches/record.py"), str(target), "t", str(tmp_path)],
                    check=True, capture_output=True)
     assert "stage,ss_bcs,failed,doAnalyses: TRAN:  Timestep too small" in target.read_text()
+
+
+def test_a_failed_run_gives_its_error_line(tmp_path):
+    folder = run_folder(tmp_path, "startup", "tt", "measure.MeasureError: startup: the last cycle is still wrong\n",
+                        name="post.log")
+    (folder / "run.log").write_text("Note: Simulation executed from .control section\n")
+    rows = record.collect([tmp_path])
+    assert rows == [("startup", "tt", "failed", "measure.MeasureError: startup: the last cycle is still wrong")]
