@@ -95,8 +95,9 @@ xcsn    outn  cmfb              cap_cmim     w=5.8u l=5.8u       $ as xcsp
 * The refresh caps come as a 12:21 pair, one charged to vcm and one emptied
 * in ph2. Shared with the sense caps in ph1 they set out - cmfb to 12/33 of
 * vcm (0.218 V), so cmfb settles near vcmi with no internal reference. The
-* level follows the steering threshold over corners, and this ratio centres
-* the output common mode between 0.59 V (ss_hot) and 0.63 V (ss_cold).
+* level follows the steering threshold over corners, and this ratio holds the
+* output common mode of the drawn core between 0.58 V (ff_hot) and 0.64 V
+* (ss_cold). The schematic, without the wiring, sits about 0.07 V lower.
 * They total about four times the sense caps, so four fifths of the error goes
 * each cycle after power-up; they load the outputs only while these are shorted.
 xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=12  $ 12 units of 6.3 fF

@@ -259,7 +259,11 @@ the first-stage output's 82 fF is to its cascode source), so they cost 2 to
 
 With the new stage 1 the switched-capacitor CMFB set the output common mode
 to 0.556 V at tt. A 15:18 refresh pair gave 0.606 to 0.645 V over the
-corners. The 14:19 pair centres it between about 0.59 and 0.63 V.
+corners, and a 14:19 pair about 0.59 to 0.63 V on the schematic with the
+lumped wire estimates. On the extracted core the 14:19 pair gave 0.645 V at
+tt, so the pair is now 12:21, which holds the amplify-phase
+level at 0.582 V (ff_hot) to 0.640 V (ss_cold) on the extracted core, read at
+the gain reads of the residue bench in signoff run.
 
 1.22 Loop bench on the servo's second operating point
 -----------------------------------------------------

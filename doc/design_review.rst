@@ -165,9 +165,12 @@ section 1.2 of the design notes and in the README.
        an end code, and the single-stage optimum formula gave 1.6 to 2.1
        times the measured value.
      - blocks the technique
-     - The range runs from 9.3 to 4.6 kohm at tt in steps of about 10%. The
-       search picks code 3 at the tt and ss processes and code 4 at the ff
-       process, each an inner code with a minimum on both sides.
+     - The range runs from 9.3 to 4.6 kohm at tt in steps of about 10%. On
+       the extracted core the search picks code 2 at the tt and ss processes
+       and code 3 at the ff process. The worst-step settling is least at an
+       inner code at every corner (2, 5, 3 and 5 at tt, ss_cold, ss_hot and
+       ff_hot). Held from 27 C, the picked code settles 2.8 ns (ss_cold) and
+       4.6 ns (ff_hot) slower than the best code there.
      - trim sweeps at every corner; ``make tracking``
        (``runs/k_tracking.csv``)
    * - D3
