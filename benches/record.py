@@ -41,7 +41,7 @@ def collect(roots):
     """(bench, where, figure, value) for every run under each signoff output folder's spec/.
 
     A run that printed no figure gives one row, figure 'failed', whose value
-    is the last line of its logs.
+    says why (see failure).
     """
     rows = []
     for root in roots:

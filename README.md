@@ -88,6 +88,9 @@ section 5.
 `make trim-sweep` runs the sixteen settling steps of the residue bench at
 each of the eight codes at tt, ss_cold, ss_hot and ff_hot on the extracted
 core, with a 150 ns amplify phase, and writes `runs/trim_sweep_CORNER.csv`.
+The recorded sweeps ran in two sittings. The first stopped at its time-out
+after codes 0 to 3 (0 to 4 at ff_hot), and the second ran the other codes
+with `SWEEP_RESUME=1` on the same netlists.
 The table gives the worst step at each code in ns, with its name (the full
 scale step fs_up, or the entry into region D from the far side, lo or hi
 of the region's centre). r_f falls with the code, from 9.25 kohm at code 0
@@ -188,7 +191,7 @@ The make targets are listed below.
 
 CI (`.ci/run`) installs pytest from PyPI and calls `make test`. ngspice,
 KLayout, Magic, Netgen, the IHP kit and `signoff` come with the machine, and
-CI stops if one is missing. On a clean clone with an empty HOME it took 56 minutes of wall time on 8 cores and ended SIGNOFF OPEN for `signoff/budset.toml` and SIGNOFF PASS for `signoff/mdac.toml`; other recorded runs shared the machine for its first 25 minutes. The residue bench takes most of it: on
+CI stops if one is missing. On a clean clone with an empty HOME it took 46 min 13 s of wall time on 8 cores (commit 32b077f) and ended SIGNOFF OPEN for `signoff/budset.toml` and SIGNOFF PASS for `signoff/mdac.toml`. The residue bench takes most of it: on
 the extracted core each corner runs a search of four or five codes and then
 sixteen steps with a 400 ns amplify phase. The specification aims at 30
 minutes, and this aim is not met.
