@@ -7,8 +7,8 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test unit signoff pending trim-sweep tracking crossings mismatch-residue schematic-results plots \
-        layout layout-png layout-wiring clean
+.PHONY: all stage test unit signoff pending trim-sweep sweeps picks tracking crossings mismatch-residue \
+        schematic-results waves plots layout layout-png layout-wiring logic flow clean
 
 # ---------------------------------------------------------------- use
 all: stage
@@ -53,8 +53,32 @@ trim-sweep:
 	for corner in $(SWEEP_CORNERS); do cat runs/trim_sweep_$$corner.csv || status=1; done; \
 	exit $$status
 
+# The model side runs in a few minutes a corner. The transistor side is the
+# trim sweep, which SWEEP_RESUME=1 keeps where its rows ended well.
+sweeps: trim-sweep
+	@mkdir -p build/sweeps; status=0; pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/sweeps.toml model_sweep --corner $$corner --out build/sweeps/$$corner \
+	        > build/sweeps/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(SWEEP_CORNERS); do cat runs/sweep_$$corner.csv || status=1; done; \
+	exit $$status
+
+picks:
+	@mkdir -p build/picks; rm -f build/picks/*.csv; status=0; pids=""; \
+	for corner in $(SWEEP_CORNERS); do \
+	    signoff sim benches/sweeps.toml picks --corner $$corner --out build/picks/run_$$corner \
+	        > build/picks/$$corner.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/model.py --merge-picks runs/picks.csv build/picks/*.csv || status=1; \
+	cat runs/picks.csv; exit $$status
+
 # ---------------------------------------------------------------- recorded runs
-TRACK_CODE ?= 3
+TRACK_CODE ?= 2
 
 tracking:
 	@mkdir -p build/tracking; status=0; pids=""; \
@@ -90,10 +114,22 @@ schematic-results:
 	$(PYTHON) benches/record.py runs/schematic.csv "MDAC benches on the schematic, make schematic-results" build/schematic \
 	    && cat runs/schematic.csv && exit $$status
 
+CORNER ?= tt
+CODE   ?= 2
+
+waves:
+	signoff sim benches/waves.toml waves --corner $(CORNER) -D code=$(CODE) --out build/waves/$(CORNER)
+	head -4 runs/step_response_$(CORNER).csv
+	head -2 runs/loop_gain_$(CORNER).csv
+
 plots:
 	$(PYTHON) -m pip install --quiet -r doc/requirements.txt
 	$(PYTHON) doc/plot_trim.py doc/trim_sweep.png --tracking runs/k_tracking.csv \
 	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=runs/trim_sweep_$(corner).csv)
+	$(PYTHON) doc/plot_datasheet.py step doc/step_response.png runs/step_response_tt.csv
+	$(PYTHON) doc/plot_datasheet.py loop doc/loop_gain.png runs/loop_gain_tt.csv
+	$(PYTHON) doc/plot_datasheet.py sweep doc/settling_vs_code.png --picks runs/picks.csv \
+	    $(foreach corner,$(SWEEP_CORNERS),$(corner)=runs/sweep_$(corner).csv)
 
 # ---------------------------------------------------------------- layout
 layout: build/gds/mdac.gds
@@ -111,3 +147,10 @@ layout-wiring: build/gds/mdac.gds
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- stage encoder
+logic:
+	signoff sim signoff/budset.toml logic --corner tt --out build/encoder/logic
+
+flow:
+	signoff sim signoff/budset.toml flow --corner tt --out build/encoder/flow

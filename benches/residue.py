@@ -13,7 +13,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 from mdacbench import AMPLIFY, EARLY, VR, Schedule, fixture, warmup  # noqa: E402
 
-STRETCH = 400e-9       # amplify phase for the settling figure
+STRETCH = 150e-9       # amplify phase for the settling figure
 SEARCH_STRETCH = 80e-9  # settled to 1e-6 by then at a 4.5 ns closed-loop time constant
 BAND = 1e-3            # 0.1% of final value
 FULL_SCALE = 0.5
@@ -229,6 +229,8 @@ def main():
     parser.add_argument("--resume", action="store_true",
                         help="keep the rows that ended well in the sweep file and run the other codes")
     parser.add_argument("--stretch", type=float, default=STRETCH * 1e9, help="amplify phase of the sweep, ns")
+    parser.add_argument("--model", action="store_true",
+                        help="take the code from the settling model at 1.2 V and 27 C instead of the search")
     arguments = parser.parse_args()
 
     env = ngspice.environment()
@@ -243,8 +245,17 @@ def main():
               arguments.stretch * 1e-9, resume=arguments.resume)
         return
 
-    searched = search(root, ngspice.search_header(header), netlist)
-    code, _ = measure.worst(searched.items(), key=min)
+    if arguments.model:
+        # imported here because the model bench imports this file
+        import model
+        code, predicted, _, _ = model.model_pick(root / "model", header, netlist)
+        for candidate, value in sorted(predicted.items()):
+            print(f"model code {candidate}: {value:.2f} ns at 1.2 V, 27 C", file=sys.stderr)
+    else:
+        searched = search(root, ngspice.search_header(header), netlist)
+        code, _ = measure.worst(searched.items(), key=min)
+        for candidate, value in sorted(searched.items()):
+            print(f"search code {candidate}: {value:.2f} ns", file=sys.stderr)
 
     starts = {}
     figures = corner_settling(root, header, netlist, code, starts=starts)
@@ -258,8 +269,6 @@ def main():
 
     for name, value in sorted(figures.items()):
         print(f"step {name}: {value:.2f} ns", file=sys.stderr)
-    for candidate, value in sorted(searched.items()):
-        print(f"search code {candidate}: {value:.2f} ns", file=sys.stderr)
     for (decision, side), reading in sorted(readings.items()):
         print(f"gain read D {decision:+d} vin {reading['vin']:+.3f} V: held {reading['held']:+.5f} V, "
               f"output cm {reading['outcm']:.4f} V, summing cm {reading['sumcm']:.4f} V", file=sys.stderr)

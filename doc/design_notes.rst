@@ -378,3 +378,109 @@ its 50 mV window at tt, ss_hot and ff_hot and records no start-up count
 there. The start-up row is judged on the extracted core. A CMFB that compares
 the output level with vcm, rather than holding a charge ratio, would not
 depend on the wiring and has not been tried.
+
+1.30 Settling model against the transistors
+-------------------------------------------
+
+The model (``model/mdac_model.py``) writes the amplify phase as the node
+equations of the differential half circuit: the three DAC units on their own
+branches, closed 2 ns after ph2 rises, the feedback unit on the trim branch,
+the summing node, the cascode node and o1 of the OTA, Rz and Cc, the output
+and the next stage behind its switches. Stage 1 and stage 2 currents are
+limited by a tanh at the input pair's and the stage 2 source's currents. The
+model bench takes every element from block runs at the corner on the netlist
+that signoff hands it, which is the extracted core: an operating point of
+the MDAC in the amplify phase with the selects of D = +3, 1 kHz probes of
+every branch at each code, AC runs of the MIM and rppd sizes, and the
+extracted wiring. Its figure is the worst over the eight codes of the
+full-scale step's settling against the transistors' (``signoff sim
+signoff/budset.toml model --corner tt``). Three versions were run.
+
+1. Device capacitance per terminal from the operating point, as cgg, cdd
+   and css. The first run gave 31.8 ns at code 0 falling to 21.3 ns at code
+   7, the reverse of the transistors. The extracted netlist lists drain and
+   source either way round while the operating point names them as the
+   device conducts, so 0.7 pF of NMOS cascode source charge landed on o1.
+   With the ends taken from the node levels and the cascodes' output
+   conductance taken through the devices below them (the first sum, finger
+   by finger, gave 59 dB of OTA gain against 84 dB measured), the model gave
+   12.8 to 20.3 ns, worst 22.9% at code 0.
+2. The overlap capacitances, which the operating point keeps apart from cgs
+   and cgd (for stage 2, 41 fF of gate-drain overlap a side), the cascode
+   node d1, the next stage's top-plate switch and the rppd end capacitances.
+   The loop crossover came to 42.1 MHz against 40.0 MHz in the transistor
+   loop at code 0 and the phase margin to 70.2 against 67.8 degrees. The
+   settling became 16.0 to 23.7 ns, worst 23.8% at code 1.
+3. The full non-reciprocal charge matrix of every device. The drain row of
+   stage 2 takes 299 fF a side from its gate (cdg), which feeds o1 forward
+   to the output. The margin fell to 69.7 degrees and the worst stayed near
+   code 1 (table below).
+
+The table gives the full-scale settling of the third version against the
+transistors, worst of fs_up and fs_down, in ns (``signoff sim
+signoff/budset.toml model --corner tt``, extracted core).
+
+====  =====  ===========  ==========
+Code  Model  Transistors  Difference
+====  =====  ===========  ==========
+0     12.54  16.62        -24.5%
+1     17.85  14.20        +25.7%
+2     19.88  17.94        +10.8%
+3     21.13  18.10        +16.7%
+4     21.97  20.83        +5.5%
+5     22.63  20.69        +9.4%
+6     23.15  21.67        +6.8%
+7     23.57  21.49        +9.7%
+====  =====  ===========  ==========
+
+The transistors carry a slow tail that a differential half circuit cannot
+have. Stage 2 is class A, so the rising output is limited to its 431 uA
+source while the falling one is not, and the output common mode dips by
+19 mV at 4 ns after a full-scale step (code 2, one transient with the common
+modes saved, outside CI). It returns through the CM loop over about 25 ns,
+and the residue carries a tail in step with it, above its final value for
+fs_up and below it for fs_down. The tail grows with r_f, from 0.01% at
+25 ns at code 2 to 0.097% at 16 ns at code 0. At code 0 it peaks just inside
+the 0.1% band for fs_up and just outside it for fs_down, so the transistors'
+settling jumps from 12.8 to 16.7 ns between the two directions. At codes 2
+to 7 the model, about 2 degrees better damped than the transistor loop,
+settles 5% to 17% late.
+
+The model_agreement row is therefore not met. It is listed in pending with
+its figure. A model of both halves with the CM loop and the class-A output
+stage is the next step, and has not been tried.
+
+1.31 Trim code from the model against the search
+------------------------------------------------
+
+``make picks`` runs the model and the transistor search at each process at
+1.2 V and 27 C, and reads the settling of both picks at the corner from the
+recorded trim sweep (``runs/picks.csv``). The model picks code 0 for the tt
+and ff processes and code 1 for ss, and the search picks 2, 3 and 2. At the
+corners the model's pick settles 17% slower at tt, 4% slower at ss_cold,
+13% slower at ss_hot and 6% faster at ff_hot. The model has its least
+settling at low codes because it lacks the tail of section 1.30, which at
+the transistors grows with r_f and moves their optimum to code 2 at tt. The
+residue bench therefore still picks by the search. ``residue.py --model``
+takes the model's pick instead and is kept for when the model holds within
+5%.
+
+1.32 Miller capacitor at the unit size
+--------------------------------------
+
+The planted fault ``tests/faults/miller_cap_at_unit_size.patch`` draws the
+Miller capacitors at the 9.08 um square of the array unit (125 fF) instead
+of 13 um (256 fF), in the schematic and in the layout size table. On the
+rebuilt and extracted core the transistor loop gives 44.9 degrees at tt
+(``signoff sim signoff/budset.toml loop --corner tt`` on a patched copy), so
+the phase_margin row catches it. The model reads Cc from the netlist, and
+its loop moves with it: at code 0 from 69.7 degrees at 42.8 MHz to 45.6
+degrees at 58.0 MHz (model bench at tt on the same copy).
+
+1.33 First code after reset
+---------------------------
+
+The encoder's first cut cleared its therm register on reset, which a
+thermometer decode reads as D = -3, so the first code after reset was a
+full-scale decision no comparator made. The register now resets to the mid
+pattern 000111, and the first code after reset is D = 0.
