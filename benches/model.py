@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import csv
+import math
 import pickle
 import sys
 from pathlib import Path
@@ -59,6 +60,15 @@ def transistor_full_scale(root, header, netlist):
     ngspice.run_all(jobs)
     return {code: residue.settling_figures(job[0], schedule, measured, FULL_SCALE_STEPS)
             for job, (code, schedule, measured) in zip(jobs, plans)}
+
+
+def static_figures(base, r_f, temperature):
+    """Loop margin (worst code), OTA gain, static gain error and sampling kT/C of the model."""
+    margins = [mdac_model.phase_margin(base.with_trim(r_f[code]))[0] for code in CODES]
+    gain = mdac_model.dc_gain(base)
+    return {"phase_margin_deg": min(margins), "dc_gain_db": 20 * math.log10(gain),
+            "gain_error_pct": abs(mdac_model.gain_error_pct(base, gain)),
+            "ktc_uvrms": mdac_model.ktc_noise(base, temperature) * 1e6}
 
 
 def agreement(model, transistors):
@@ -143,11 +153,13 @@ def sweep_rows(model, r_f, transistors):
     return rows
 
 
-def write_csv(path, title, fields, rows):
+def write_csv(path, title, fields, rows, notes=()):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         handle.write(title + "\n")
+        for note in notes:
+            handle.write(f"# {note}\n")
         writer = csv.DictWriter(handle, fieldnames=fields, restval="")
         writer.writeheader()
         writer.writerows(rows)
@@ -217,9 +229,11 @@ def main():
     if arguments.sweep:
         recorded = transistor_sweep(arguments.transistors)
         settling = model_settling(base, r_f, residue.settling_steps())
+        summary = static_figures(base, r_f, float(env["temp"]))
         write_csv(arguments.sweep, f"# settling against trim code at {env['corner']}, model (block runs at the "
                   f"corner) and extracted MDAC transistors ({arguments.transistors}), made by "
-                  f"benches/model.py --sweep (make sweeps)", SWEEP_FIELDS, sweep_rows(settling, r_f, recorded))
+                  f"benches/model.py --sweep (make sweeps)", SWEEP_FIELDS, sweep_rows(settling, r_f, recorded),
+                  notes=[f"model {name} = {value:.4g}" for name, value in summary.items()])
         print(f"sweep_codes = {len(CODES)}")
         return
     with open(root / "parameters.pickle", "wb") as handle:
@@ -228,6 +242,8 @@ def main():
     for code in CODES:
         margin, crossing = mdac_model.phase_margin(base.with_trim(r_f[code]))
         print(f"model code {code}: loop phase margin {margin:.1f} deg at {crossing / 1e6:.1f} MHz", file=sys.stderr)
+    for name, value in static_figures(base, r_f, float(env["temp"])).items():
+        print(f"model_{name} = {value:.4g}")
     model = model_settling(base, r_f, FULL_SCALE_STEPS)
     for code in CODES:
         print(f"model code {code}: " + ", ".join(f"{n} {v:.2f} ns" for n, v in model[code].items()),

@@ -385,7 +385,12 @@ def gate_devices(all_devices, node, drain_node=None):
 # ---------------------------------------------------------------- parameters
 
 def parameters(root, header, netlist_path, next_stage_text, decision_delay):
-    """Trim-independent model parameters and r_f for every code, from block runs at this corner."""
+    """Half-circuit model and r_f for every code, from block runs at this corner."""
+    return half_model(block_runs(root, header, netlist_path, next_stage_text), decision_delay)
+
+
+def block_runs(root, header, netlist_path, next_stage_text):
+    """Every block run of the model bench, read back."""
     netlist_text = Path(netlist_path).read_text()
     jobs = []
     for code in range(8):
@@ -416,8 +421,14 @@ def parameters(root, header, netlist_path, next_stage_text, decision_delay):
     op_log = (root / "amplify3" / "block.log").read_text()
     read_op(op_log, all_devices)
     levels = read_levels(op_log)
-    ground, bridges = half_circuit(wire_elements(lines) + device_elements(all_devices, levels)
-                                   + resistor_elements(all_devices, resistors, end_caps))
+    return dict(lines=lines, devices=all_devices, levels=levels, caps=caps, branches=branches, zero=zero,
+                wires=wire_elements(lines), resistors=resistor_elements(all_devices, resistors, end_caps))
+
+
+def half_model(raw, decision_delay):
+    lines, all_devices, levels, caps = raw["lines"], raw["devices"], raw["levels"], raw["caps"]
+    branches, zero = raw["branches"], raw["zero"]
+    ground, bridges = half_circuit(raw["wires"] + device_elements(all_devices, levels) + raw["resistors"])
 
     def half(readings, name):
         return sum(readings[node] for node in PAIRS[name]) / 2
@@ -464,3 +475,4 @@ def parameters(root, header, netlist_path, next_stage_text, decision_delay):
         notes=dict(r_zero=r_zero, r_reference=r_reference),
     )
     return base, r_f
+

@@ -199,7 +199,7 @@ at 0.85 V out of 1.08 V. The loop bench then gave at least 78.4 dB at every
 corner.
 
 1.17 Start-up release at the wrong strength
-------------------------------------------
+-------------------------------------------
 
 Doubling the diode of the PMOS master lowered the gate drive of the device
 that releases the start-up path. At ff_hot its current fell below that of the
@@ -394,7 +394,8 @@ the MDAC in the amplify phase with the selects of D = +3, 1 kHz probes of
 every branch at each code, AC runs of the MIM and rppd sizes, and the
 extracted wiring. Its figure is the worst over the eight codes of the
 full-scale step's settling against the transistors' (``signoff sim
-signoff/budset.toml model --corner tt``). Three versions were run.
+signoff/budset.toml model --corner tt``). Three versions were run, and a
+fourth is described below.
 
 1. Device capacitance per terminal from the operating point, as cgg, cdd
    and css. The first run gave 31.8 ns at code 0 falling to 21.3 ns at code
@@ -446,9 +447,28 @@ settling jumps from 12.8 to 16.7 ns between the two directions. At codes 2
 to 7 the model, about 2 degrees better damped than the transistor loop,
 settles 5% to 17% late.
 
+Two runs outside CI test that reading. With the output common mode held at
+vcm by an ideal servo of 10 mS added to the extracted netlist (fs_up and
+fs_down in the residue bench's deck at tt), the tail is gone: code 0
+settles in 16.2 and 15.9 ns and approaches from below, and code 2 in 20.6
+and 20.2 ns instead of 17.9. The same servo on the summing-node common mode
+leaves the tail in place (0.125% at 16 ns at code 0). So the output
+common-mode loop both makes the tail and speeds the approach at the inner
+codes, and the model, at 19.9 ns at code 2, lies between the two
+transistor cases.
+
+A fourth version, kept out of the committed model because it changed
+nothing, wrote both halves with the tail node, the CMFB node and its
+steering device, and square-law input pair and stage 2 devices, all from
+the same operating point. It gave the 18 mV common-mode dip at 3 ns, but the
+common mode returned about three times faster than in the transistors
+(2.8 mV against 7.9 mV left at 10 ns) and the residue carried no tail
+(12.9 and 19.5 ns at codes 0 and 2). The coupling from the output common
+mode into the residue is therefore not one of the elements it holds, and
+has not been found.
+
 The model_agreement row is therefore not met. It is listed in pending with
-its figure. A model of both halves with the CM loop and the class-A output
-stage is the next step, and has not been tried.
+its figure.
 
 1.31 Trim code from the model against the search
 ------------------------------------------------
@@ -484,3 +504,15 @@ The encoder's first cut cleared its therm register on reset, which a
 thermometer decode reads as D = -3, so the first code after reset was a
 full-scale decision no comparator made. The register now resets to the mid
 pattern 000111, and the first code after reset is D = 0.
+
+1.34 Fault builds that clash in the temporary folder
+----------------------------------------------------
+
+The first CI run with two layout faults failed on the Miller capacitor
+fault: its ``make layout`` stopped with a missing
+``/tmp/via_stack_code_pre.py``. signoff builds the fault copies at the same
+time, and the kit's PCell library writes each preprocessed module to the
+temporary folder under a fixed name and removes it after loading, so one
+build deleted the other's file. The layout target now gives each build a
+temporary folder of its own under ``build/``, and two builds started
+together in two copies both ended well.

@@ -174,3 +174,13 @@ def test_operating_point_reader_needs_every_field():
         modelblocks.read_op("op x2 gm 1e-3\n", [short])
     with pytest.raises(measure.MeasureError):
         modelblocks.read_op("op x2 gm oops\n", [short])
+
+
+def test_static_figures_of_a_two_stage_model():
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_model import two_stage
+    base = two_stage()
+    figures = model.static_figures(base, {code: 9e3 - 600 * code for code in range(8)}, 105)
+    assert 50 < figures["phase_margin_deg"] < 90
+    assert figures["dc_gain_db"] == pytest.approx(20 * __import__("math").log10(0.5e-3 / 0.7e-6 * 4e-3 / 160e-6))
+    assert figures["gain_error_pct"] > 0 and figures["ktc_uvrms"] > 100

@@ -10,7 +10,10 @@ sampling capacitors and the OTA, after the technique of *The Effects of Switch
 Resistances on Pipelined ADC Performances and the Optimization for the
 Settling Time* (Miyahara and Matsuzawa, Sect. 3 and 4). Every block is
 hand-written SPICE on the kit's devices, and the MDAC core is drawn in
-KLayout on the kit's parameterised cells and extracted with Magic.
+KLayout on the kit's parameterised cells and extracted with Magic. A Python
+model of the amplify phase (`model/`) takes its parameters from block runs
+at each corner, and the stage encoder (`rtl/stage_encoder.sv`) goes through
+the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -35,53 +38,67 @@ same resistance.
 ## 2. Results
 
 The table below gives every row of the specification at each corner, on
-the schematic (sch.) and with the drawn MDAC core extracted (ext.). The
-corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V,
-105 C) and ff_hot (1.32 V, 105 C). The extracted figures come from
-`signoff run signoff/budset.toml` in CI on a clean clone; the schematic
-figures from `make schematic-results` (`signoff sim ... --schematic` at the
-same corners, recorded in `runs/schematic.csv`). The stage, power and
-start-up figures of the extracted columns come from the whole-stage decks
-with the extracted MDAC and the other blocks from their schematics, which
-`signoff` labels as schematic because those blocks have no layout.
+the schematic (sch.), with the drawn MDAC core extracted (ext.), and from
+the model (mod.) where it applies. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V,
+105 C). The extracted figures come from `signoff run signoff/budset.toml` in
+CI on a clean clone (commit 6c5d0dd, whose circuits and benches are those of
+this tree). The schematic figures come from `make
+schematic-results` (`signoff sim ... --schematic` at the same corners,
+recorded in `runs/schematic.csv`), run while the residue bench still read
+its settling on a 400 ns amplify phase, against 150 ns now. The model
+figures come from `make sweeps` (`runs/sweep_CORNER.csv`, block runs on the
+extracted core at each corner). The stage, power and start-up figures of
+the extracted columns come from the whole-stage decks with the extracted
+MDAC and the other blocks from their schematics, which `signoff` labels as
+schematic because those blocks have no layout.
 
-| Row | Limit | tt sch. | tt ext. | ss_cold sch. | ss_cold ext. | ss_hot sch. | ss_hot ext. | ff_hot sch. | ff_hot ext. |
-|---|---|---|---|---|---|---|---|---|---|
-| Residue settling to 0.1%, picked code (ns) | at most 40 | 18.0 | 18.4 | 20.4 | 32.9 | 23.1 | 23.4 | 20.8 | 24.9 |
-| Picked trim code | | 0 | 2 | 0 | 2 | 0 | 2 | 0 | 3 |
-| Gain-of-4 error, worst of D = -1, 0, +1 (%) | at most 0.15 | 0.077 | 0.035 | 0.038 | 0.004 | 0.075 | 0.035 | 0.082 | 0.048 |
-| Loop phase margin, worst of 8 codes (deg) | at least 60 | 70.4 | 67.8 | 68.9 | 66.1 | 71.0 | 68.2 | 68.3 | 66.1 |
-| OTA DC gain (dB), budget 78 | | 83.9 | 83.9 | 84.4 | 84.4 | 78.4 | 78.4 | 79.7 | 79.7 |
-| CMFB phase margin, every D and sampling (deg) | at least 45 | 79.9 | 80.8 | 83.1 | 90.9 | 83.4 | 85.7 | 85.1 | 85.3 |
-| Threshold error, 20 mismatch samples (mV) | at most 60 | 11.3 | | | | | | | |
-| Reconstruction error (LSB) | at most 1 | 0.114 | 0.128 | 0.150 | 0.089 | 0.115 | 0.086 | 0.114 | 0.148 |
-| Power at 10 MS/s (mW), judged at tt | at most 2.5 | 1.44 | 1.46 | 1.16 | 1.16 | 1.26 | 1.27 | 1.76 | 1.79 |
-| Start-up (cycles) | at most 5 | none | 2 | 3 | 3 | none | 2 | none | 2 |
-| Input-referred noise at 105 C, stretch (uVrms) | at most 200 | 300 | 287 | 300 | 286 | 300 | 286 | 312 | 297 |
-| Model against transistors | at most 10% | not built | | | | | | | |
-| Logic bench, reset test, flow slack, routing | zero, zero, no negative slack, no violation | not built | | | | | | | |
+| Row | Limit | tt sch. | tt ext. | tt mod. | ss_cold sch. | ss_cold ext. | ss_cold mod. | ss_hot sch. | ss_hot ext. | ss_hot mod. | ff_hot sch. | ff_hot ext. | ff_hot mod. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Residue settling to 0.1%, picked code (ns) | at most 40 | 18.0 | 18.4 | 22.7 | 20.4 | 33.0 | 20.1 | 23.1 | 23.4 | 23.4 | 20.8 | 24.4 | 22.7 |
+| Picked trim code | | 0 | 2 | | 0 | 2 | | 0 | 2 | | 0 | 3 | |
+| Gain-of-4 error, worst of D = -1, 0, +1 (%) | at most 0.15 | 0.077 | 0.035 | 0.028 | 0.038 | 0.004 | 0.025 | 0.075 | 0.035 | 0.044 | 0.082 | 0.048 | 0.045 |
+| Loop phase margin, worst of 8 codes (deg) | at least 60 | 70.4 | 67.8 | 69.7 | 68.9 | 66.1 | 67.2 | 71.0 | 68.2 | 69.8 | 68.3 | 66.1 | 68.0 |
+| OTA DC gain (dB), budget 78 | | 83.9 | 83.9 | 85.1 | 84.4 | 84.4 | 86.1 | 78.4 | 78.4 | 81.0 | 79.7 | 79.7 | 81.1 |
+| CMFB phase margin, every D and sampling (deg) | at least 45 | 79.9 | 80.8 | | 83.1 | 90.9 | | 83.4 | 85.7 | | 85.1 | 85.3 | |
+| Threshold error, 20 mismatch samples (mV) | at most 60 | 11.3 | | | | | | | | | | | |
+| Reconstruction error (LSB) | at most 1 | 0.114 | 0.128 | | 0.150 | 0.089 | | 0.115 | 0.086 | | 0.114 | 0.148 | |
+| Power at 10 MS/s (mW), judged at tt | at most 2.5 | 1.44 | 1.46 | | 1.16 | 1.16 | | 1.26 | 1.27 | | 1.76 | 1.79 | |
+| Start-up (cycles) | at most 5 | none | 2 | | 3 | 3 | | none | 2 | | none | 2 | |
+| Input-referred noise at 105 C, stretch (uVrms) | at most 200 | 300 | 287 | | 300 | 286 | | 300 | 286 | | 312 | 297 | |
+| Model settling against transistors, worst code at tt (%) | at most 10 | | 25.7 | | | | | | | | | | |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | | | | | | | |
+| Flow setup and hold slack, 5% derate (ns); route violations | at least 0; 0 | 47.93, 0.22; 0 | | | | | | | | | | | |
 
-All nine transistor rows are met at every corner on the extracted MDAC,
-and `signoff run` ends SIGNOFF OPEN on the model and logic rows, which stand
-in `signoff/pending`. The threshold row runs its 20 fixed-seed samples at
-tt; without mismatch the thresholds stay within 1.9 mV of ideal at every
-crossing of the ranges (`runs/crossings.csv`). On the schematic the
-start-up bench gives no count at tt, ss_hot and ff_hot, because the output
-common mode settles at 0.51 to 0.53 V, outside its 50 mV window about vcm
-(section 1.29 of the design notes). On the extracted core it settles at 0.58
-to 0.64 V. The schematic search picks code 0 everywhere, because without the
-wiring of the drawn core the optimum lies above the range. The noise row is
-a stretch row and is not met. It is an estimate, the sampling kT/C (158
-to 161 uVrms) added to the amplify-phase `.noise` (237 to 249 uVrms on the
-extracted core), which would have to fall by half to meet it.
+Every transistor row is met at every corner on the extracted MDAC, and so
+are the logic rows. The model row is not met: the model's full-scale
+settling is 25.7% from the transistors' at code 1 (section 3 and the design
+notes, 1.30), so `signoff run` ends SIGNOFF OPEN on that row, which stands in
+`signoff/pending`. The model's gain error is the finite-gain part only, and
+its margin is the worst of the eight codes with the loop broken at the
+input pair's transconductance. The threshold row runs its 20 fixed-seed
+samples at tt; without mismatch the thresholds stay within 1.9 mV of ideal
+at every crossing of the ranges (`runs/crossings.csv`). On the schematic
+the start-up bench gives no count at tt, ss_hot and ff_hot, because the
+output common mode settles at 0.51 to 0.53 V, outside its 50 mV window
+about vcm (section 1.29 of the design notes). On the extracted core it
+settles at 0.58 to 0.64 V. The schematic search picks code 0 everywhere,
+because without the wiring of the drawn core the optimum lies above the
+range. The noise row is a stretch row and is not met. It is an estimate,
+the sampling kT/C (158 to 161 uVrms) added to the amplify-phase `.noise`
+(237 to 249 uVrms on the extracted core), which would have to fall by half
+to meet it. The whole-stage decks hold trim code 3 at every corner rather
+than each corner's pick.
 
 The recorded runs below were made outside CI with the make targets of
-section 5.
+section 7.
 
 | Record | Result |
 |---|---|
 | `runs/crossings.csv` (loop, thresholds and stage at ff 105 C 1.08 V, ff 105 C 1.32 V with wcs passives, ss -40 C 1.08 V with bcs passives) | phase margin 61.6 to 68.9 deg, DC gain 76.2 to 84.3 dB, threshold error at most 1.9 mV over input CM 0.57 to 0.63 V, reconstruction error at most 0.118 LSB, power 1.15 to 1.79 mW |
 | `runs/mismatch_residue.csv` (residue bench, two fixed-seed samples at tt) | code 2 both, settling 18.2 and 18.5 ns, residue at the start of amplify 30.4 and 30.8 mV, gain error 0.081% and 0.128% |
+| `runs/picks.csv` (`make picks`) | model's pick 0, 1, 1, 0 and search's pick 2, 2, 2, 3 at tt, ss_cold, ss_hot, ff_hot; the model's pick settles 17%, 4% and 13% slower and 6% faster at the corner |
+| `runs/step_response_tt.csv`, `runs/loop_gain_tt.csv` (`make waves`, tt, code 2) | fs_up 17.94 ns, fs_down 17.87 ns, d-3hi 18.43 ns; loop crossover 41.0 MHz with 70.2 deg at D = +3 |
 
 ## 3. Trim code against settling
 
@@ -136,7 +153,52 @@ the tt code frozen (code 2) and for each corner's own pick.
 | k, tt code frozen | 1.03 | 1.34 | 1.07 | 1.29 |
 | k, own code | 1.03 | 1.34 | 1.07 | 1.16 |
 
-## 4. MDAC layout
+## 4. Settling model
+
+`model/mdac_model.py` writes the amplify phase as the node equations of the
+differential half circuit: the three DAC units on their own branches,
+closed when the selects arrive 2 ns after ph2 rises, the feedback unit on
+the trim branch, the summing node, the OTA's cascode node, first-stage
+output, nulling resistor and Miller capacitor, the output and the next
+stage behind its switches, with the input pair's and the stage 2 source's
+currents as slewing limits. The model bench (`benches/model.py`) takes every
+element from block runs at the corner through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` (the extracted core): an operating point of the MDAC in
+the amplify phase, 1 kHz probes of every branch at each code, AC runs of the
+MIM and rppd sizes, and the extracted wiring. With the single-stage OTA of
+the original analysis the model gives its optimum (eq. 12) within 3% and
+its optimum settling (eq. 15) within 1% (`tests/test_model.py`).
+
+`make sweeps` records the model beside the transistor sweep at every code
+and corner, and the plot below shows both.
+
+![Settling against trim code, model and transistors, four corners](doc/settling_vs_code.png)
+
+The model's loop crosses within 7% of the transistors' and its margin is
+about 2 degrees higher, but its full-scale settling is 5% to 26% off at tt
+(25.7% at code 1, row not met). The transistors carry a residue tail in
+step with the dip of the output common mode that the class-A output stage
+makes after a large step, and the tail goes when an ideal servo holds the
+output common mode (design notes, 1.30). No version of the model produces
+it, so the model's least settling lies at low codes, and its pick settles up
+to 17% slower than the search's. The residue bench therefore still picks by
+the search; `benches/residue.py --model` takes the model's pick instead.
+
+## 5. Stage encoder
+
+`rtl/stage_encoder.sv` registers the six decisions on the rising clk edge,
+half a period after the comparators decide at its fall, and gives the stage
+code D from -3 to +3 in two's complement and an over-range flag for a
+pattern that is not a thermometer code, both registered one clock later.
+Each pair (therm[i], therm[i+3]) counts as the DAC decode selects its unit,
+so a bubble gives the zero state. The decision register resets to the mid
+pattern, so the first code after reset is D = 0. `make logic` runs its
+self-checking testbench (all 64 patterns and 4000 fixed-seed random ones
+with resets, 4274 vectors) and its reset test in Icarus, and `make flow`
+runs the kit's stock OpenROAD flow (platform ihp-sg13g2, slow and fast
+corners, 5% derate) on a 100 x 100 um die in about 3 minutes.
+
+## 6. MDAC layout
 
 The MDAC core (OTA with its CMFB, capacitor array, DAC and zero-state
 switches, trim switch) is drawn by `layout/mdac.py`, one KLayout script on
@@ -161,13 +223,16 @@ eight trim codes, is given below, and the run ends SIGNOFF PASS.
 |---|---|---|---|---|
 | Phase margin, extracted (deg), at least 60 | 67.81 | 66.14 | 68.24 | 66.13 |
 
-The planted layout fault `tests/faults/hairpin_via.patch` leaves out the
-Via1 under the upper end of every folded rppd, and LVS catches it. The
-planted circuit fault `tests/faults/nulling_resistor_on_output.patch` ties
-the nulling resistors to the OTA outputs; it is drawn into the layout by
-`make layout` and the loop bench finds the phase margin below its limit.
+The planted faults are listed below with the row that catches each.
 
-## 5. Sign-off
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/hairpin_via.patch` | the Via1 under the upper end of every folded rppd is left out | LVS of `signoff/mdac.toml` |
+| `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin, on the rebuilt and extracted core |
+| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (44.9 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/bubble_counted_as_refp.patch` | the encoder counts a bubble as +1 | logic_failures |
+
+## 7. Sign-off
 
 The project needs the `signoff` command of this machine, which runs the
 benches at every corner and holds each figure to the specification. Only a
@@ -187,25 +252,38 @@ The make targets are listed below.
 | `make crossings` | the loop, thresholds and stage benches at the crossings of the ranges, into `runs/crossings.csv` |
 | `make mismatch-residue` | the residue bench on two fixed-seed mismatch samples at tt, into `runs/mismatch_residue.csv` |
 | `make schematic-results` | the MDAC benches on the schematic at the four corners, into `runs/schematic.csv` |
-| `make plots` | `doc/trim_sweep.png` from the sweeps and the tracking record |
+| `make sweeps` | the trim sweep, then the model against code at each corner beside it, into `runs/sweep_*.csv`; `SWEEP_RESUME=1` keeps the transistor rows that ended well |
+| `make picks` | the model's and the transistor search's pick at each process at 1.2 V and 27 C, with the settling of both at the corner, into `runs/picks.csv` |
+| `make waves` | the residue step response and loop gain at `CORNER` and `CODE` (tt and 2 by default), into `runs/step_response_*.csv` and `runs/loop_gain_*.csv` |
+| `make logic`, `make flow` | the encoder's testbenches in Icarus and its OpenROAD flow |
+| `make plots` | the PNGs in `doc/` from the CSVs in `runs/`: `trim_sweep.png`, `settling_vs_code.png`, `step_response.png`, `loop_gain.png` |
 
-CI (`.ci/run`) installs pytest from PyPI and calls `make test`. ngspice,
-KLayout, Magic, Netgen, the IHP kit and `signoff` come with the machine, and
-CI stops if one is missing. On a clean clone with an empty HOME it took 46 min 13 s of wall time on 8 cores (commit 32b077f) and ended SIGNOFF OPEN for `signoff/budset.toml` and SIGNOFF PASS for `signoff/mdac.toml`. The residue bench takes most of it: on
-the extracted core each corner runs a search of four or five codes and then
-sixteen steps with a 400 ns amplify phase. The specification aims at 30
-minutes, and this aim is not met.
+CI (`.ci/run`) installs pytest, NumPy and SciPy from PyPI and calls `make
+test`. ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD with its
+flow scripts, the IHP kit and `signoff` come with the machine, and CI stops
+if one is missing. On a clean clone with an empty HOME the run of commit 6c5d0dd took 61 min
+1 s of wall time on 8 cores. Its spec checks ended OPEN on the model row
+alone after 54 min, and it then stopped on the Miller capacitor fault, whose
+layout build clashed with another in the temporary folder (design notes,
+1.34, since fixed). The residue, threshold, stage and start-up benches
+take most of it, each corner of the residue bench searching four or five
+codes and then running sixteen steps with a 150 ns amplify phase on the
+extracted core. The specification aims at 30 minutes, and this aim is not
+met.
 
-## 6. Files
+## 8. Files
 
 The repository is laid out as below.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file: `ota`, `trim_switch`, `mdac`, `comparator`, `ladder`, `subadc`, `clkgen`, `declogic`, `budset` |
+| `model/` | the settling model of the amplify phase, `mdac_model.py` |
+| `rtl/` | the stage encoder, `stage_encoder.sv` |
+| `flow/` | the encoder's OpenROAD flow script, its design settings and constraints |
 | `layout/` | the MDAC layout script, its netlist reader, the picture and wiring report scripts |
-| `benches/` | ngspice decks, the command benches with their measurement code, and the configurations of the recorded runs |
+| `benches/` | ngspice decks, the command benches with their measurement code (the model bench and its block runs among them), the encoder's testbenches, and the configurations of the recorded runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and scripts; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
-| `doc/` | the design review table, the design notes, the plot script and the committed pictures |
+| `doc/` | the datasheet, the design review table, the design notes, the plot scripts and the committed pictures |
 | `runs/` | recorded sweeps and runs, each CSV naming its generator in its first line |
