@@ -5,7 +5,6 @@
 import argparse
 import csv
 import math
-import pickle
 import sys
 from pathlib import Path
 
@@ -236,8 +235,6 @@ def main():
                   notes=[f"model {name} = {value:.4g}" for name, value in summary.items()])
         print(f"sweep_codes = {len(CODES)}")
         return
-    with open(root / "parameters.pickle", "wb") as handle:
-        pickle.dump((base, r_f), handle)
     describe(base, r_f)
     for code in CODES:
         margin, crossing = mdac_model.phase_margin(base.with_trim(r_f[code]))

@@ -42,10 +42,11 @@ The block diagram below shows the stage as it is built in ``cells/``.
     inp, inn --+--> subadc -------> declogic -- sel[8:0] ---> |       mdac       | --> outp, outn
                |  (ladder and six     |   (ph2 gated)         | 4 x 125 fF/side  |     next stage
                |   comparators)       |                       | DAC and zero     |     (0.25 pF/side,
-               |                      +-- therm[5:0] -->      | branches, trim   |      sampled on ph2e)
-               |                                              | switch, ota, CMFB|
-               +--------------------------------------------> +------------------+
-                                                                        ^ trim[2:0]
+               |                      +-- therm[5:0] --+      | branches, trim   |      sampled on ph2e)
+               |                                       |      | switch, ota, CMFB|
+               +---------------------------------------|----> +------------------+
+                                                       v                ^ trim[2:0]
+                                      encoder (clk, rst_n) --> code[2:0], over_range
 
 2. Pins
 =======
@@ -84,6 +85,9 @@ selp2 to selp0     in          unit i to refp on the P side, to refn on the N si
 seln2 to seln0     in          unit i to refn on the P side, to refp on the N side
 selz2 to selz0     in          unit i to vcm on both sides (zero state)
 =================  ==========  =====================================================
+
+The encoder (``rtl/stage_encoder.sv``) takes therm5 to therm0 and clk of the
+stage top, and its ports are listed in section 8.
 
 Unit i is selected by selp when comparators i and i+3 both decide high, by
 seln when both decide low, and by selz otherwise. A bubble therefore gives
@@ -554,12 +558,11 @@ signoff/mdac.toml      DRC, LVS and extraction of the drawn core, loop     Via1 
                        phase margin on the extracted netlist               rppd, LVS fails
 =====================  ==================================================  ========================================
 
-On a clean clone with an empty HOME the run of commit 6c5d0dd took 61 min
-1 s of wall time on 8 cores. Its spec checks ended OPEN on the model row
-alone after 54 min, and it then stopped on the Miller capacitor fault, whose
-layout build clashed with another in the temporary folder (*BUDSET Design
-Notes*, 1.34, since fixed). The specification aims at 30 minutes, and this
-aim is not met.
+On a clean clone of commit 906583a, with an environment of PATH and an
+empty HOME alone, it took 58 min 6 s of wall time on 8 cores and ended
+SIGNOFF OPEN for ``signoff/budset.toml`` (14 of 15 rows met, the model row
+open, the three faults caught) and SIGNOFF PASS for ``signoff/mdac.toml``.
+The specification aims at 30 minutes, and this aim is not met.
 
 Outside CI, ``make crossings`` and ``make mismatch-residue`` are recorded
 beside the sweeps, the picks and the schematic results. At the crossings of

@@ -42,8 +42,7 @@ the schematic (sch.), with the drawn MDAC core extracted (ext.), and from
 the model (mod.) where it applies. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V,
 105 C). The extracted figures come from `signoff run signoff/budset.toml` in
-CI on a clean clone (commit 6c5d0dd, whose circuits and benches are those of
-this tree). The schematic figures come from `make
+CI on a clean clone (commit 906583a). The schematic figures come from `make
 schematic-results` (`signoff sim ... --schematic` at the same corners,
 recorded in `runs/schematic.csv`), run while the residue bench still read
 its settling on a 400 ns amplify phase, against 150 ns now. The model
@@ -261,11 +260,12 @@ The make targets are listed below.
 CI (`.ci/run`) installs pytest, NumPy and SciPy from PyPI and calls `make
 test`. ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD with its
 flow scripts, the IHP kit and `signoff` come with the machine, and CI stops
-if one is missing. On a clean clone with an empty HOME the run of commit 6c5d0dd took 61 min
-1 s of wall time on 8 cores. Its spec checks ended OPEN on the model row
-alone after 54 min, and it then stopped on the Miller capacitor fault, whose
-layout build clashed with another in the temporary folder (design notes,
-1.34, since fixed). The residue, threshold, stage and start-up benches
+if one is missing. On a clean clone of commit 906583a, with an environment of PATH and an
+empty HOME alone, it took 58 min 6 s of wall time on 8 cores and ended
+SIGNOFF OPEN for `signoff/budset.toml` (14 of 15 rows met, the model row
+open, the three faults caught) and SIGNOFF PASS for `signoff/mdac.toml`.
+Later commits change documents and remove a parameter dump from the model
+bench. The residue, threshold, stage and start-up benches
 take most of it, each corner of the residue bench searching four or five
 codes and then running sixteen steps with a 150 ns amplify phase on the
 extracted core. The specification aims at 30 minutes, and this aim is not
