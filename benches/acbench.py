@@ -308,6 +308,7 @@ def static_sources(config, decision=3):
     for kind, levels in zip("pnz", chosen):
         for index, level in enumerate(levels):
             lines.append(f"Vsel{kind}{index} sel{kind}{index} 0 {'{vdd}' if level else 0}")
+    lines += ["Vnxpos nxpos 0 0", "Vnxposb nxposb 0 {vdd}", "Vnxneg nxneg 0 0", "Vnxnegb nxnegb 0 {vdd}"]
     lines += ["Vinp inp vcm_in 0", "Vinn inn vcm_in 0"]
     return "\n".join(lines)
 
@@ -323,8 +324,10 @@ def held_next_stage():
     return text.replace(".ends next_stage", holds + ".ends next_stage")
 
 
-def ac_deck(title, header, lines, code, config, extra="", decision=3):
+def ac_deck(title, header, lines, code, config, extra="", decision=3, analysis=True):
+    """The deck of one static phase; without analysis, extra runs its own analyses."""
     load = held_next_stage() if config == "sampling" else None
+    run = f".ac {FREQUENCIES}\n.control\nrun" if analysis else ".control"
     return f"""* {title}
 {header}
 {chr(10).join(lines)}
@@ -336,9 +339,8 @@ def ac_deck(title, header, lines, code, config, extra="", decision=3):
 * The servo also holds with both outputs at vdd and the CMFB node above the
 * rail, so the operating point starts from the intended levels
 .nodeset v(outp)={SERVO_TARGET} v(outn)={SERVO_TARGET} v(xdut.{CONTROL})={SERVO_LEVEL}
-.ac {FREQUENCIES}
-.control
-run
+.csparam vdd_level = {{vdd}}
+{run}
 {extra}
 .endc
 .end
@@ -353,28 +355,66 @@ def complex_columns(path, count):
     return freq, [[complex(row[1 + 2 * k], row[2 + 2 * k]) for row in rows] for k in range(count)]
 
 
-def differential_loop(root, header, netlist_text, code):
-    """Loop gain T(f), OTA gain A(f) and input capacitance of the amplify phase for one trim code."""
+def trim_alters(code):
+    """Control lines that set the trim pins to code."""
+    return [f"alter vtrim{bit} dc = {'$&vdd_level' if code >> bit & 1 else 0}" for bit in range(3)]
+
+
+def select_alters(decision):
+    """Control lines that set the DAC selects to those of decision D."""
+    return [f"alter vsel{kind}{index} dc = {'$&vdd_level' if level else 0}"
+            for kind, levels in zip("pnz", selects(decision)) for index, level in enumerate(levels)]
+
+
+def batched(steps, writes):
+    """Control text: for each (alters, data file) an ac run written to its own file.
+
+    One ngspice run takes every step, because loading the kit's models costs
+    about three times one ac run of the extracted core.
+    """
+    text = ["let vdd_level = vdd_level"]
+    for alters, target in steps:
+        text += alters + [f"ac {FREQUENCIES}"] + writes + [f"wrdata {target} {WRITTEN}"]
+    return "\n".join(text)
+
+
+WRITTEN = "@columns"
+
+
+def differential_loops(root, header, netlist_text, codes):
+    """Loop gain T(f), OTA gain A(f) and input capacitance of the amplify phase for each trim code."""
     jobs = []
     for mode in ("voltage", "current"):
         lines = netlist_with(netlist_text, "amplify", lambda l, m=mode: break_summing_gates(l, m))
         if mode == "voltage":
-            extra = ("let vx = v(xdut.brkxp)-v(xdut.brkxn)\nlet vy = v(xdut.sump)-v(xdut.sumn)\n"
-                     "let vo = v(outp)-v(outn)\nlet ix = -(i(v.xdut.vinjp)-i(v.xdut.vinjn))\n"
-                     "set wr_singlescale\nwrdata ac.dat vx vy vo ix")
+            writes = ["let vx = v(xdut.brkxp)-v(xdut.brkxn)", "let vy = v(xdut.sump)-v(xdut.sumn)",
+                      "let vo = v(outp)-v(outn)", "let ix = -(i(v.xdut.vinjp)-i(v.xdut.vinjn))",
+                      "set wr_singlescale"]
+            columns = "vx vy vo ix"
         else:
-            extra = ("let ix = i(v.xdut.vbxp)-i(v.xdut.vbxn)\nlet iy = i(v.xdut.vbyp)-i(v.xdut.vbyn)\n"
-                     "set wr_singlescale\nwrdata ac.dat ix iy")
-        deck = ac_deck(f"differential loop, {mode} injection, code {code}", header, lines, code,
-                       "amplify", extra)
-        jobs.append((root / f"dm{code}_{mode}", "ac", deck))
+            writes = ["let ix = i(v.xdut.vbxp)-i(v.xdut.vbxn)", "let iy = i(v.xdut.vbyp)-i(v.xdut.vbyn)",
+                      "set wr_singlescale"]
+            columns = "ix iy"
+        steps = [(trim_alters(code), f"ac{code}.dat") for code in codes]
+        extra = batched(steps, writes).replace(WRITTEN, columns)
+        deck = ac_deck(f"differential loop, {mode} injection, codes {codes}", header, lines, codes[0],
+                       "amplify", extra, analysis=False)
+        jobs.append((root / f"dm_{mode}", "ac", deck))
     ngspice.run_all(jobs)
-    freq, (vx, vy, vo, ix) = complex_columns(jobs[0][0] / "ac.dat", 4)
-    _, (ixc, iyc) = complex_columns(jobs[1][0] / "ac.dat", 2)
-    loop = [measure.middlebrook(-y / x, b / a) for x, y, a, b in zip(vx, vy, ixc, iyc)]
-    ota = [o / x for o, x in zip(vo, vx)]
-    input_cap = [(i / x).imag / (2 * math.pi * f) for f, i, x in zip(freq, ix, vx)]
-    return freq, loop, ota, input_cap
+    results = {}
+    for code in codes:
+        freq, (vx, vy, vo, ix) = complex_columns(jobs[0][0] / f"ac{code}.dat", 4)
+        _, (ixc, iyc) = complex_columns(jobs[1][0] / f"ac{code}.dat", 2)
+        loop = [measure.middlebrook(-y / x, b / a) for x, y, a, b in zip(vx, vy, ixc, iyc)]
+        ota = [o / x for o, x in zip(vo, vx)]
+        input_cap = [(i / x).imag / (2 * math.pi * f) for f, i, x in zip(freq, ix, vx)]
+        results[code] = (freq, loop, ota, input_cap)
+    return results
+
+
+def differential_loop(root, header, netlist_text, code):
+    """Loop gain T(f), OTA gain A(f) and input capacitance of the amplify phase for one trim code."""
+    return differential_loops(root, header, netlist_text, [code])[code]
 
 
 def cm_configurations():
@@ -383,26 +423,42 @@ def cm_configurations():
     return configs + [("sampling", "sampling", 0)]
 
 
-def common_mode_loop(root, header, netlist_text, name, config, decision):
-    """Common-mode loop gain T(f), every common-mode path closed through the outputs."""
-    jobs = []
-    for mode in ("voltage", "current"):
-        lines = netlist_with(netlist_text, config, lambda l, m=mode: break_outputs(l, m))
-        if mode == "voltage":
-            extra = ("let vx = (v(outp)+v(outn))/2\n"
-                     "let vy = (v(xdut.drvoutp)+v(xdut.drvoutn))/2\n"
-                     "set wr_singlescale\nwrdata ac.dat vx vy")
-        else:
-            extra = ("let ix = i(v.xdut.vbxoutp)+i(v.xdut.vbxoutn)\n"
-                     "let iy = i(v.xdut.vbyoutp)+i(v.xdut.vbyoutn)\n"
-                     "set wr_singlescale\nwrdata ac.dat ix iy")
-        deck = ac_deck(f"common-mode loop, {name}, {mode} injection", header, lines, CM_CODE,
-                       config, extra, decision)
-        jobs.append((root / f"cm_{name}_{mode}", "ac", deck))
+def common_mode_loops(root, header, netlist_text):
+    """Common-mode loop gain T(f) of every configuration, every common-mode path closed through the outputs.
+
+    The amplify configurations share one run a mode, the decision set by its
+    selects; sampling has a netlist of its own.
+    """
+    configs = cm_configurations()
+    jobs, plans = [], []
+    for phase in ("amplify", "sampling"):
+        chosen = [(name, decision) for name, config, decision in configs if config == phase]
+        for mode in ("voltage", "current"):
+            lines = netlist_with(netlist_text, phase, lambda l, m=mode: break_outputs(l, m))
+            if mode == "voltage":
+                writes = ["let vx = (v(outp)+v(outn))/2", "let vy = (v(xdut.drvoutp)+v(xdut.drvoutn))/2",
+                          "set wr_singlescale"]
+                columns = "vx vy"
+            else:
+                writes = ["let ix = i(v.xdut.vbxoutp)+i(v.xdut.vbxoutn)",
+                          "let iy = i(v.xdut.vbyoutp)+i(v.xdut.vbyoutn)", "set wr_singlescale"]
+                columns = "ix iy"
+            steps = [(select_alters(decision) if phase == "amplify" else [], f"{name}.dat")
+                     for name, decision in chosen]
+            extra = batched(steps, writes).replace(WRITTEN, columns)
+            deck = ac_deck(f"common-mode loop, {phase}, {mode} injection", header, lines, CM_CODE,
+                           phase, extra, chosen[0][1], analysis=False)
+            jobs.append((root / f"cm_{phase}_{mode}", "ac", deck))
+        plans.append((chosen, len(jobs) - 2))
     ngspice.run_all(jobs)
-    freq, (vx, vy) = complex_columns(jobs[0][0] / "ac.dat", 2)
-    _, (ix, iy) = complex_columns(jobs[1][0] / "ac.dat", 2)
-    return freq, [measure.middlebrook(-y / x, b / a) for x, y, a, b in zip(vx, vy, ix, iy)]
+    loops = {}
+    for chosen, first in plans:
+        voltage, current = jobs[first][0], jobs[first + 1][0]
+        for name, _ in chosen:
+            freq, (vx, vy) = complex_columns(voltage / f"{name}.dat", 2)
+            _, (ix, iy) = complex_columns(current / f"{name}.dat", 2)
+            loops[name] = (freq, [measure.middlebrook(-y / x, b / a) for x, y, a, b in zip(vx, vy, ix, iy)])
+    return loops
 
 
 def dc_sweep(root, name, header, lines, code, sweeps):
@@ -432,15 +488,27 @@ def slope_at(offsets, output, target):
     return abs((output[index + 1] - output[index - 1]) / (offsets[index + 1] - offsets[index - 1]))
 
 
+def crossing(offsets, output, target):
+    """Offset at which output first passes target, by linear interpolation between samples."""
+    for k in range(len(output) - 1):
+        low, high = output[k], output[k + 1]
+        if (low - target) * (high - target) <= 0 and low != high:
+            return offsets[k] + (target - low) / (high - low) * (offsets[k + 1] - offsets[k])
+    raise measure.MeasureError(f"dc gain: output never reaches {target} V differential")
+
+
 def dc_gain(root, header, netlist_text, code):
-    """Smallest OTA differential gain at zero and at +/-0.25 V a side of output."""
+    """Smallest OTA differential gain at zero and at +/-0.25 V a side of output.
+
+    A coarse sweep brackets each level, and a fine one of +/-15 uV about it
+    gives the slope there.
+    """
     lines = netlist_with(netlist_text, "amplify", lambda l: break_summing_gates(l, "dc"))
-    [(offsets, output)] = dc_sweep(root, "dc_coarse", header, lines, code, [(-5e-3, 5e-3, 5e-6)])
+    [(offsets, output)] = dc_sweep(root, "dc_coarse", header, lines, code, [(-5e-3, 5e-3, 20e-6)])
     sweeps = []
     for target in (0.0, 0.5, -0.5):
-        index = min(range(len(output)), key=lambda k: abs(output[k] - target))
-        centre = offsets[index] / 2
-        sweeps.append((centre - 10e-6, centre + 10e-6, 0.02e-6))
+        centre = crossing(offsets, output, target) / 2
+        sweeps.append((centre - 15e-6, centre + 15e-6, 0.1e-6))
     fine = dc_sweep(root, "dc_fine", header, lines, code, sweeps)
     gains = [slope_at(offsets, output, target) for (offsets, output), target in zip(fine, (0.0, 0.5, -0.5))]
     return measure.gain_db(min(gains))
@@ -448,28 +516,28 @@ def dc_gain(root, header, netlist_text, code):
 
 # ---------------------------------------------------------------- benches
 
-def loop_bench(root, header, netlist_path):
+def loop_bench(root, header, netlist_path, differential_only=False):
     netlist_text = Path(netlist_path).read_text()
     margins, crossings = {}, {}
-    for code in range(8):
-        freq, loop, _, _ = differential_loop(root, header, netlist_text, code)
+    for code, (freq, loop, _, _) in differential_loops(root, header, netlist_text, list(range(8))).items():
         margins[f"code{code}"], crossings[code] = measure.phase_margin(freq, loop)
-    cm_margins = {}
-    for name, config, decision in cm_configurations():
-        freq, loop = common_mode_loop(root, header, netlist_text, name, config, decision)
-        cm_margins[name], _ = measure.phase_margin(freq, loop)
     worst_code, worst_margin = measure.worst(margins, key=min)
-    worst_cm, worst_cm_margin = measure.worst(cm_margins, key=min)
-    gain = dc_gain(root, header, netlist_text, 3)
     for name, value in margins.items():
         print(f"{name}: {value:.1f} deg at {crossings[int(name[4:])] / 1e6:.1f} MHz", file=sys.stderr)
+    print(f"phase_margin_deg = {worst_margin:.2f}")
+    print(f"unity_mhz = {crossings[int(worst_code[4:])] / 1e6:.1f}")
+    if differential_only:
+        print(f"worst {worst_code}", file=sys.stderr)
+        return
+    cm_margins = {name: measure.phase_margin(freq, loop)[0]
+                  for name, (freq, loop) in common_mode_loops(root, header, netlist_text).items()}
+    worst_cm, worst_cm_margin = measure.worst(cm_margins, key=min)
+    gain = dc_gain(root, header, netlist_text, 3)
     for name, value in cm_margins.items():
         print(f"cm {name}: {value:.1f} deg", file=sys.stderr)
     print(f"worst {worst_code}, cm {worst_cm}", file=sys.stderr)
-    print(f"phase_margin_deg = {worst_margin:.2f}")
     print(f"cm_phase_margin_deg = {worst_cm_margin:.2f}")
     print(f"dc_gain_db = {gain:.2f}")
-    print(f"unity_mhz = {crossings[int(worst_code[4:])] / 1e6:.1f}")
 
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -539,12 +607,14 @@ echo "noise total $&onoise_total"
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop", "noise"])
+    parser.add_argument("--differential-only", action="store_true",
+                        help="the differential loop alone, for the drawn core's own row")
     arguments = parser.parse_args()
     env = ngspice.environment()
     root = Path(env["dir"])
     header = Path(env["header"]).read_text()
     if arguments.bench == "loop":
-        loop_bench(root, header, env["netlist"])
+        loop_bench(root, header, env["netlist"], arguments.differential_only)
     else:
         noise_bench(root, header, env["netlist"], float(env["temp"]))
 

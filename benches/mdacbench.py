@@ -17,11 +17,11 @@ FAST = 8e-9            # sampling and amplify of a settling cycle
 
 
 def warmup(fast=4, normal=2):
-    """Cycles at zero input that bring the SC CMFB to its steady level.
+    """Cycles at zero input that bring the bias and the SC CMFB to their steady levels.
 
-    The short ones move it most of the way from wherever the operating point
-    left it. At the slow corners the outputs can start at a rail, and the
-    normal ones finish the job.
+    The short ones move them most of the way from the power-up state. At the
+    slow corners the outputs can start at a rail, and the normal ones finish
+    the job.
     """
     return [(0.0, FAST, 0, FAST)] * fast + [(0.0, AMPLIFY, 0)] * normal
 
@@ -56,8 +56,8 @@ class Schedule:
             ph2_rise = ph1_fall + GAP12
             ph2_fall = ph2_rise + amplify
             code = decision(vin) if forced is None else forced
-            self.cycles.append(dict(vin=vin, code=code, ph1_rise=ph1_rise, ph1_fall=ph1_fall,
-                                    ph2_rise=ph2_rise, ph2_fall=ph2_fall))
+            self.cycles.append(dict(vin=vin, code=code, residue=4 * vin - code * VR, ph1_rise=ph1_rise,
+                                    ph1_fall=ph1_fall, ph2_rise=ph2_rise, ph2_fall=ph2_fall))
             start = ph2_fall
         self.stop = start + GAP21
 
@@ -97,6 +97,20 @@ class Schedule:
                 windows.append((cycle["ph2_rise"] + DECISION, cycle["ph2_fall"]))
         return windows
 
+    def next_stage(self, sign):
+        """The next stage's amplify windows (our ph1) after a residue of the given sign.
+
+        Its plates sit on the references by the sign of the residue it took in
+        the cycle before; the first cycle follows a positive one.
+        """
+        windows = []
+        previous = 1.0
+        for cycle in self.cycles:
+            if (previous >= 0) == (sign > 0):
+                windows.append((cycle["ph1_rise"], cycle["ph1_fall"]))
+            previous = cycle["residue"]
+        return windows
+
     def input_points(self):
         """The input moves as the previous amplify phase ends.
 
@@ -130,6 +144,14 @@ class Schedule:
                 points = self._pulses(windows) if windows else [(0.0, False)]
                 lines.append(f"Vsel{kind}{index} sel{kind}{index}_s 0 {self._pwl(points, 'vdd')}")
                 lines.append(f"Rsel{kind}{index} sel{kind}{index}_s sel{kind}{index} 50")
+        lines.append("* next stage's decision")
+        for name, sign in (("nxpos", 1), ("nxneg", -1)):
+            points = self._pulses(self.next_stage(sign))
+            inverse = [(t, not level) for t, level in points]
+            lines.append(f"V{name} {name}_s 0 {self._pwl(points, 'vdd')}")
+            lines.append(f"R{name} {name}_s {name} 50")
+            lines.append(f"V{name}b {name}b_s 0 {self._pwl(inverse, 'vdd')}")
+            lines.append(f"R{name}b {name}b_s {name}b 50")
         lines.append("* input, differential about vcm")
         points = " ".join(f"{t:.4e} {v / 2:.6f}" for t, v in self.input_points())
         lines.append(f"Vinp inp_s vcm_in pwl({points})")
@@ -141,19 +163,18 @@ class Schedule:
 
 
 NEXT_STAGE = Path(__file__).resolve().parent / "next_stage.spice"
+REFERENCES = Path(__file__).resolve().parent / "references.spice"
 
 FIXTURE = """{next_stage}
+{references}
 
-* supplies and references through their source impedance
+* supplies and references through their pin drive
 Vdd    vdd     0  {{vdd}}
 Vrefp  refp_s  0  0.85
-Rrefp  refp_s  refp  5
 Vrefn  refn_s  0  0.35
-Rrefn  refn_s  refn  5
 Vvcm   vcm_s   0  0.6
-Rvcm   vcm_s   vcm  10
 Vvcmi  vcmi_s  0  0.35
-Rvcmi  vcmi_s  vcmi  10
+XREF   refp_s refn_s vcm_s vcmi_s refp refn vcm vcmi 0 references
 Vcmin  vcm_in  0  0.6
 Ibias  vdd     ibias  20u
 Vtrim2 trim2 0 {trim2}
@@ -164,12 +185,13 @@ Vtrim0 trim0 0 {trim0}
 XDUT vdd 0 inp inn outp outn refp refn vcm vcmi ibias ph1 ph1b ph1e ph1eb ph2 ph2b
 + selp2 selp1 selp0 seln2 seln1 seln0 selz2 selz1 selz0 trim2 trim1 trim0 mdac
 
-* next stage, cleared in its own amplify phase
-XLOAD outp outn ph2 ph2b ph2e ph1 vcmi vdd 0 next_stage
+* next stage, its plates on the references in its own amplify phase
+XLOAD outp outn ph2 ph2b ph2e nxpos nxposb nxneg nxnegb refp refn vcmi vdd 0 next_stage
 """
 
 
 def fixture(code, next_stage=None):
     """Sources, MDAC and load for trim code; next_stage replaces the load's own text."""
     bits = {f"trim{bit}": ("{vdd}" if code >> bit & 1 else "0") for bit in range(3)}
-    return FIXTURE.format(next_stage=next_stage or NEXT_STAGE.read_text(), **bits)
+    return FIXTURE.format(next_stage=next_stage or NEXT_STAGE.read_text(),
+                          references=REFERENCES.read_text(), **bits)

@@ -60,7 +60,11 @@ def deck(title, header, netlist, code, schedule, columns):
 {schedule.sources()}
 .option method=gear reltol=1e-4
 .save {' '.join(probes)}
-.tran 0.5n {schedule.stop:.4e}
+* The run starts from zero, as at a power-up with the supplies on, and the
+* warm-up cycles bring it to its steady state. An operating point of this
+* switched circuit fails every Newton, gmin and source stepping and falls
+* back on a transient of its own, which cost 40 s a run.
+.tran 0.5n {schedule.stop:.4e} uic
 .control
 run
 {lets}
@@ -82,17 +86,24 @@ def waveforms(folder, columns):
     return data
 
 
-def settling_job(folder, header, netlist, code, steps, stretch):
-    """One run: warm-up cycles, then for each step its previous input and the stretched target."""
+def settling_job(folder, header, netlist, code, steps, stretch, gain=False):
+    """One run: warm-up cycles, then for each step its previous input and the stretched target.
+
+    With gain, the gain reads follow the last step in the same run, which
+    spares them a warm-up of their own.
+    """
     cycles = warmup()
     measured = []
     for _, previous, target in steps:
         cycles.append((previous, AMPLIFY, None))
         cycles.append((target, stretch, None))
         measured.append(len(cycles) - 1)
+    reads = gain_cycles(cycles) if gain else {}
+    columns = {**SETTLING_COLUMNS, **GAIN_COLUMNS} if gain else SETTLING_COLUMNS
     schedule = Schedule(cycles)
-    text = deck(f"residue settling, code {code}", header, netlist, code, schedule,
-                SETTLING_COLUMNS)
+    text = deck(f"residue settling, code {code}", header, netlist, code, schedule, columns)
+    if gain:
+        return (folder, "settle", text), schedule, measured, reads
     return (folder, "settle", text), schedule, measured
 
 
@@ -104,8 +115,8 @@ def window(time, values, start, stop):
     return [t for t, _ in inside], [v for _, v in inside]
 
 
-def settling_figures(folder, schedule, measured, steps):
-    data = waveforms(folder, SETTLING_COLUMNS)
+def settling_figures(folder, schedule, measured, steps, columns=SETTLING_COLUMNS):
+    data = waveforms(folder, columns)
     time, residue = data["time"], data["residue"]
     figures = {}
     for index, (name, _, _) in zip(measured, steps):
@@ -116,34 +127,41 @@ def settling_figures(folder, schedule, measured, steps):
     return figures
 
 
-def start_levels(folder, schedule, measured, steps):
+def start_levels(folder, schedule, measured, steps, columns=SETTLING_COLUMNS):
     """Residue at each ph2 rise, after the outputs ran open loop through the non-overlap gap."""
-    data = waveforms(folder, SETTLING_COLUMNS)
+    data = waveforms(folder, columns)
     return {name: measure.sample(data["time"], data["residue"], schedule.cycles[index]["ph2_rise"])
             for index, (name, _, _) in zip(measured, steps)}
 
 
-def gain_job(folder, header, netlist, code):
-    """Warm-up, one unread pair at D = 0, then a low and a high input in each forced region."""
-    cycles = warmup() + [(-GAIN_SPAN, AMPLIFY, 0), (GAIN_SPAN, AMPLIFY, 0)]
+def gain_cycles(cycles):
+    """Append one unread pair at D = 0, then a low and a high input in each forced region; the reads by index."""
+    cycles += [(-GAIN_SPAN, AMPLIFY, 0), (GAIN_SPAN, AMPLIFY, 0)]
     reads = {}
     for decision in GAIN_DECISIONS:
         for side in (-1, 1):
             cycles.append((decision * VR / 4 + side * GAIN_SPAN, AMPLIFY, decision))
             reads[(decision, side)] = len(cycles) - 1
+    return reads
+
+
+def gain_job(folder, header, netlist, code):
+    """Warm-up and the gain cycles alone."""
+    cycles = warmup()
+    reads = gain_cycles(cycles)
     schedule = Schedule(cycles)
     text = deck(f"residue gain, code {code}", header, netlist, code, schedule, GAIN_COLUMNS)
     return (folder, "gain", text), schedule, reads
 
 
-def gain_readings(folder, schedule, reads):
+def gain_readings(folder, schedule, reads, columns=GAIN_COLUMNS):
     """Input, held residue and both common modes at each read.
 
     The held residue is read just before the next stage's input switches open
     on ph2, once ph2e has opened its top plates. The switch charge of ph2 lands
     on the bottom-plate island and does not change the sampled charge.
     """
-    data = waveforms(folder, GAIN_COLUMNS)
+    data = waveforms(folder, columns)
     readings = {}
     for key, index in reads.items():
         cycle = schedule.cycles[index]
@@ -170,6 +188,24 @@ def region_gain_errors(readings):
 
 
 # ---------------------------------------------------------------- search and corner
+
+TRIM_CODES = Path(__file__).resolve().parent / "trim_codes.spice"
+
+
+def recorded_pick(process, text=None):
+    """The production code that trim_codes.spice holds for a process; the skewed ones take tt's."""
+    text = TRIM_CODES.read_text() if text is None else text
+    codes = {name: int(value) for name, value in
+             re.findall(r"^\.param\s+trim_(tt|ss|ff)\s*=\s*(\d+)\s*$", text, re.MULTILINE)}
+    if sorted(codes) != ["ff", "ss", "tt"] or any(not 0 <= code <= 7 for code in codes.values()):
+        raise measure.MeasureError(f"{TRIM_CODES.name}: expected trim_tt, trim_ss and trim_ff from 0 to 7")
+    return codes.get(process, codes["tt"])
+
+
+def search_start(pick):
+    """The recorded pick and its neighbours, inside the range."""
+    return tuple(code for code in (pick - 1, pick, pick + 1) if 0 <= code <= 7)
+
 
 def search(root, header, netlist, evaluate=None, start=(2, 3, 4)):
     """Worst settling over the search steps, at 1.2 V and 27 C, for the codes a walk visits.
@@ -200,25 +236,30 @@ def search_round(root, header, netlist, codes):
             for job, (code, schedule, measured) in zip(jobs, plans)}
 
 
-def corner_settling(root, header, netlist, code, steps=None, runs=4, starts=None, stretch=STRETCH):
+def corner_settling(root, header, netlist, code, steps=None, runs=2, starts=None, stretch=STRETCH,
+                    readings=None):
     """Every settling step at this corner, the steps shared among a few runs.
 
     Where starts is a dictionary, the residue at each ph2 rise goes into it.
+    Where readings is one, the first run also takes the gain reads into it.
     """
     steps = steps or settling_steps()
     jobs, plans = [], []
     for index in range(runs):
         chosen = steps[index::runs]
-        job, schedule, measured = settling_job(root / f"steps{index}", header, netlist,
-                                               code, chosen, stretch)
-        jobs.append(job)
-        plans.append((schedule, measured, chosen))
+        gain = readings is not None and index == 0
+        made = settling_job(root / f"steps{index}", header, netlist, code, chosen, stretch, gain=gain)
+        jobs.append(made[0])
+        plans.append((made[1], made[2], chosen, made[3] if gain else None))
     ngspice.run_all(jobs)
     figures = {}
-    for job, (schedule, measured, chosen) in zip(jobs, plans):
-        figures.update(settling_figures(job[0], schedule, measured, chosen))
+    for job, (schedule, measured, chosen, reads) in zip(jobs, plans):
+        columns = {**SETTLING_COLUMNS, **GAIN_COLUMNS} if reads is not None else SETTLING_COLUMNS
+        figures.update(settling_figures(job[0], schedule, measured, chosen, columns))
         if starts is not None:
-            starts.update(start_levels(job[0], schedule, measured, chosen))
+            starts.update(start_levels(job[0], schedule, measured, chosen, columns))
+        if reads is not None:
+            readings.update(gain_readings(job[0], schedule, reads, columns))
     return figures
 
 
@@ -252,18 +293,16 @@ def main():
         for candidate, value in sorted(predicted.items()):
             print(f"model code {candidate}: {value:.2f} ns at 1.2 V, 27 C", file=sys.stderr)
     else:
-        searched = search(root, ngspice.search_header(header), netlist)
+        start = search_start(recorded_pick(env["process"]))
+        searched = search(root, ngspice.search_header(header), netlist, start=start)
         code, _ = measure.worst(searched.items(), key=min)
         for candidate, value in sorted(searched.items()):
             print(f"search code {candidate}: {value:.2f} ns", file=sys.stderr)
 
-    starts = {}
-    figures = corner_settling(root, header, netlist, code, starts=starts)
+    starts, readings = {}, {}
+    figures = corner_settling(root, header, netlist, code, starts=starts, readings=readings)
     start_name, start_level = measure.worst({name: abs(value) for name, value in starts.items()})
     worst_name, worst_value = measure.worst(figures)
-    job, schedule, reads = gain_job(root / "gain", header, netlist, code)
-    ngspice.run(*job)
-    readings = gain_readings(job[0], schedule, reads)
     gain_errors = region_gain_errors(readings)
     worst_region, gain_error = measure.worst(gain_errors.items())
 

@@ -114,21 +114,33 @@ def average_power(data, start, stop):
 
 # ---------------------------------------------------------------- figures
 
+def stretch_difference_pct(normal, stretched):
+    """Held residue of a normal amplify phase against a stretched one on the same input, in % of the latter."""
+    if normal["code"] != stretched["code"] or abs(normal["vin"] - stretched["vin"]) > 1e-3:
+        raise measure.MeasureError("stage: the stretched cycle took another input or decision than the one before it")
+    if not abs(stretched["residue"]) > 0.05:
+        raise measure.MeasureError("stage: the stretched cycle's residue is too small to compare")
+    return abs(normal["residue"] - stretched["residue"]) / abs(stretched["residue"]) * 100.0
+
+
 def stage_figures(data, skip, expected):
+    """Figures of the whole-stage run; its last amplify phase is a stretched copy of the one before."""
     records = cycles(data)[skip:]
     if len(records) < expected:
         raise measure.MeasureError(f"stage: {len(records)} amplify phases, expected {expected}")
     errors = [(f"cycle{skip + index}", reconstruction_lsb(record)) for index, record in enumerate(records)]
     worst_name, worst_error = measure.worst(errors)
 
+    # power over whole normal cycles, up to the sampling phase of the stretched one
     half = max(data["vdd"]) / 2
     clock = edges(data["time"], data["clk"], half, True)
-    whole = [edge for edge in clock if edge >= records[0]["start"] - 60e-9]
+    whole = [edge for edge in clock if records[0]["start"] - 60e-9 <= edge < records[-1]["start"] - 40e-9]
     if len(whole) < 2:
         raise measure.MeasureError("stage: fewer than two clock edges for power")
     power = average_power(data, whole[0], whole[-1])
     figures = dict(reconstruction_error_lsb=worst_error, power_mw=power * 1e3,
-                   stage_gain_error_pct=gain_error_pct(records))
+                   stage_gain_error_pct=gain_error_pct(records[:-1]),
+                   stretch_difference_pct=stretch_difference_pct(records[-2], records[-1]))
     return figures, worst_name, records
 
 
@@ -159,7 +171,7 @@ def main():
     data = load(Path(arguments.data) if arguments.data else folder / f"{arguments.figure}.dat")
 
     if arguments.figure == "stage":
-        figures, worst_name, records = stage_figures(data, skip=3, expected=9)
+        figures, worst_name, records = stage_figures(data, skip=3, expected=11)
         for record in records:
             print(f"vin {record['vin'] * 1e3:8.2f} mV  D {record['code']:+d}  residue "
                   f"{record['residue'] * 1e3:8.2f} mV  error {reconstruction_lsb(record):6.3f} LSB",
@@ -168,6 +180,7 @@ def main():
         print(f"reconstruction_error_lsb = {figures['reconstruction_error_lsb']:.4f}")
         print(f"power_mw = {figures['power_mw']:.4f}")
         print(f"stage_gain_error_pct = {figures['stage_gain_error_pct']:.4f}")
+        print(f"stretch_difference_pct = {figures['stretch_difference_pct']:.4f}")
     else:
         count, _ = startup_cycles(data, ramp_end=100e-9, expected=8)
         print(f"startup_cycles = {count}")

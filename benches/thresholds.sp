@@ -19,8 +19,10 @@ vinn   inns    0     dc 0.6
 rinp   inps    inp   100
 rinn   inns    inn   100
 
-* reset until 1 ns, then one decision, read at 4 ns
-vclk   clks    0     pulse(0 {vdd} 1n 0.15n 0.15n 20n 40n)
+* The operating point is the reset state, so a short reset serves. One
+* decision, read 2.05 ns after the clock edge, which leaves a 0.3 mV
+* overdrive ten latch time constants at ss_cold.
+vclk   clks    0     pulse(0 {vdd} 0.3n 0.15n 0.15n 20n 40n)
 rclk   clks    clk   100
 
 * ------------------------------------------------------------------------------
@@ -68,9 +70,9 @@ let widened = 0
 * ------------------------------------------------------------------------------
 * Bisection
 * ------------------------------------------------------------------------------
-* At 0.60 V the search spans +/-80 mV around the ideal threshold in 9 steps.
-* At 0.57 and 0.63 V it spans +/-5 mV around the 0.60 V result in 5 steps,
-* the same 0.31 mV grid. A result that ends at the edge of that window is
+* At 0.60 V the search spans +/-80 mV around the ideal threshold in 8 steps.
+* At 0.57 and 0.63 V it spans +/-5 mV around the 0.60 V result in 4 steps,
+* the same 0.63 mV grid, a hundredth of the 60 mV limit. A result that ends at the edge of that window is
 * searched again over the full span. A run that stops early or leaves both
 * outputs alike is an invalid decision, and any invalid decision fails the
 * figure.
@@ -81,11 +83,11 @@ while c < 3
     set kk = "$&k"
     let center = ideal[k]
     let half = 0.08
-    let steps = 9
+    let steps = 8
     if c > 0
       let center = found[k]
       let half = 0.005
-      let steps = 5
+      let steps = 4
     end
     let searching = 1
     while searching > 0
@@ -98,12 +100,12 @@ while c < 3
         let vn = cms[c] - mid / 2
         alter vinp dc = vp
         alter vinn dc = vn
-        tran 50p 4n
+        tran 50p 2.5n
         let last = length(time) - 1
         let vsupply = v(vdd)[last]
         let hp = v(op{$kk})[last]
         let hn = v(on{$kk})[last]
-        if time[last] < 3.9n
+        if time[last] < 2.4n
           let invalid = invalid + 1
         end
         if hp > vsupply / 2 and hn < vsupply / 2
@@ -127,7 +129,7 @@ while c < 3
           let widened = widened + 1
           let center = ideal[k]
           let half = 0.08
-          let steps = 9
+          let steps = 8
           let searching = 1
         end
       end

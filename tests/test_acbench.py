@@ -194,3 +194,29 @@ def test_slope_at_targets_and_refuses_unreached():
 def test_deck_starts_the_servo_at_its_intended_levels():
     deck = acbench.ac_deck("t", "* header", [".subckt mdac a", ".ends mdac"], 3, "amplify")
     assert ".nodeset v(outp)=0.6 v(outn)=0.6 v(xdut.xota_cmfb)=0.35" in deck
+
+
+def test_crossing_interpolates_both_directions():
+    offsets = [-2e-5, -1e-5, 0.0, 1e-5, 2e-5]
+    rising = [-0.6, -0.5, 0.1, 0.5, 0.6]
+    assert acbench.crossing(offsets, rising, 0.0) == pytest.approx(-1e-5 + 0.5 / 0.6 * 1e-5)
+    assert acbench.crossing(offsets, rising, 0.3) == pytest.approx(0.5e-5)
+    falling = [-value for value in rising]
+    assert acbench.crossing(offsets, falling, 0.0) == pytest.approx(-1e-5 + 0.5 / 0.6 * 1e-5)
+    with pytest.raises(acbench.measure.MeasureError):
+        acbench.crossing(offsets, rising, 0.9)
+
+
+def test_alters_set_trim_bits_and_selects():
+    assert acbench.trim_alters(5) == ["alter vtrim0 dc = $&vdd_level", "alter vtrim1 dc = 0",
+                                      "alter vtrim2 dc = $&vdd_level"]
+    assert acbench.trim_alters(2)[1] == "alter vtrim1 dc = $&vdd_level"
+    alters = acbench.select_alters(-2)
+    assert "alter vseln1 dc = $&vdd_level" in alters and "alter vseln0 dc = 0" in alters
+    assert "alter vselz0 dc = $&vdd_level" in alters and len(alters) == 9
+
+
+def test_batched_control_writes_one_file_a_step():
+    text = acbench.batched([(["alter a"], "one.dat"), ([], "two.dat")], ["let x = 1"])
+    assert text.count(f"ac {acbench.FREQUENCIES}") == 2
+    assert text.index("alter a") < text.index("wrdata one.dat") < text.index("wrdata two.dat")

@@ -230,3 +230,37 @@ def test_sweep_resume_refuses_another_corner_or_a_garbled_file(tmp_path, monkeyp
     target.write_text("\n".join(lines[:2] + ["2,12.000,fs_up"]) + "\n")
     with pytest.raises(SystemExit):
         residue.sweep(tmp_path, "", "unused.spice", target, [2], "tt", resume=True)
+
+
+def test_gain_reads_follow_the_steps_in_one_run():
+    steps = residue.settling_steps()[:3]
+    (_, _, text), schedule, measured, reads = residue.settling_job(Path("unused"), "", "unused.spice", 3,
+                                                                   steps, 80e-9, gain=True)
+    assert min(reads.values()) > max(measured)
+    for (decision, side), index in reads.items():
+        assert schedule.cycles[index]["code"] == decision
+    assert "wrdata out.dat residue held outcm sumcm" in text
+    (_, _, plain), _, _ = residue.settling_job(Path("unused"), "", "unused.spice", 3, steps, 80e-9)
+    assert "wrdata out.dat residue\n" in plain
+
+
+def test_recorded_pick_by_process():
+    text = ".param trim_tt = 2\n.param trim_ss = 5\n.param trim_ff = 3\n.param trim_code = {x}\n"
+    assert residue.recorded_pick("tt", text) == 2
+    assert residue.recorded_pick("ss", text) == 5
+    assert residue.recorded_pick("ff", text) == 3
+    assert residue.recorded_pick("sf", text) == 2
+    assert 0 <= residue.recorded_pick("tt") <= 7
+
+
+def test_recorded_pick_refuses_a_missing_or_garbled_table():
+    with pytest.raises(measure.MeasureError):
+        residue.recorded_pick("tt", ".param trim_tt = 2\n.param trim_ss = 5\n")
+    with pytest.raises(measure.MeasureError):
+        residue.recorded_pick("tt", ".param trim_tt = 9\n.param trim_ss = 5\n.param trim_ff = 3\n")
+
+
+def test_search_start_stays_in_range():
+    assert residue.search_start(3) == (2, 3, 4)
+    assert residue.search_start(0) == (0, 1)
+    assert residue.search_start(7) == (6, 7)

@@ -54,13 +54,14 @@ def write(path, rows):
     return path
 
 
-INPUTS = [0.0, 0.0, -0.5, -0.37, -0.25, -0.11, 0.02, 0.13, 0.26, 0.41, 0.5]
+# the last input comes twice, as the stretched cycle of the stage deck
+INPUTS = [0.0, 0.0, -0.5, -0.37, -0.25, -0.11, 0.02, 0.13, 0.26, 0.41, 0.5, 0.17, 0.17]
 
 
 def test_ideal_stage_reconstructs(tmp_path):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS)))
-    figures, _, records = stagepost.stage_figures(data, skip=2, expected=9)
-    assert [record["code"] for record in records] == [-3, -3, -2, -1, 0, 1, 2, 3, 3]
+    figures, _, records = stagepost.stage_figures(data, skip=2, expected=11)
+    assert [record["code"] for record in records] == [-3, -3, -2, -1, 0, 1, 2, 3, 3, 1, 1]
     assert [record["vin"] for record in records] == pytest.approx(INPUTS[2:])
     assert figures["reconstruction_error_lsb"] < 0.01
     assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
@@ -68,29 +69,29 @@ def test_ideal_stage_reconstructs(tmp_path):
 
 def test_residue_error_in_lsb(tmp_path):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_error=2e-3)))
-    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
     assert figures["reconstruction_error_lsb"] == pytest.approx(2e-3 / 4 * 1024, rel=0.01)
 
 
 def test_residue_sign_swap_is_caught(tmp_path):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_sign=-1.0)))
-    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
     assert figures["reconstruction_error_lsb"] > 50
 
 
 @pytest.mark.parametrize("gain, expected", [(0.998, 0.2), (0.996, 0.4), (1.003, 0.3)])
 def test_stage_gain_error_from_scaled_residue(tmp_path, gain, expected):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_gain=gain)))
-    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
     assert figures["stage_gain_error_pct"] == pytest.approx(expected, rel=0.01)
 
 
 def test_stage_gain_error_ignores_offset_and_catches_sign(tmp_path):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_error=2e-3)))
-    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
     assert figures["stage_gain_error_pct"] < 1e-3
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, residue_sign=-1.0)))
-    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
     assert figures["stage_gain_error_pct"] == pytest.approx(200.0, rel=1e-3)
 
 
@@ -116,14 +117,38 @@ def test_stage_gain_error_needs_a_region_read_twice():
 def test_power_is_mean_over_whole_cycles(tmp_path):
     square = lambda t: 2e-3 if ((t - 5e-9) % 100e-9) < 50e-9 else 1e-3  # noqa: E731
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS, power=square)))
-    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=9)
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
     assert figures["power_mw"] == pytest.approx(1.5, rel=0.01)
+
+
+def test_stretch_difference_known_answer():
+    normal = dict(vin=0.17, code=1, residue=0.1798)
+    stretched = dict(vin=0.17, code=1, residue=0.18)
+    assert stagepost.stretch_difference_pct(normal, stretched) == pytest.approx(0.1111, rel=1e-3)
+    assert stagepost.stretch_difference_pct(dict(normal, residue=0.1796), stretched) == pytest.approx(0.2222, rel=1e-3)
+    assert stagepost.stretch_difference_pct(dict(normal, residue=-0.18), stretched) == pytest.approx(200.0)
+
+
+def test_stretch_difference_from_the_stage_run(tmp_path):
+    data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS)))
+    figures, _, _ = stagepost.stage_figures(data, skip=2, expected=11)
+    assert figures["stretch_difference_pct"] < 1e-6
+
+
+def test_stretch_difference_needs_the_same_input():
+    stretched = dict(vin=0.17, code=1, residue=0.18)
+    with pytest.raises(measure.MeasureError):
+        stagepost.stretch_difference_pct(dict(vin=0.13, code=1, residue=0.02), stretched)
+    with pytest.raises(measure.MeasureError):
+        stagepost.stretch_difference_pct(dict(vin=0.17, code=2, residue=0.18), stretched)
+    with pytest.raises(measure.MeasureError):
+        stagepost.stretch_difference_pct(dict(vin=0.125, code=1, residue=0.0), dict(vin=0.125, code=1, residue=0.0))
 
 
 def test_too_few_cycles_fail(tmp_path):
     data = stagepost.load(write(tmp_path / "stage.dat", synthetic(INPUTS[:6])))
     with pytest.raises(measure.MeasureError):
-        stagepost.stage_figures(data, skip=2, expected=9)
+        stagepost.stage_figures(data, skip=2, expected=11)
 
 
 def test_missing_and_garbled_data_fail(tmp_path):

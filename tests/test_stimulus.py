@@ -72,3 +72,20 @@ def test_input_never_moves_inside_an_amplify_phase():
     for cycle in schedule.cycles[1:]:
         level = [v for t, v in points if t <= cycle["ph1_rise"]][-1]
         assert level == cycle["vin"]
+
+
+def test_next_stage_plates_follow_the_previous_residue():
+    # residues +0.5 (D = +3 at 0.5), -0.24 (D = +1 at 0.065), +0.24 (D = 0 at 0.06)
+    schedule = mdacbench.Schedule([(0.5, 48e-9, None), (0.065, 48e-9, None), (0.06, 48e-9, None)])
+    assert [cycle["residue"] for cycle in schedule.cycles] == pytest.approx([0.5, -0.24, 0.24])
+    ph1 = [(cycle["ph1_rise"], cycle["ph1_fall"]) for cycle in schedule.cycles]
+    assert schedule.next_stage(1) == [ph1[0], ph1[1]]
+    assert schedule.next_stage(-1) == [ph1[2]]
+    sources = schedule.sources()
+    assert "Vnxpos nxpos_s 0 pwl(" in sources and "Vnxnegb nxnegb_s 0 pwl(" in sources
+
+
+def test_next_stage_after_a_negative_full_scale():
+    schedule = mdacbench.Schedule([(-0.5, 48e-9, None), (0.5, 48e-9, None)])
+    assert schedule.next_stage(1) == [(schedule.cycles[0]["ph1_rise"], schedule.cycles[0]["ph1_fall"])]
+    assert schedule.next_stage(-1) == [(schedule.cycles[1]["ph1_rise"], schedule.cycles[1]["ph1_fall"])]
