@@ -105,11 +105,30 @@ Quantity                Value                                         Note
 Supply vdd              1.2 V (1.08 to 1.32 V)                        one supply
 Temperature             -40 to 105 C
 Clock clk               10 MHz, 0.2 ns edges                          through 50 ohm in the whole-stage bench
-refp, refn, vcm, vcmi   0.85, 0.35, 0.6, 0.35 V
+refp, refn, vcm, vcmi   0.85, 0.35, 0.6, 0.35 V                       driven as in section 3.1
 ibias                   20 uA                                         into the pin
 Next-stage load         0.25 pF a side of cap_cmim with its switches  bottom-plate sampled, top plates open on ph2e
 Trim code               0 to 7, static                                picked per process at 1.2 V and 27 C
 ======================  ============================================  ================================================
+
+3.1 Reference and Common-Mode Pins
+----------------------------------
+
+The DAC branches draw their charge from refp and refn in the first
+nanoseconds of every amplify phase, and the zero-state branches and the CMFB
+draw theirs from vcm. Each of these pins must be driven as below, which an
+on-chip buffer with its decoupling next to the stage can give. The residue,
+loop, noise and whole-stage testbenches drive the pins exactly so
+(``benches/references.spice``).
+
+=========  ==========================  ==========================
+Pin        Source resistance           Decoupling to vss
+=========  ==========================  ==========================
+refp       at most 5 ohm to 100 MHz    20 pF, next to the stage
+refn       at most 5 ohm to 100 MHz    20 pF, next to the stage
+vcm        at most 10 ohm to 100 MHz   20 pF, next to the stage
+vcmi       at most 10 ohm to 100 MHz   20 pF, next to the stage
+=========  ==========================  ==========================
 
 Results are given at the four corners below.
 
