@@ -39,10 +39,12 @@ def edges(time, values, threshold, rising):
 
 
 def cycles(data):
-    """One record per amplify phase: input sampled, decision and held residue.
+    """One record per amplify phase: input sampled, decision, held residue and output common modes.
 
     The residue is the voltage across the next stage's capacitors once ph2e has
     opened their top plates, read while ph2 still holds the input switches on.
+    The output common mode is read at the end of the amplify phase and, for the
+    sampling phase before it, where the input is read.
     """
     time = data["time"]
     half = max(data["vdd"]) / 2
@@ -63,6 +65,7 @@ def cycles(data):
             vin=measure.sample(time, data["vin"], rise - INPUT_READ),
             residue=measure.sample(time, data["held"], held_at),
             outcm=measure.sample(time, data["outcm"], fall),
+            sampling_cm=measure.sample(time, data["outcm"], rise - INPUT_READ),
         ))
     return records
 
@@ -140,8 +143,9 @@ def startup_cycles(data, ramp_end, expected):
     good = [abs(record["outcm"] - VCM) <= CM_TOLERANCE and reconstruction_lsb(record) <= 1.0
             for record in records]
     for record, right in zip(records, good):
-        print(f"{record['start'] * 1e9:8.1f} ns  cm {record['outcm']:.4f} V  error "
-              f"{reconstruction_lsb(record):8.3f} LSB  {'right' if right else 'wrong'}", file=sys.stderr)
+        print(f"{record['start'] * 1e9:8.1f} ns  cm {record['sampling_cm']:.4f} V sampling, "
+              f"{record['outcm']:.4f} V amplify  error {reconstruction_lsb(record):8.3f} LSB  "
+              f"{'right' if right else 'wrong'}", file=sys.stderr)
     if not good[-1]:
         raise measure.MeasureError("startup: the last cycle is still wrong")
     first = len(good)
@@ -162,7 +166,8 @@ def main():
         figures, worst_name, records = stage_figures(data, skip=3, expected=9)
         for record in records:
             print(f"vin {record['vin'] * 1e3:8.2f} mV  D {record['code']:+d}  residue "
-                  f"{record['residue'] * 1e3:8.2f} mV  error {reconstruction_lsb(record):6.3f} LSB",
+                  f"{record['residue'] * 1e3:8.2f} mV  error {reconstruction_lsb(record):6.3f} LSB  "
+                  f"cm {record['sampling_cm']:.4f} V sampling, {record['outcm']:.4f} V amplify",
                   file=sys.stderr)
         print(f"worst {worst_name}", file=sys.stderr)
         print(f"reconstruction_error_lsb = {figures['reconstruction_error_lsb']:.4f}")

@@ -10,7 +10,7 @@
 
 * ---------------------------------------------------------------- amplifier
 * P caps sit on the inverting input, so outp follows inp
-XOTA  vdd vss sumn sump outp outn vcm ibias ph1 ph1b ph2 ph2b ota
+XOTA  vdd vss sumn sump outp outn vcm vcmi ibias ph1 ph1b ph2 ph2b ota
 
 * ---------------------------------------------------------------- capacitor array
 * 125 fF units (9.08 um square with fringe), top plate on the summing node

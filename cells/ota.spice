@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* ota.spice : two-stage Miller OTA with switched-capacitor CMFB
+* ota.spice : two-stage Miller OTA with referenced switched-capacitor CMFB
 * ------------------------------------------------------------------------------
 
-.subckt ota vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b
+.subckt ota vdd vss inp inn outp outn vcm vcmi ibias ph1 ph1b ph2 ph2b
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -85,58 +85,69 @@ xmeqn   outp  ph1   outn  vss   sg13_lv_nmos w=4u   l=0.3u ng=1  $ output TG, NM
 xmeqp   outp  ph1b  outn  vdd   sg13_lv_pmos w=8u   l=0.3u ng=2  $ output TG, carries it near 0.65 V at ss_cold
 
 * ------------------------------------------------------------------------------
+* CMFB reference
+* ------------------------------------------------------------------------------
+
+* A one-sixth replica of stage 1 with its input at vcmi gives vb, the
+* steering gate voltage at which the tail splits as it must at balance. The
+* input replica is held at the load current by the loop through xmrf, which
+* sinks whatever the tail replica has left into the diode xmrs.
+xmrt    tailr vbp   vdd   vdd   sg13_lv_pmos w=4u   l=0.5u m=6   $ 1/6 of xmtail, same drain level
+xmri    d1r   vcmi  tailr vdd   sg13_lv_pmos w=12.6u l=0.35u ng=3 $ 1/6 of the pair, 8% wider for the vbpc share
+xmrp    dr    vbpc  d1r   vdd   sg13_lv_pmos w=36u  l=0.35u ng=7 $ cascode density, holds d1r at the pair's drain level
+xmrc    dr    vbnc  sr    vss   sg13_lv_nmos w=43.3u l=4u  ng=9  $ cascode density as xmncp
+xmrl    sr    ibias vss   vss   sg13_lv_nmos w=43.3u l=4u  ng=9  $ 10.8 uA, 1/6 of both loads and xmpcs
+xmrf    vb    dr    vss   vss   sg13_lv_nmos w=1.5u l=1.2u ng=1  $ puts dr near o1, room for both cascodes
+xcrc    dr    vss               cap_cmim     w=18u  l=18u        $ 0.5 pF, 60 deg in the replica loop with the refresh caps on vb
+
+* The diode sits at 0.5 V where xmst sits at the full tail level, and DIBL
+* at 0.3 um lifts vb by a few mV. Kept at 1/6 to hold the spread over corners.
+xmrs    vb    vb    tailr vdd   sg13_lv_pmos w=2.5u l=0.3u ng=1  $ 1/6 of xmst
+
+* ------------------------------------------------------------------------------
 * CMFB
 * ------------------------------------------------------------------------------
+
+* The refresh caps are charged to vcm - vb in ph2 and put across the sense
+* caps in ph1, so out - cmfb settles at vcm - vb and the outputs at vcm when
+* cmfb is at vb. They load the outputs only while these are shorted, and at
+* four times the sense caps four fifths of an error goes each cycle.
 
 * sense
 xcsp    outp  cmfb              cap_cmim     w=5.8u l=5.8u       $ 50 fF, small load on the outputs
 xcsn    outn  cmfb              cap_cmim     w=5.8u l=5.8u       $ as xcsp
 
-* The refresh caps come as a 12:21 pair, one charged to vcm and one emptied
-* in ph2. Shared with the sense caps in ph1 they set out - cmfb to 12/33 of
-* vcm (0.218 V), so cmfb settles near vcmi with no internal reference. The
-* level follows the steering threshold over corners, and this ratio holds the
-* output common mode of the drawn core between 0.58 V (ff_hot) and 0.64 V
-* (ss_cold). The schematic, without the wiring, sits about 0.07 V lower.
-* They total about four times the sense caps, so four fifths of the error goes
-* each cycle after power-up; they load the outputs only while these are shorted.
-xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=12  $ 12 units of 6.3 fF
-xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=12  $ as xcrtp
-xcetp   etp   ebp               cap_cmim     w=2u   l=2u   m=21  $ 21 units of 6.3 fF
-xcetn   etn   ebn               cap_cmim     w=2u   l=2u   m=21  $ as xcetp
+* refresh
+xcrtp   rtp   rbp               cap_cmim     w=2u   l=2u   m=33  $ 33 units of 6.3 fF
+xcrtn   rtn   rbn               cap_cmim     w=2u   l=2u   m=33  $ as xcrtp
 
-* ph2: charge and empty
-xmr1n   rtp   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ small, 60 fF settles in well under 1 ns
+* ph2: charge to vcm - vb
+xmr1n   rtp   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ small, 0.2 pF settles in a few ns
 xmr1p   rtp   ph2b  vcm   vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
 xmr2n   rtn   ph2   vcm   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 xmr2p   rtn   ph2b  vcm   vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
-xmr3    rbp   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xmr4    rbn   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xmr5    etp   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xmr6    etn   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xmr7    ebp   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xmr8    ebn   ph2   vss   vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr3    rbp   ph2   vb    vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+xmr4    rbn   ph2   vb    vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
+
+* Half the channel of xmr3 and xmr4 stays on the bottom plate as they open,
+* which raised the output level by 9 mV. These dummies take it back.
+xmrd3   rbp   ph2b  rbp   vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half of xmr3
+xmrd4   rbn   ph2b  rbn   vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half of xmr4
 
 * ph1: across the sense caps
 xms1n   rtp   ph1   outp  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 xms1p   rtp   ph1b  outp  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
 xms2n   rtn   ph1   outn  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 xms2p   rtn   ph1b  outn  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
-xms3n   etp   ph1   outp  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xms3p   etp   ph1b  outp  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
-xms4n   etn   ph1   outn  vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
-xms4p   etn   ph1b  outn  vdd   sg13_lv_pmos w=1u   l=0.3u ng=1  $ as xmr1n
-* In ph2 the next four are off with cmfb about 0.3 V above their grounded
-* side, and whatever they leak the sense caps take from the outputs. At ff
-* and 105 C a 0.5/0.3 um device leaks 5.1 nA there and a 0.5/0.13 um one
-* 0.74 nA, as the halo implant lifts the threshold of the shortest devices.
-xms5    rbp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half size, little charge into cmfb; shortest L leaks least when off (halo)
-xms6    rbn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xms5
-xms7    ebp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xms5
-xms8    ebn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xms5
 
-* Charge from the four switches above shifts the output level in ph2 by
+* In ph2 the next two are off with vb on one side and cmfb on the other,
+* which sit within millivolts of each other, so they leak next to nothing
+* at 105 C.
+xms5    rbp   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half size, little charge into cmfb
+xms6    rbn   ph1   cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ as xms5
+
+* Charge from the two switches above shifts the output level in ph2 by
 * several times its own size, so a dummy of half their total takes it back.
-xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=1u   l=0.13u ng=1 $ half of 4 x 0.5u
+xmsd    cmfb  ph1b  cmfb  vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half of 2 x 0.5u
 
 .ends ota

@@ -14,13 +14,14 @@ THRESHOLDS = (-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125)
 
 
 def synthetic(inputs, residue_error=0.0, residue_sign=1.0, power=lambda t: 1.2e-3,
-              outcm=lambda k: 0.6, step=0.2e-9, residue_gain=1.0):
+              outcm=lambda k: 0.6, step=0.2e-9, residue_gain=1.0, sampling_cm=None):
     """Waveforms of an ideal stage: clock, ph2e, thermometer and held residue per cycle.
 
     Cycle k samples while the clock is high from 5 + 100 k ns, amplifies with
     ph2e high from 56.5 to 104 ns of the cycle and ph2 until 104.6 ns, decides
     at 57 ns and holds its residue from the fall of ph2e. Its input arrives
-    30 ns before sampling.
+    30 ns before sampling. The output common mode is outcm(k) throughout, or
+    sampling_cm(k) before ph2e rises when that is given.
     """
     vdd = 1.2
     count = len(inputs)
@@ -45,7 +46,8 @@ def synthetic(inputs, residue_error=0.0, residue_sign=1.0, power=lambda t: 1.2e-
         therm = [vdd if k < code(decided) + 3 else 0.0 for k in range(6)]
         held_value = inputs[clamp(cycle if phase >= 99e-9 else cycle - 1)]
         held = residue_sign * residue_gain * (4 * held_value - code(held_value) * 0.5) + residue_error
-        rows.append([t, vin, held, clk, ph2e] + therm[::-1] + [power(t), vdd, outcm(cycle), ph2])
+        common = sampling_cm(cycle) if sampling_cm and phase < 51.5e-9 else outcm(cycle)
+        rows.append([t, vin, held, clk, ph2e] + therm[::-1] + [power(t), vdd, common, ph2])
     return rows
 
 
@@ -148,3 +150,12 @@ def test_startup_that_never_settles_fails(tmp_path):
     data = stagepost.load(write(tmp_path / "startup.dat", synthetic(inputs, outcm=lambda k: 0.3)))
     with pytest.raises(measure.MeasureError):
         stagepost.startup_cycles(data, ramp_end=0.0, expected=8)
+
+
+def test_common_mode_read_in_each_phase(tmp_path):
+    rows = synthetic(INPUTS, outcm=lambda k: 0.62 + 0.001 * k, sampling_cm=lambda k: 0.55 + 0.001 * k)
+    records = stagepost.cycles(stagepost.load(write(tmp_path / "stage.dat", rows)))
+    assert len(records) == len(INPUTS)
+    for index, record in enumerate(records):
+        assert record["sampling_cm"] == pytest.approx(0.55 + 0.001 * index, abs=1e-6)
+        assert record["outcm"] == pytest.approx(0.62 + 0.001 * index, abs=1e-6)
