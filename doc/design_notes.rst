@@ -516,3 +516,79 @@ temporary folder under a fixed name and removes it after loading, so one
 build deleted the other's file. The layout target now gives each build a
 temporary folder of its own under ``build/``, and two builds started
 together in two copies both ended well.
+
+1.35 Output common mode set by a charge ratio
+---------------------------------------------
+
+The 12:21 refresh pair of section 1.21 set out - cmfb to a fraction of vcm
+by a charge ratio against the sense caps and whatever wiring sat on their
+nodes, with no reference. The output common mode was therefore the steering
+gate voltage plus a ratio that moved with the wiring, 0.515 to 0.64 V over
+the corners and views. On the schematic the start-up bench gave no count at
+tt, ss_hot and ff_hot (section 1.29), and on the extracted core at ss_cold
+the level crept from 624 to 643 mV through the amplify phase, because
+25.7 fF of wiring on cmfb shifted the ratio.
+
+The refresh caps (33 units of 6.3 fF a side) are now charged to vcm - vb in
+ph2, top plate to vcm and bottom plate to vb, and put across the sense caps
+in ph1. At steady state no charge moves when the outputs sit at vcm and cmfb
+at vb, so vb must be the steering gate voltage at which the tail splits as
+it does at balance. A fixed mirror of ibias cannot give that share. With an
+ideal servo holding the outputs at vcm (an operating point outside CI) the
+tail carried 72.6 uA at ss_cold and 93.7 uA at ff_hot, because its drain has
+0.19 to 0.54 V against the 0.33 to 0.49 V of its diode, while the loads stay
+at 27 to 30 uA. The steering device was left with 13.4 to 28.4 uA.
+
+vb therefore comes from a one-sixth replica of stage 1 (table below). Its
+tail hangs from vbp and its input device sits at vcmi, with cascodes on vbpc
+and vbnc and a load from ibias, so its tail node matches the main one within
+1.2 mV at every corner. The node between the cascodes (dr) drives xmrf, which
+sinks into the diode-connected steering replica whatever current the input
+replica leaves, so the steering replica carries close to one sixth of the
+main steering current (5.5 to 5.8 times less) over the corners. The replica
+loop has 40 to 49 dB of gain and crosses over at 7 to 13 MHz. With the
+refresh caps on vb in ph2 its margin is 60.7 degrees at tt and at least
+64.7 degrees elsewhere, and 88 degrees or more in ph1 (loop broken at the
+gate of xmrf, AC runs outside CI).
+
+The following were met on the way, each from the same operating point with
+the ideal servo.
+
+- A first replica without cascodes, whose input device ran into a plain
+  sink, gave an output level of 0.589 to 0.591 V. The sink at 0.3 V drew
+  more than the cascoded loads, which left the steering replica 17% to 33%
+  short.
+- With xmrf at 1/10 um, and then at 1/1.2 um over 51 kohm, dr sat at 0.6 to
+  0.8 V. The input replica or its cascode went linear at ss_hot and ff_hot,
+  and ff_hot came out at 0.52 and 0.58 V. At 1.5/1.2 um, the length of the
+  stage-2 NMOS, dr sits at 0.32 to 0.42 V, 30 to 50 mV below o1.
+- The diode holds the steering replica at about 0.5 V from source to drain,
+  against the full tail level of xmst, and DIBL at 0.3 um lowers vb by a few
+  millivolts. The output level comes out 1 to 9 mV above vcm. A 2.8 um diode
+  moved the corners down by 5 to 9 mV but widened their spread from 8 to
+  12 mV, so the diode stays at one sixth.
+
+In the first transient the output level sat 11 mV above vcm at tt in both
+phases. As xmr3 and xmr4 open at the end of ph2, half their channel charge
+stays on the bottom plates, which adds to the voltage that the refresh caps
+carry into ph1. Half-size dummies on ph2b took it back to 1 to 5 mV.
+
+In ph2 the switches xms5 and xms6 now have vb on one side and cmfb on the
+other, within millivolts of each other, so the leakage of section 1.27 is
+gone. They and their dummy are back at 0.3 um, and the ff_hot output level
+moves 2 mV over the amplify phase.
+
+The table lists the replica.
+
+=======  ===============  =======================================================
+Device   Size             Copy of
+=======  ===============  =======================================================
+xmrt     4/0.5 um, m = 6  xmtail, one sixth
+xmri     12.6/0.35 um     xmip and xmin, one sixth, 8% wider for xmpcs' current
+xmrp     36/0.35 um       xmpcp, same current density
+xmrc     43.3/4 um        xmncp, same current density
+xmrl     43.3/4 um        xmnlp and xmnln with xmpcs, one sixth
+xmrs     2.5/0.3 um       xmst, one sixth, diode-connected
+xmrf     1.5/1.2 um       xmn2p, same length
+xcrc     18 um square     none, 0.5 pF on dr for the replica loop
+=======  ===============  =======================================================

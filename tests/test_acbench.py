@@ -52,8 +52,9 @@ def test_flattening_refuses_what_it_cannot_expand():
     with_parameters = schematic().replace("ph2 ph2b ota", "ph2 ph2b ota m=2")
     with pytest.raises(ngspice.SimulationError):
         acbench.flat_lines(with_parameters)
-    with_default = schematic().replace(".subckt ota vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b",
-                                       ".subckt ota vdd vss inp inn outp outn vcm ibias ph1 ph1b ph2 ph2b wn=1u")
+    ports = ".subckt ota vdd vss inp inn outp outn vcm vcmi ibias ph1 ph1b ph2 ph2b"
+    assert ports in schematic()
+    with_default = schematic().replace(ports, ports + " wn=1u")
     with pytest.raises(ngspice.SimulationError):
         acbench.flat_lines(with_default)
     with_source = schematic().replace(".ends ota", "Vx xa 0 1\n.ends ota")
