@@ -100,8 +100,9 @@ xmrl    sr    ibias vss   vss   sg13_lv_nmos w=43.3u l=4u  ng=9  $ 10.8 uA, 1/6 
 xmrf    vb    dr    vss   vss   sg13_lv_nmos w=1.5u l=1.2u ng=1  $ puts dr near o1, room for both cascodes
 xcrc    dr    vss               cap_cmim     w=18u  l=18u        $ 0.5 pF, 60 deg in the replica loop with the refresh caps on vb
 
-* The diode sits at 0.5 V where xmst sits at the full tail level, and DIBL
-* at 0.3 um lifts vb by a few mV. Kept at 1/6 to hold the spread over corners.
+* The diode has about 0.5 V across it where xmst has the full tail level,
+* and DIBL at 0.3 um lowers vb by a few mV, which puts the outputs up to
+* 9 mV above vcm. A wider diode moves every corner down but spreads them more.
 xmrs    vb    vb    tailr vdd   sg13_lv_pmos w=2.5u l=0.3u ng=1  $ 1/6 of xmst
 
 * ------------------------------------------------------------------------------
@@ -130,7 +131,7 @@ xmr3    rbp   ph2   vb    vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 xmr4    rbn   ph2   vb    vss   sg13_lv_nmos w=1u   l=0.3u ng=1  $ as xmr1n
 
 * Half the channel of xmr3 and xmr4 stays on the bottom plate as they open,
-* which raised the output level by 9 mV. These dummies take it back.
+* which raised the output level by 5 to 9 mV. These dummies take it back.
 xmrd3   rbp   ph2b  rbp   vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half of xmr3
 xmrd4   rbn   ph2b  rbn   vss   sg13_lv_nmos w=0.5u l=0.3u ng=1  $ half of xmr4
 
