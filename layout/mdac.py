@@ -1,11 +1,12 @@
 # ==============================================================================
-# mdac.py : MDAC core layout on the SG13G2 PCells
+# mdac.py : MDAC core layout, half-core mirrored about the centre line
 # ==============================================================================
 # Run from the project root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mdac.py -rd out=build/gds/mdac.gds
 import fnmatch
 import math
 import os
+import re
 import sys
 
 import pya
@@ -105,24 +106,43 @@ SIZES = {
 }
 
 # ------------------------------------------------------------------------------
+# Twins
+# ------------------------------------------------------------------------------
+# The left half holds the P side and the right half is its mirror image, so
+# every device drawn in the half has a twin of the other side with the twin
+# nets. MDAC devices carry their side in the letters matched below; OTA
+# devices are paired by name.
+
+SIDE_LETTERS = [
+    r"XTP([PN])", r"XS[F210]([PN])[NP]", r"XD([PN])[210][NP]", r"XR([PN])[210]([PN])",
+    r"XR([PN])[210]([BC])", r"XZ[210]([PN])[NPB]", r"XC[F210]([PN])", r"XTR([PN])\..*",
+]
+SWAP = {"P": "N", "N": "P", "B": "C", "C": "B"}
+
+OTA_TWINS = [
+    ("xmip", "xmin"), ("xmpcp", "xmpcn"), ("xmncp", "xmncn"), ("xmnlp", "xmnln"),
+    ("xmn2p", "xmn2n"), ("xmp2p", "xmp2n"), ("xrzp", "xrzn"), ("xccp", "xccn"),
+    ("xcsp", "xcsn"), ("xcrtp", "xcrtn"), ("xcetp", "xcetn"),
+    ("xmr1n", "xmr2n"), ("xmr1p", "xmr2p"), ("xmr3", "xmr4"), ("xmr5", "xmr6"), ("xmr7", "xmr8"),
+    ("xms1n", "xms2n"), ("xms1p", "xms2p"), ("xms3n", "xms4n"), ("xms3p", "xms4p"),
+    ("xms5", "xms6"), ("xms7", "xms8"),
+]
+
+# ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# The capacitor array sits at the top of a centre column with the OTA core
-# below it. The P-side switches and output stage stand left of that column
-# and the N side right of it, drawn as mirror images, so that each output
-# stays on its own side between its trim switch and its stage 2. Each row
-# has a gate channel above and a source/drain channel below, one Metal3
-# track per net; Metal4 trunks beside the centre column join the channels.
-# Side rows list their devices outward to inward (the last one is nearest
-# the centre).
+# The capacitor array sits at the top of the centre column with the OTA
+# stage 1, the CMFB, the bias and the zero-state drivers below it, every row
+# symmetric about x = 0. The half rows hold the P-side switches, trim switch
+# and output stage, outward to inward (the last device is nearest the
+# centre), and stand left of a field of Metal4 trunks. The mirror image of
+# the half on the right is the N side.
 
-ROWS_P = [
+HALF_ROWS = [
     ("pmos", ["XTRP.XP0A", "XTRP.XP0B", "XTRP.XP0I", "XTRP.XP1A", "XTRP.XP1B", "XTRP.XP1I",
-              "XTRP.XP2A", "XTRP.XP2B", "XTRP.XP2I", "XDZ0P", "XDZ1P", "XDZ2P",
-              "XDP0P", "XDP1P", "XDP2P"]),
+              "XTRP.XP2A", "XTRP.XP2B", "XTRP.XP2I", "XDP0P", "XDP1P", "XDP2P"]),
     ("nmos", ["XTRP.XN0A", "XTRP.XN0B", "XTRP.XN0I", "XTRP.XN1A", "XTRP.XN1B", "XTRP.XN1I",
-              "XTRP.XN2A", "XTRP.XN2B", "XTRP.XN2I", "XDZ0N", "XDZ1N", "XDZ2N",
-              "XDP0N", "XDP1N", "XDP2N"]),
+              "XTRP.XN2A", "XTRP.XN2B", "XTRP.XN2I", "XDP0N", "XDP1N", "XDP2N"]),
     ("pmos", ["XRP0P", "XRP1P", "XRP2P", "XTRP.XP1", "XTRP.XP2", "XTRP.XP4", "XTRP.XPB",
               "XSFPP", "XZ0PP", "XS0PP", "XZ1PP", "XS1PP", "XZ2PP", "XS2PP"]),
     ("nmos", ["XRN0P", "XRN1P", "XRN2P", "XTRP.XN1", "XTRP.XN2", "XTRP.XN4", "XTRP.XNB",
@@ -131,61 +151,49 @@ ROWS_P = [
     ("rppd", ["XTRP.XR4~", "XTRP.XRB~"]),
     ("rppd", ["XTRP.XR2~"]),
     ("rppd", ["XTRP.XR1~"]),
-    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", ("part", "XOTA.xmp2p", 35)]),
+    ("pmos", [("part", "XOTA.xmp2p", 35)]),
     ("pmos", [("part", "XOTA.xmp2p", 35)]),
     ("cmim", ["XOTA.xccp"]),
     ("rppd", ["~XOTA.xrzp"]),
-    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmn2p"]),
-]
-
-ROWS_N = [
-    ("pmos", ["XTRN.XP0A", "XTRN.XP0B", "XTRN.XP0I", "XTRN.XP1A", "XTRN.XP1B", "XTRN.XP1I",
-              "XTRN.XP2A", "XTRN.XP2B", "XTRN.XP2I", "XDN0P", "XDN1P", "XDN2P"]),
-    ("nmos", ["XTRN.XN0A", "XTRN.XN0B", "XTRN.XN0I", "XTRN.XN1A", "XTRN.XN1B", "XTRN.XN1I",
-              "XTRN.XN2A", "XTRN.XN2B", "XTRN.XN2I", "XDN0N", "XDN1N", "XDN2N"]),
-    ("pmos", ["XRN0N", "XRN1N", "XRN2N", "XTRN.XP1", "XTRN.XP2", "XTRN.XP4", "XTRN.XPB",
-              "XSFNP", "XZ0NP", "XS0NP", "XZ1NP", "XS1NP", "XZ2NP", "XS2NP"]),
-    ("nmos", ["XRP0N", "XRP1N", "XRP2N", "XTRN.XN1", "XTRN.XN2", "XTRN.XN4", "XTRN.XNB",
-              "XSFNN", "XZ0NN", "XS0NN", "XZ1NN", "XS1NN", "XZ2NN", "XS2NN"]),
-    ("rppd", ["XZ0NB", "XRP0C", "XRN0C", "XZ1NB", "XRP1C", "XRN1C", "XZ2NB", "XRP2C", "XRN2C"]),
-    ("rppd", ["XTRN.XR4~", "XTRN.XRB~"]),
-    ("rppd", ["XTRN.XR2~"]),
-    ("rppd", ["XTRN.XR1~"]),
-    ("pmos", ["XOTA.xms4p", "XOTA.xms2p", ("part", "XOTA.xmp2n", 35)]),
-    ("pmos", [("part", "XOTA.xmp2n", 35)]),
-    ("cmim", ["XOTA.xccn"]),
-    ("rppd", ["~XOTA.xrzn"]),
-    ("nmos", ["XOTA.xms4n", "XOTA.xms2n", "XOTA.xmn2n"]),
+    ("nmos", ["XOTA.xmn2p"]),
 ]
 
 # A part entry draws some of a device's fingers. A pair entry interleaves
-# two matched devices, a mirror entry draws its second device reversed, and
-# a flip entry turns a capacitor so that its bottom plate leaves upward.
-# A resistor stands with its a end up, or lies flat with its a end on the
-# right ("~name") or its b end there ("name~"). Rows are centred on x = 0.
-ROWS_OTA = [
+# two matched devices about x = 0, a mirror entry draws its second device
+# reversed beside the first, and a rev entry draws one device reversed. A
+# flip entry turns a capacitor so that its bottom plate leaves upward. A
+# resistor stands with its a end up, or lies flat with its a end on the
+# right ("~name") or its b end there ("name~").
+CENTRE_ROWS = [
     ("nmos", [("mirror", "XTPP", "XTPN")]),
     ("pmos", [("part", "XOTA.xmtail", 18), ("pair", "XOTA.xmip", "XOTA.xmin"),
               ("part", "XOTA.xmtail", 18)]),
-    ("pmos", ["XOTA.xmpcp", "XOTA.xmst", "XOTA.xmeqp", "XOTA.xmpcn"]),
-    ("nmos", [("part", "XOTA.xmncp", 8), "XOTA.xmeq1", ("part", "XOTA.xmncn", 8)]),
-    ("nmos", [("part", "XOTA.xmncp", 8), "XOTA.xmeqn", ("part", "XOTA.xmncn", 8)]),
-    ("nmos", [("part", "XOTA.xmncp", 8), ("part", "XOTA.xmncn", 8)]),
-    ("nmos", ["XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3", "XOTA.xms7", "XOTA.xms5",
-              "XOTA.xmsd", "XOTA.xms6", "XOTA.xms8", "XOTA.xmr4", "XOTA.xmr6", "XOTA.xmr8",
-              "XOTA.xmr2n"]),
-    ("cmim", [("flip", "XOTA.xcsp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcetp"),
-              ("flip", "XOTA.xcetn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcsn")]),
+    ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn", 10)]),
+    ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn", 10)]),
+    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
+    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
+    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
-    ("pmos", ["XOTA.xmr1p", "XOTA.xmbp", "XOTA.xmbp2", "XOTA.xmpbnc", "XOTA.xmsu", "XOTA.xmsup",
-              "XOTA.xmpcd", "XOTA.xmr2p"]),
-    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn2", "XOTA.xmbn3"]),
-    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn4", "XOTA.xmbn5"]),
-    ("nmos", ["XOTA.xmnbnc", "XOTA.xmpcs", "XOTA.xmsun"]),
+    ("nmos", ["XOTA.xmeqn", "XOTA.xmeq1"]),
+    ("pmos", ["XOTA.xmeqp"]),
+    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3",
+              "XOTA.xms7", "XOTA.xms5", "XOTA.xmsd", ("rev", "XOTA.xms6"), ("rev", "XOTA.xms8"),
+              ("rev", "XOTA.xmr4"), ("rev", "XOTA.xmr6"), ("rev", "XOTA.xmr8"),
+              ("rev", "XOTA.xmr2n"), ("rev", "XOTA.xms2n"), ("rev", "XOTA.xms4n")]),
+    ("cmim", [("flip", "XOTA.xcetp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcsp"),
+              ("flip", "XOTA.xcsn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcetn")]),
+    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"),
+              ("rev", "XOTA.xms2p"), ("rev", "XOTA.xms4p")]),
+    ("pmos", ["XOTA.xmbp", "XOTA.xmsu", "XOTA.xmbp2", "XOTA.xmpcd", "XOTA.xmsup", "XOTA.xmpbnc"]),
+    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn2", "XOTA.xmbn4", ("part", "XOTA.xmbn", 8)]),
+    ("nmos", ["XOTA.xmbn3", "XOTA.xmnbnc", "XOTA.xmbn5"]),
+    ("nmos", ["XOTA.xmpcs", "XOTA.xmsun"]),
     ("rppd", ["~XOTA.xrbnc"]),
     ("rppd", ["~XOTA.xrpc"]),
+    ("pmos", ["XDZ0P", "XDZ1P", "XDZ2P"]),
+    ("nmos", ["XDZ0N", "XDZ1N", "XDZ2N"]),
 ]
 
 # Capacitor array: columns -1..2 and rows -1..4 on one pitch, the outer ring
@@ -195,15 +203,50 @@ UNIT = 9.08
 PITCH = 16.5
 MIDDLE = 10.0         # extra width of the middle column gap, which holds two lanes apart
 LANE = 4.2            # middle lanes either side of x = 0
-DROP_KEEP = 6.0       # other trunks stay this far from a summing-node drop
 ARRAY = {
     (0, 0): "XC2P", (1, 1): "XCFP", (0, 2): "XC1P", (1, 3): "XC0P",
     (1, 0): "XC2N", (0, 1): "XCFN", (1, 2): "XC1N", (0, 3): "XC0N",
 }
 
-# Nets whose wiring capacitance moves the loop: kept off their neighbours.
+# Track table. Nets that join half rows, the centre column and the bus take
+# a Metal4 trunk in the field, slot 0 next to the centre column; a blank
+# slot keeps a sensitive trunk apart. The N twin takes the mirrored slot.
+TRUNKS = [
+    "XOTA.o1p", None, "outp", None, "vdd", "vss", "ph1", "ph1b", "ph2", "ph2b", "vcm",
+    "XOTA.vbp2", "selz0", "selz1", "selz2", "selzb0", "selzb1", "selzb2",
+    "botfp", None, "bot2p", None, "bot1p", None, "bot0p", None, "inp", None, "XOTA.zp",
+    "refp", "refn", "trim0", "trim1", "trim2", "seln0", "seln1", "seln2", "selp0", "selp1", "selp2",
+    "selpb0", "selpb1", "selpb2", "rz0p", "rz1p", "rz2p", "rp0p", "rp1p", "rp2p", "rn0p", "rn1p", "rn2p",
+    "XTRP.g0", "XTRP.g0b", "XTRP.g1", "XTRP.g1b", "XTRP.g2", "XTRP.g2b",
+    "XTRP.m1", "XTRP.m2", "XTRP.m4", "XTRP.mb",
+]
+
+# Nets of the centre column alone take a Metal4 trunk over the rows at the
+# x given (um); a P net's N twin takes -x. Every x keeps clear of the
+# capacitor tabs of the CMFB row.
+LOCAL = {
+    "XOTA.cmfb":  0.0,
+    "XOTA.d1p":  -6.0,
+    "XOTA.s1p":  -6.0,
+    "XOTA.rtp":  -2.4,
+    "XOTA.rbp":  -3.6,
+    "XOTA.etp":  -7.2,
+    "XOTA.ebp":  -6.0,
+    "XOTA.tail": -8.4,
+    "XOTA.vbp":  -9.6,
+    "XOTA.vbpc": -10.8,
+    "XOTA.vbnc": -12.0,
+    "ibias":     -13.2,
+    "XOTA.pcs":  -1.2,
+    "XOTA.rbnc": -2.4,
+    "XOTA.sug":  -3.6,
+    "XOTA.vbpm": -4.8,
+    "XOTA.vbp2m": -6.0,
+}
+
+# Nets whose wiring capacitance moves the loop: a blank track either side
 SENSITIVE = ["sum[pn]", "bot*", "out[pn]", "inp", "inn", "XOTA.o1[pn]", "XOTA.cmfb",
-             "XOTA.z[pn]", "XOTA.d1[pn]"]
+             "XOTA.z[pn]", "XOTA.d1[pn]", "XOTA.s1[pn]"]
 
 # ------------------------------------------------------------------------------
 # Process values
@@ -226,6 +269,8 @@ CUT = 0.19            # Via1 to Via4
 PAD = 0.40            # lone via landing, above the minimum area
 GAP = {"nmos": 0.8, "pmos": 0.8, "rppd": 1.2, "cmim": 3.0}
 CHANNEL_MARGIN = 0.45
+FIELD_GAP = 1.5       # centre column edge to slot 0, last slot to the half rows
+BUS = 1.5             # first bus strap above the array and the half rows
 TM_WIDTH = 1.64
 RPPD_KAPPA = 1.85     # rppd model: a bend adds 2 weff / kappa + ps to the length
 RPPD_WIDEN = 0.006    # rppd model: weff - w
@@ -339,6 +384,70 @@ def size(name):
     return netlist.lookup(SIZES, DEVICES[name])
 
 
+def twin_device(name):
+    if name.startswith("XOTA."):
+        local = name[5:]
+        for a, b in OTA_TWINS:
+            if local in (a, b):
+                return "XOTA." + (b if local == a else a)
+        return name
+    for pattern in SIDE_LETTERS:
+        match = re.fullmatch(pattern, name)
+        if match:
+            text = list(name)
+            for group in range(1, match.lastindex + 1):
+                text[match.start(group)] = SWAP[name[match.start(group)]]
+            return "".join(text)
+    return name
+
+
+def net_twins():
+    """Net of every pin of a device against the same pin of its twin."""
+    twins = {}
+    for name, device in DEVICES.items():
+        other = twin_device(name)
+        if other == name:
+            continue
+        if other not in DEVICES:
+            raise RuntimeError(f"{name} has no twin {other} in the schematic")
+        for pin, net in device.nets.items():
+            mate = DEVICES[other].nets[pin]
+            if twins.setdefault(net, mate) != mate:
+                raise RuntimeError(f"{net} twins both {twins[net]} and {mate} ({name} {pin})")
+    return twins
+
+
+TWINS = net_twins()
+
+
+def twin(net):
+    return TWINS.get(net, net)
+
+
+# Nets of the half's devices are left nets. A centre net is left where it
+# ends in p and its twin in n. A left net whose twin is a left net too
+# reaches both halves and crosses over on the bus.
+HALF_NETS = {n for kind, entries in HALF_ROWS for entry in entries
+             for n in DEVICES[(entry[1] if isinstance(entry, tuple) else entry).strip("~")].nets.values()}
+
+
+def side(net):
+    mate = twin(net)
+    if mate == net:
+        return "B"
+    left = net in HALF_NETS or (net.endswith("p") and mate.endswith("n") and mate not in HALF_NETS)
+    mate_left = mate in HALF_NETS or (mate.endswith("p") and net.endswith("n") and net not in HALF_NETS)
+    if left and mate_left:
+        return "X"
+    if left == mate_left:
+        raise RuntimeError(f"{net} and {mate}: no side")
+    return "L" if left else "R"
+
+
+def left_name(net):
+    return twin(net) if side(net) == "R" else net
+
+
 # ------------------------------------------------------------------------------
 # Row items
 # ------------------------------------------------------------------------------
@@ -368,23 +477,27 @@ def mos_items(name, count=None, reverse=False):
 
 def pair_items(name_a, name_b, count=None):
     """Two matched devices in units of two fingers (one where the count is
-    odd), ABBA order, with a dummy finger at each end."""
+    odd) with a dummy finger at each end. The left half runs ABBA and the
+    right half is its mirror with the devices exchanged, so the row is the
+    mirror image of itself with P and N swapped."""
     kind, w, l, m, fingers = size(name_a)
     count = count or fingers
     if size(name_b) != size(name_a):
         raise ValueError(f"{name_a} and {name_b} cannot be interleaved")
     wf = finger(name_a)
     unit = 2 if count % 2 == 0 else 1
+    left = [name_b if k % 4 in (1, 2) else name_a for k in range(count // unit)]
+    right = [name_a if name == name_b else name_b for name in reversed(left)]
     rail = "vdd" if kind == "pmos" else "vss"
     dummy = dict(type="mos", kind=kind, l=l, wf=wf, strips=[rail, rail], gates=[rail])
     items = [dummy]
-    for index in range(count // unit):
-        order = (name_a, name_b) if index % 2 == 0 else (name_b, name_a)
-        for name in order:
-            nets = DEVICES[name].nets
-            strips = [nets["s"], nets["d"], nets["s"]][:unit + 1]
-            items.append(dict(type="mos", kind=kind, l=l, wf=wf, gates=[nets["g"]] * unit,
-                              strips=strips))
+    for index, name in enumerate(left + right):
+        nets = DEVICES[name].nets
+        strips = [nets["s"], nets["d"], nets["s"]][:unit + 1]
+        if index >= len(left):
+            strips.reverse()
+        items.append(dict(type="mos", kind=kind, l=l, wf=wf, gates=[nets["g"]] * unit,
+                          strips=strips))
     return items + [dict(dummy)]
 
 
@@ -397,6 +510,8 @@ def expand(entry):
             return pair_items(*names)
         if form == "part":
             return mos_items(*names)
+        if form == "rev":
+            return mos_items(names[0], reverse=True)
         if form == "flip":
             return [dict(item, flip=True) for item in expand(names[0])]
         raise ValueError(f"unknown row entry {entry}")
@@ -547,23 +662,28 @@ def draw_cmim(cell, x, item, terms):
 
 
 # ------------------------------------------------------------------------------
-# Rows and channels
+# Rows
 # ------------------------------------------------------------------------------
 
 def sensitive(net):
     return any(fnmatch.fnmatchcase(net, p) for p in SENSITIVE)
 
 
-def interleave(nets):
-    """Track order with an empty track either side of each sensitive net."""
+def track_order(nets):
+    """Channel tracks from the device outward: sensitive nets first with a
+    blank track after each, then the rest in the order of the track table."""
+    rank = {net: i for i, net in enumerate(TRUNKS)}
+    key = lambda n: (rank.get(left_name(n), len(rank)), n)
     order = []
-    for net in sorted(n for n in nets if sensitive(n)):
+    for net in sorted((n for n in nets if sensitive(n)), key=key):
         order += [net, None]
-    return order + sorted(n for n in nets if not sensitive(n))
+    return order + sorted((n for n in nets if not sensitive(n)), key=key)
 
 
 class Row:
-    """Devices on one line with a gate channel above and a diffusion channel below."""
+    """Devices on one line with a gate channel above and a diffusion channel
+    below. Metal2 drops reach one Via2 per terminal on the net's track; the
+    Metal3 tracks are drawn when the row is placed."""
 
     def __init__(self, name, kind, entries):
         self.name, self.kind = name, kind
@@ -582,7 +702,6 @@ class Row:
         self.route(height, bottom)
 
     def taps(self):
-        """One tap strip under the whole row, so every device is near its tie."""
         rail = "vdd" if self.kind == "pmos" else "vss"
         length = self.width - 0.4
         strip = pcell("ntap1" if self.kind == "pmos" else "ptap1", w=length, l=1.0)
@@ -596,22 +715,20 @@ class Row:
         return -2.6
 
     def route(self, height, bottom):
-        up = interleave({t[0] for t in self.terms if t[3] == "up"})
-        down = interleave({t[0] for t in self.terms if t[3] == "down"})
+        up = track_order({t[0] for t in self.terms if t[3] == "up"})
+        down = track_order({t[0] for t in self.terms if t[3] == "down"})
         up_base = height + CHANNEL_MARGIN + 0.3
         down_base = bottom - CHANNEL_MARGIN - 0.3
-        self.tracks = {}                      # net -> list of (y, x1, x2)
         track_y = {("up", n): up_base + i * TRACK for i, n in enumerate(up) if n}
         track_y.update({("down", n): down_base - i * TRACK for i, n in enumerate(down) if n})
         spans = {}
-        for net, x, y, side in self.terms:
-            ty = track_y[(side, net)]
+        for net, x, y, way in self.terms:
+            ty = track_y[(way, net)]
             wire(self.cell, "M2", x, y, x, ty)
             square(self.cell, "V2", x, ty, CUT)
-            x1, x2 = spans.get((side, net), (x, x))
-            spans[(side, net)] = (min(x1, x), max(x2, x))
-        for (side, net), (x1, x2) in spans.items():
-            self.tracks.setdefault(net, []).append((track_y[(side, net)], x1, x2))
+            x1, x2 = spans.get((way, net), (x, x))
+            spans[(way, net)] = (min(x1, x), max(x2, x))
+        self.tracks = [(net, track_y[(way, net)], x1, x2) for (way, net), (x1, x2) in spans.items()]
         self.top = up_base + max(len(up) - 1, 0) * TRACK + 0.5
         self.bottom = down_base - max(len(down) - 1, 0) * TRACK - 0.5
         self.height = self.top - self.bottom
@@ -739,249 +856,49 @@ class Array:
         box(cell, "TM1", x1, self.my(4) + UNIT - inner, x2, y2)
         strap = self.my(-1) + UNIT / 2
         wire(cell, "M5", self.mx(-1) - 1.6, strap, self.left - 1.0, strap)
-        self.exits.append(("vss", "L", strap))
+        wire(cell, "M5", self.mx(2) + UNIT + 1.6, strap, self.right + 1.0, strap)
+        self.exits += [("vss", "L", strap), ("vss", "R", strap)]
 
 
 # ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
 
-def build(out):
-    rows_p = [Row(f"row_p{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_P)]
-    rows_n = [Row(f"row_n{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_N)]
-    rows_f = [Row(f"row_ota{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_OTA)]
-    wrong = placement_errors()
-    if wrong:
-        raise RuntimeError("placement differs from the schematic:\n  " + "\n  ".join(wrong))
+def devices_drawn():
+    """Devices the tables leave out, repeat or draw with fewer or more
+    fingers. Every device of the half counts once more for its twin."""
+    drawn = {name: 1 for name in ARRAY.values()}
 
-    # ---------------------------------------------------------------- heights
-    # y = 0 is the top edge of the array and of the side rows
-    y, y_rows = 0.0, {}
-    for row_p, row_n in zip(rows_p, rows_n):
-        y_rows[row_p.name] = y_rows[row_n.name] = y - max(row_p.top, row_n.top)
-        y -= max(row_p.height, row_n.height)
-    array = Array(top, -(5 * PITCH + UNIT + 3.0))
-    array_bottom = array.my(-1) - 3.0
+    def add(name, count, half):
+        for each in ([name, twin_device(name)] if half else [name]):
+            drawn[each] = drawn.get(each, 0) + count
 
-    # Side rows keep x from their inner end (negative outward) until the
-    # trunk fields have a width.
-    tracks = []                                # [net, kind, y, x1, x2, frame]
-    for side, rows in (("L", rows_p), ("R", rows_n)):
-        for row in rows:
-            for net, spans in row.tracks.items():
-                for ty, x1, x2 in spans:
-                    tracks.append([net, side, ty + y_rows[row.name],
-                                   x1 - row.width, x2 - row.width, side])
-
-    # bus channel over the top for nets on both sides that no OTA row carries,
-    # clear of the summing-node drops
-    sides = {}
-    for net, side, *rest in tracks:
-        sides.setdefault(net, set()).add(side)
-    for net, side, ey in array.exits:
-        sides.setdefault(net, set()).add(side)
-    f_nets = {net for row in rows_f for net in row.tracks}
-    bus_nets = sorted(n for n, s in sides.items() if {"L", "R"} <= s and n not in f_nets)
-    bus = {net: 1.5 + i * TRACK for i, net in enumerate(interleave(bus_nets + ["ph1eb"])) if net}
-    y = array_bottom - 1.0
-    for row in rows_f:
-        y_rows[row.name] = y - row.top
-        y -= row.height
-        for net, spans in row.tracks.items():
-            for ty, x1, x2 in spans:
-                tracks.append([net, "F", ty + y_rows[row.name], x1 - row.width / 2,
-                               x2 - row.width / 2, "G"])
-
-    # OTA tracks leave their rows just outside them, or outside the summing
-    # node drops where these pass
-    drop_x = max(abs(dx) for drops in array.drops.values() for dx, dy in drops) + 2.0
-    drop_y = min(t[2] for t in tracks if t[0] in array.drops) - 1.0
-    ends = {}                                  # (net, y) -> x where an OTA track leaves its row
-    for row in rows_f:
-        edge = row.width / 2 + 1.0
-        if y_rows[row.name] + row.top > drop_y:
-            edge = max(edge, drop_x)
-        for net, spans in row.tracks.items():
-            for ty, x1, x2 in spans:
-                ends[(net, ty + y_rows[row.name])] = edge
-    centre = max([array.right + 2.0] + [edge + 1.0 for edge in ends.values()])
-
-    # ---------------------------------------------------------------- trunks
-    # A net seen in one kind of row only gets a Metal4 trunk over those rows,
-    # near its tracks. A net that leaves its rows gets a trunk beside the
-    # centre column on each side it reaches; OTA tracks run out to those
-    # trunks and the bus joins the two sides.
-    places = {}
-    for net, kind, ty, x1, x2, frame in tracks:
-        places.setdefault(net, []).append((kind, ty, (x1 + x2) / 2))
-    for net, side, ey in array.exits:
-        places.setdefault(net, []).append((side + "x", ey, None))
-    for net, ty in bus.items():
-        places.setdefault(net, []).append(("B", ty, None))
-
-    busy = {"L": [], "R": [], "G": []}         # frame -> (x, y1, y2, keep)
-    for frame, rows, share in (("L", rows_p, 1.0), ("R", rows_n, 1.0), ("G", rows_f, 0.5)):
-        for row in rows:
-            for px, py in M4_PADS.get(row.cell.name, []):
-                busy[frame].append((px - share * row.width, y_rows[row.name] + py - 0.5,
-                                    y_rows[row.name] + py + 0.5, 0.8))
-    for net, drops in array.drops.items():
-        for dx, dy in drops:
-            busy["G"].append((dx, min(t[2] for t in tracks if t[0] == net), dy, DROP_KEEP))
-    for (net, ty), edge in ends.items():
-        for x in (-edge, edge):
-            busy["G"].append((x, ty - 0.5, ty + 0.5, TRUNK))
-
-    def allot(frame, candidates, y1, y2, net):
-        keep = 2 * TRUNK if sensitive(net) else TRUNK
-        for x in candidates:
-            if all(abs(x - bx) >= max(keep, bk) - 1e-6 or y2 + 1.0 < b1 or y1 - 1.0 > b2
-                   for bx, b1, b2, bk in busy[frame]):
-                busy[frame].append((x, y1, y2, keep))
-                return x
-        raise RuntimeError(f"no room for the trunk of {net}")
-
-    def around(middle):
-        start = round(middle / TRUNK) * TRUNK
-        return [start + (k + 1) // 2 * TRUNK * (1 if k % 2 else -1) for k in range(2000)]
-
-    exits = {e[0] for e in array.exits}
-    trunks = {}                                 # (net, key) -> [frame, x, y1, y2]
-    requests = []                               # (subfield, order, net, side, y1, y2)
-    for net in sorted(places, key=lambda n: (n in exits, not sensitive(n), n)):
-        found = places[net]
-        kinds = {k for k, _, _ in found}
-        if net in array.drops or (len(found) < 2 and net not in PORTS):
-            continue
-        if len(kinds) == 1 and kinds <= {"L", "R", "F"}:
-            kind = kinds.pop()
-            frame = "G" if kind == "F" else kind
-            ys = [ty for _, ty, _ in found]
-            middle = sorted(x for _, _, x in found)[len(found) // 2]
-            if kind != "F":
-                middle = min(middle, -2.0)
-            x = allot(frame, around(middle), min(ys), max(ys), net)
-            trunks[(net, kind)] = [frame, x, min(ys), max(ys)]
-            continue
-        for side in "LR":
-            if kinds & {side, side + "x"}:
-                ys = [ty for k, ty, _ in found if k in (side, side + "x", "F", "B")]
-                outer = sum(k == side for k, _, _ in found)
-                inner = sum(k in ("F", "B") for k, _, _ in found)
-                field, count = (side + "o", outer) if outer > inner else (side + "i", inner)
-                requests.append((field, -count, not sensitive(net), net, side, min(ys), max(ys)))
-        if {"L", "R"} <= {k[0] for k in kinds} and not kinds & {"F", "B"}:
-            raise RuntimeError(f"{net} reaches both sides with no joining track")
-
-    # Beside the centre column each side has an inner field, for trunks that
-    # mostly serve OTA tracks and the bus, and an outer one next to the side
-    # rows. The busiest trunks go nearest the rows they serve.
-    slots = [2.0 + k * TRUNK for k in range(400)]
-    for field in ("Li", "Lo", "Ri", "Ro"):
-        busy[field] = []
-    for field, *order, net, side, y1, y2 in sorted(requests):
-        x = allot(field, slots, y1, y2, net)
-        trunks[(net, side + "r")] = [field, x, y1, y2]
-
-    width = {}
-    for field in ("Li", "Lo", "Ri", "Ro"):
-        used = [t[1] for (n, k), t in trunks.items() if t[0] == field]
-        width[field] = max(used) + TRUNK if used else 0.0
-    left_edge = snap(-centre - width["Li"] - width["Lo"] - 2.0)
-    right_edge = snap(centre + width["Ri"] + width["Ro"] + 2.0)
-
-    def absolute(frame, x):
-        return {"L": left_edge + x, "R": right_edge - x, "Lo": left_edge + x, "Ro": right_edge - x,
-                "Li": -centre - x, "Ri": centre + x}.get(frame, x)
-
-    for t in tracks:
-        t[3], t[4] = sorted((absolute(t[5], t[3]), absolute(t[5], t[4])))
-    for key, t in trunks.items():
-        t[1] = absolute(t[0], t[1])
-
-    # ---------------------------------------------------------------- place rows
-    for row in rows_p:
-        x = absolute("L", -row.width)
-        top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(x), nm(y_rows[row.name]))))
-    for row in rows_n:
-        x = absolute("R", -row.width)
-        top.insert(pya.CellInstArray(row.cell.cell_index(),
-                                     pya.Trans(pya.Trans.M90, nm(x), nm(y_rows[row.name]))))
-    for row in rows_f:
-        top.insert(pya.CellInstArray(row.cell.cell_index(),
-                                     pya.Trans(nm(-row.width / 2), nm(y_rows[row.name]))))
-
-    # ---------------------------------------------------------------- wires
-    def targets(net, kinds):
-        found = [t[1] for (n, k), t in trunks.items() if n == net and k in kinds]
-        if "F" in kinds and net in array.drops:
-            found += [dx for dx, dy in array.drops[net]]
-        return found
-
-    # OTA tracks leave their rows on Metal5, above the side rows' Metal3
-    for net, kind, ty, x1, x2, frame in tracks:
-        if kind == "F":
-            local = targets(net, ("F",))
-            for tx in targets(net, ("Lr", "Rr")):
-                ex = math.copysign(ends[(net, ty)], tx)
-                stack(top, ex, ty, "M3", "M5")
-                wire(top, "M5", ex, ty, tx, ty)
-                square(top, "V4", tx, ty, CUT)
-                square(top, "M4", tx, ty, PAD)
-                x1, x2 = min(x1, ex), max(x2, ex)
-        else:
-            local = targets(net, (kind, kind + "r"))
-        x1, x2 = min([x1] + local), max([x2] + local)
-        if x2 - x1 < 0.3:
-            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
-        wire(top, "M3", x1, ty, x2, ty)
-        for tx in local:
-            square(top, "V3", tx, ty, CUT)
-
-    # bus over the top
-    for net, ty in bus.items():
-        xs = targets(net, ("Lr", "Rr"))
-        wire(top, "M5", min(xs + [-1.0]), ty, max(xs + [1.0]), ty)
-        for tx in xs:
-            square(top, "V4", tx, ty, CUT)
-            square(top, "M4", tx, ty, PAD)
-
-    for net, side, ey in array.exits:
-        tx = targets(net, (side + "r",))[0]
-        edge = array.left - 1.0 if side == "L" else array.right + 1.0
-        wire(top, "M5", edge, ey, tx, ey)
-        square(top, "V4", tx, ey, CUT)
-        square(top, "M4", tx, ey, PAD)
-
-    for frame, tx, y1, y2 in trunks.values():
-        if y2 - y1 < 0.5:
-            y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
-        wire(top, "M4", tx, y1, tx, y2)
-
-    # summing nodes drop straight from the array to the input pair
-    for net, drops in array.drops.items():
-        for dx, dy in drops:
-            wire(top, "M4", dx, dy, dx, min(t[2] for t in tracks if t[0] == net))
-
-    # ---------------------------------------------------------------- ports
-    for net in PORTS:
-        found = [t for (n, k), t in trunks.items() if n == net]
-        if found:
-            frame, tx, y1, y2 = found[0]
-            label(top, "M4", net, tx, (y1 + y2) / 2)
-        elif net in bus:
-            label(top, "M5", net, 0.0, bus[net])
-        else:
-            spans = [t for t in tracks if t[0] == net]
-            if not spans:
-                raise RuntimeError(f"port {net} has no metal")
-            label(top, "M3", net, (spans[0][3] + spans[0][4]) / 2, spans[0][2])
-
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    layout.write(out)
-    bbox = top.bbox()
-    print(f"mdac: {bbox.width() / 1000:.1f} um x {bbox.height() / 1000:.1f} um, "
-          f"{len(DEVICES)} devices, written to {out}")
+    for rows, half in ((HALF_ROWS, True), (CENTRE_ROWS, False)):
+        for kind, entries in rows:
+            for entry in entries:
+                if not isinstance(entry, tuple):
+                    name = entry.strip("~")
+                    add(name, size(name)[4] if size(name)[0] in ("nmos", "pmos") else 1, half)
+                elif entry[0] == "part":
+                    add(entry[1], entry[2], half)
+                elif entry[0] in ("flip", "rev"):
+                    add(entry[1], size(entry[1])[4] if entry[0] == "rev" else 1, half)
+                else:
+                    count = entry[3] if len(entry) > 3 else size(entry[1])[4]
+                    for name in entry[1:3]:
+                        add(name, count, half)
+    errors = [f"{name} is not in the schematic" for name in sorted(set(drawn) - set(DEVICES))]
+    for name in sorted(DEVICES):
+        kind, fingers = size(name)[0], size(name)[4]
+        wanted = fingers if kind in ("nmos", "pmos") else 1
+        if drawn.get(name, 0) != wanted:
+            errors.append(f"{name}: {drawn.get(name, 0)} drawn, {wanted} wanted")
+    for kind, entries in HALF_ROWS:
+        for entry in entries:
+            name = (entry[1] if isinstance(entry, tuple) else entry).strip("~")
+            if twin_device(name) == name:
+                raise RuntimeError(f"{name} has no twin and cannot stand in the half")
+    return errors
 
 
 def label(cell, metal, text, x, y):
@@ -991,31 +908,189 @@ def label(cell, metal, text, x, y):
     cell.shapes(layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
 
 
-def placement_errors():
-    """Devices the rows leave out, repeat or draw with fewer or more fingers."""
-    drawn = {name: 1 for name in ARRAY.values()}
-    for rows in (ROWS_P, ROWS_N, ROWS_OTA):
-        for kind, entries in rows:
-            for entry in entries:
-                if not isinstance(entry, tuple):
-                    name = entry.strip("~")
-                    whole = size(name)[4] if size(name)[0] in ("nmos", "pmos") else 1
-                    drawn[name] = drawn.get(name, 0) + whole
-                elif entry[0] == "part":
-                    drawn[entry[1]] = drawn.get(entry[1], 0) + entry[2]
-                elif entry[0] == "flip":
-                    drawn[entry[1]] = drawn.get(entry[1], 0) + 1
-                else:
-                    count = entry[3] if len(entry) > 3 else size(entry[1])[4]
-                    for name in entry[1:3]:
-                        drawn[name] = drawn.get(name, 0) + count
-    errors = [f"{name} is not in the schematic" for name in sorted(set(drawn) - set(DEVICES))]
-    for name in sorted(DEVICES):
-        kind, fingers = size(name)[0], size(name)[4]
-        wanted = fingers if kind in ("nmos", "pmos") else 1
-        if drawn.get(name, 0) != wanted:
-            errors.append(f"{name}: {drawn.get(name, 0)} drawn, {wanted} wanted")
-    return errors
+def table_errors(name, table, wanted):
+    given = {n for n in table if n}
+    errors = [f"{name} lacks {n}" for n in sorted(wanted - given)]
+    return errors + [f"{name} holds {n}, which needs no trunk there" for n in sorted(given - wanted)]
+
+
+def build(out):
+    half_rows = [Row(f"half{i}", kind, entries) for i, (kind, entries) in enumerate(HALF_ROWS)]
+    centre_rows = [Row(f"centre{i}", kind, entries) for i, (kind, entries) in enumerate(CENTRE_ROWS)]
+    wrong = devices_drawn()
+    if wrong:
+        raise RuntimeError("placement differs from the schematic:\n  " + "\n  ".join(wrong))
+
+    # ---------------------------------------------------------------- centre column
+    # y = 0 is the top edge of the array and of the half rows
+    array = Array(top, -(5 * PITCH + UNIT + 3.0))
+    y, centre = array.my(-1) - 4.0, []
+    for row in centre_rows:
+        row.y = y - row.top
+        y -= row.height
+        centre += [(net, ty + row.y, x1 - row.width / 2, x2 - row.width / 2)
+                   for net, ty, x1, x2 in row.tracks]
+    edge = snap(max([r.width / 2 for r in centre_rows] + [array.right + 1.0]) + 1.0)
+
+    def slot(net):
+        return -(edge + FIELD_GAP + TRUNKS.index(net) * TRUNK)
+
+    # ---------------------------------------------------------------- half rows
+    inner = edge + 2 * FIELD_GAP + (len(TRUNKS) - 1) * TRUNK
+    y, half = 0.0, []
+    for row in half_rows:
+        row.y = y - row.top
+        row.x = -inner - row.width
+        y -= row.height
+        half += [(net, ty + row.y, x1 + row.x, x2 + row.x, row.name) for net, ty, x1, x2 in row.tracks]
+
+    # ---------------------------------------------------------------- nets
+    half_rows_of, centre_rows_of = {}, {}
+    for net, ty, x1, x2, name in half:
+        half_rows_of.setdefault(net, set()).add(name)
+    for row in centre_rows:
+        for net, *rest in row.tracks:
+            centre_rows_of.setdefault(left_name(net), set()).add(row.name)
+    exits = {left_name(net) for net, way, ey in array.exits}
+    field = {net for net, rows in half_rows_of.items()
+             if len(rows) > 1 or net in centre_rows_of or net in exits or side(net) == "X" or net in PORTS}
+    local = {net for net, rows in centre_rows_of.items()
+             if net not in field and net not in array.drops and len(rows) > 1}
+    errors = table_errors("TRUNKS", TRUNKS, field) + table_errors("LOCAL", LOCAL, local)
+    if errors:
+        raise RuntimeError("track tables differ from the nets:\n  " + "\n  ".join(errors))
+
+    bus_nets = [net for net in TRUNKS if net in field and
+                (side(net) == "X" or (side(net) == "B" and net not in centre_rows_of and net not in exits))]
+    bus_nets += [p for p in PORTS if not any(p in d.nets.values() for d in DEVICES.values())]
+    bus = {net: BUS + i * TRACK for i, net in enumerate(bus_nets)}
+
+    # ---------------------------------------------------------------- trunk spans
+    spans = {net: [] for net in field}
+    for net, ty, *rest in half:
+        if net in field:
+            spans[net].append(ty)
+    for net, ty, *rest in centre:
+        if left_name(net) in field:
+            spans[left_name(net)].append(ty)
+    for net, way, ey in array.exits:
+        spans[left_name(net)].append(ey)
+    for net, ty in bus.items():
+        if net in field:
+            spans[net].append(ty)
+            if side(net) == "X":
+                spans[twin(net)].append(ty)
+
+    # ---------------------------------------------------------------- half
+    cell = layout.create_cell("half")
+    for row in half_rows:
+        cell.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(row.x), nm(row.y))))
+    for net, ty, x1, x2, name in half:
+        if net in field:
+            x2 = slot(net)
+            stack(cell, x2, ty, "M3", "M4")
+        if x2 - x1 < 0.3:
+            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+        wire(cell, "M3", x1, ty, x2, ty)
+    for net, ys in spans.items():
+        y1, y2 = min(ys), max(ys)
+        if y2 - y1 < 0.5:
+            y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+        wire(cell, "M4", slot(net), y1, slot(net), y2)
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
+
+    # ---------------------------------------------------------------- centre rows
+    for row in centre_rows:
+        top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(-row.width / 2), nm(row.y))))
+
+    def landing(x, ty):
+        square(top, "V4", x, ty, CUT)
+        square(top, "M4", x, ty, PAD)
+        square(top, "M5", x, ty, PAD)
+
+    local_x = {}
+    for net, x in LOCAL.items():
+        local_x[net] = x
+        local_x[twin(net)] = -x
+    for net, ty, x1, x2 in centre:
+        name = left_name(net)
+        if name in field:
+            ways = {"L": [-1], "R": [1], "B": [-1, 1]}[side(net)]
+            for way in ways:
+                stack(top, way * edge, ty, "M3", "M5")
+                wire(top, "M5", way * edge, ty, -way * slot(name), ty)
+                landing(-way * slot(name), ty)
+            x1, x2 = min([x1] + [w * edge for w in ways]), max([x2] + [w * edge for w in ways])
+        targets = [dx for dx, dy in array.drops.get(net, [])]
+        if net in local_x:
+            targets.append(local_x[net])
+        for tx in targets:
+            stack(top, tx, ty, "M3", "M4")
+        x1, x2 = min([x1] + targets), max([x2] + targets)
+        if x2 - x1 < 0.3:
+            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+        wire(top, "M3", x1, ty, x2, ty)
+
+    # local trunks keep off the capacitor tabs of the rows they cross
+    pads = [(px - row.width / 2, row.y + py) for row in centre_rows
+            for px, py in M4_PADS.get(row.cell.name, [])]
+    local_spans = {}
+    for net, x in local_x.items():
+        ys = [ty for n, ty, *rest in centre if n == net]
+        y1, y2 = min(ys), max(ys)
+        for px, py in pads:
+            if abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6:
+                raise RuntimeError(f"local trunk of {net} at x = {x} runs over a capacitor tab at {px:.2f}")
+        for other, (ox, o1, o2) in local_spans.items():
+            if abs(ox - x) < TRUNK - 1e-6 and y1 < o2 + 1.0 and o1 < y2 + 1.0:
+                raise RuntimeError(f"local trunks of {net} and {other} meet at x = {x}")
+        local_spans[net] = (x, y1, y2)
+        wire(top, "M4", x, y1, x, y2)
+
+    # summing nodes drop straight from the array to the input pair
+    for net, drops in array.drops.items():
+        for dx, dy in drops:
+            wire(top, "M4", dx, dy, dx, min(ty for n, ty, *rest in centre if n == net))
+
+    for net, way, ey in array.exits:
+        x = slot(left_name(net)) * (-1 if side(net) == "R" else 1)
+        start = array.left - 1.0 if way == "L" else array.right + 1.0
+        wire(top, "M5", start, ey, x, ey)
+        landing(x, ey)
+
+    # ---------------------------------------------------------------- bus
+    for net, ty in bus.items():
+        if net not in field:
+            wire(top, "M5", -1.0, ty, 1.0, ty)
+            continue
+        x1, x2 = slot(net), -slot(twin(net))
+        wire(top, "M5", x1, ty, x2, ty)
+        landing(x1, ty)
+        landing(x2, ty)
+
+    # ---------------------------------------------------------------- ports
+    for net in PORTS:
+        name = left_name(net)
+        if name in field:
+            x = slot(name) * (-1 if side(net) == "R" else 1)
+            label(top, "M4", net, x, (min(spans[name]) + max(spans[name])) / 2)
+        elif net in local_spans:
+            x, y1, y2 = local_spans[net]
+            label(top, "M4", net, x, (y1 + y2) / 2)
+        elif net in bus:
+            label(top, "M5", net, 0.0, bus[net])
+        else:
+            found = [t for t in centre if t[0] == net]
+            if not found:
+                raise RuntimeError(f"port {net} has no metal")
+            label(top, "M3", net, (found[0][2] + found[0][3]) / 2, found[0][1])
+
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    layout.write(out)
+    bbox = top.bbox()
+    print(f"mdac: {bbox.width() / 1000:.1f} um x {bbox.height() / 1000:.1f} um, "
+          f"{len(DEVICES)} devices, written to {out}")
 
 
 if __name__ == "__main__":
