@@ -168,32 +168,29 @@ CENTRE_ROWS = [
     ("nmos", [("mirror", "XTPP", "XTPN")]),
     ("pmos", [("part", "XOTA.xmtail", 18), ("pair", "XOTA.xmip", "XOTA.xmin"),
               ("part", "XOTA.xmtail", 18)]),
-    ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn", 10)]),
-    ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn", 10)]),
+    ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn")]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
-    ("nmos", ["XOTA.xmeqn", "XOTA.xmeq1"]),
-    ("pmos", ["XOTA.xmeqp"]),
-    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3",
+    ("nmos", ["XOTA.xmeqn", "XOTA.xms3n", "XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3",
               "XOTA.xms7", "XOTA.xms5", "XOTA.xmsd", ("rev", "XOTA.xms6"), ("rev", "XOTA.xms8"),
               ("rev", "XOTA.xmr4"), ("rev", "XOTA.xmr6"), ("rev", "XOTA.xmr8"),
-              ("rev", "XOTA.xmr2n"), ("rev", "XOTA.xms2n"), ("rev", "XOTA.xms4n")]),
+              ("rev", "XOTA.xmr2n"), ("rev", "XOTA.xms2n"), ("rev", "XOTA.xms4n"), "XOTA.xmeq1"]),
     ("cmim", [("flip", "XOTA.xcetp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcsp"),
               ("flip", "XOTA.xcsn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcetn")]),
-    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"),
+    ("pmos", ["XOTA.xmeqp", "XOTA.xms3p", "XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"),
               ("rev", "XOTA.xms2p"), ("rev", "XOTA.xms4p")]),
-    ("pmos", ["XOTA.xmbp", "XOTA.xmsu", "XOTA.xmbp2", "XOTA.xmpcd", "XOTA.xmsup", "XOTA.xmpbnc"]),
-    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn2", "XOTA.xmbn4", ("part", "XOTA.xmbn", 8)]),
+    ("pmos", ["XDZ0P", "XOTA.xmbp", "XOTA.xmsu", "XOTA.xmbp2", "XDZ1P", "XOTA.xmpcd", "XOTA.xmsup",
+              "XOTA.xmpbnc", "XDZ2P"]),
+    ("nmos", [("part", "XOTA.xmbn", 4), "XOTA.xmbn2", ("part", "XOTA.xmbn", 4)]),
+    ("nmos", [("part", "XOTA.xmbn", 4), "XOTA.xmbn4", ("part", "XOTA.xmbn", 4)]),
     ("nmos", ["XOTA.xmbn3", "XOTA.xmnbnc", "XOTA.xmbn5"]),
-    ("nmos", ["XOTA.xmpcs", "XOTA.xmsun"]),
+    ("nmos", ["XDZ0N", "XOTA.xmpcs", "XDZ1N", "XOTA.xmsun", "XDZ2N"]),
     ("rppd", ["~XOTA.xrbnc"]),
     ("rppd", ["~XOTA.xrpc"]),
-    ("pmos", ["XDZ0P", "XDZ1P", "XDZ2P"]),
-    ("nmos", ["XDZ0N", "XDZ1N", "XDZ2N"]),
 ]
 
 # Capacitor array: columns -1..2 and rows -1..4 on one pitch, the outer ring
@@ -214,34 +211,29 @@ ARRAY = {
 TRUNKS = [
     "XOTA.o1p", None, "outp", None, "vdd", "vss", "ph1", "ph1b", "ph2", "ph2b", "vcm",
     "XOTA.vbp2", "selz0", "selz1", "selz2", "selzb0", "selzb1", "selzb2",
-    "botfp", None, "bot2p", None, "bot1p", None, "bot0p", None, "inp", None, "XOTA.zp",
+    "botfp", None, "bot2p", None, "bot1p", None, "bot0p", None, "inp", None,
     "refp", "refn", "trim0", "trim1", "trim2", "seln0", "seln1", "seln2", "selp0", "selp1", "selp2",
-    "selpb0", "selpb1", "selpb2", "rz0p", "rz1p", "rz2p", "rp0p", "rp1p", "rp2p", "rn0p", "rn1p", "rn2p",
-    "XTRP.g0", "XTRP.g0b", "XTRP.g1", "XTRP.g1b", "XTRP.g2", "XTRP.g2b",
-    "XTRP.m1", "XTRP.m2", "XTRP.m4", "XTRP.mb",
 ]
 
+# Nets of the half rows alone take a Metal4 trunk over those rows, x (um)
+# from the inner edge of the half rows.
+HALF_LOCAL = {
+    "XTRP.m1": -2.4, "XTRP.m2": -3.6, "XTRP.m4": -4.8, "XTRP.mb": -6.0,
+    "rz2p": -7.2, "rz1p": -8.4, "rz0p": -9.6,
+    "XTRP.g2": -10.8, "XTRP.g2b": -12.0, "XTRP.g1": -13.2, "XTRP.g1b": -14.4,
+    "XTRP.g0": -15.6, "XTRP.g0b": -16.8,
+    "rn2p": -18.0, "rp2p": -19.2, "selpb2": -20.4, "rn1p": -21.6, "rp1p": -22.8,
+    "selpb1": -24.0, "rn0p": -25.2, "rp0p": -26.4, "selpb0": -27.6,
+    "XOTA.zp": -20.0,
+}
+
 # Nets of the centre column alone take a Metal4 trunk over the rows at the
-# x given (um); a P net's N twin takes -x. Every x keeps clear of the
-# capacitor tabs of the CMFB row.
+# x given (um); a P net's N twin takes -x.
 LOCAL = {
-    "XOTA.cmfb":  0.0,
-    "XOTA.d1p":  -6.0,
-    "XOTA.s1p":  -6.0,
-    "XOTA.rtp":  -2.4,
-    "XOTA.rbp":  -3.6,
-    "XOTA.etp":  -7.2,
-    "XOTA.ebp":  -6.0,
-    "XOTA.tail": -8.4,
-    "XOTA.vbp":  -9.6,
-    "XOTA.vbpc": -10.8,
-    "XOTA.vbnc": -12.0,
-    "ibias":     -13.2,
-    "XOTA.pcs":  -1.2,
-    "XOTA.rbnc": -2.4,
-    "XOTA.sug":  -3.6,
-    "XOTA.vbpm": -4.8,
-    "XOTA.vbp2m": -6.0,
+    "XOTA.d1p":   -6.0,  "XOTA.s1p":  -8.4,
+    "XOTA.cmfb":   0.0,  "XOTA.rtp":  -2.4,  "XOTA.rbp":  -3.6,  "XOTA.ebp": -4.8,  "XOTA.etp": -7.2,
+    "XOTA.tail": -10.8,  "XOTA.vbp": -12.0,  "XOTA.vbpc": -13.2,  "XOTA.vbnc": -14.4,  "ibias": -15.6,
+    "XOTA.pcs":   -1.2,  "XOTA.rbnc": -2.4,  "XOTA.sug":  -3.6,  "XOTA.vbpm": -4.8,  "XOTA.vbp2m": -6.0,
 }
 
 # Nets whose wiring capacitance moves the loop: a blank track either side
@@ -673,7 +665,7 @@ def track_order(nets):
     """Channel tracks from the device outward: sensitive nets first with a
     blank track after each, then the rest in the order of the track table."""
     rank = {net: i for i, net in enumerate(TRUNKS)}
-    key = lambda n: (rank.get(left_name(n), len(rank)), n)
+    key = lambda n: (rank.get(left_name(n), len(rank)), left_name(n), n)
     order = []
     for net in sorted((n for n in nets if sensitive(n)), key=key):
         order += [net, None]
@@ -683,10 +675,12 @@ def track_order(nets):
 class Row:
     """Devices on one line with a gate channel above and a diffusion channel
     below. Metal2 drops reach one Via2 per terminal on the net's track; the
-    Metal3 tracks are drawn when the row is placed."""
+    Metal3 tracks are drawn when the row is placed. In a row of the centre
+    column a P net and its twin change tracks at the middle, so that each
+    runs half its length on either track."""
 
-    def __init__(self, name, kind, entries):
-        self.name, self.kind = name, kind
+    def __init__(self, name, kind, entries, twist=False):
+        self.name, self.kind, self.twist = name, kind, twist
         self.cell = layout.create_cell(name)
         self.terms = []
         items = [item for entry in entries for item in expand(entry)]
@@ -721,17 +715,60 @@ class Row:
         down_base = bottom - CHANNEL_MARGIN - 0.3
         track_y = {("up", n): up_base + i * TRACK for i, n in enumerate(up) if n}
         track_y.update({("down", n): down_base - i * TRACK for i, n in enumerate(down) if n})
+        middle = self.width / 2
+
+        pairs = []
+        for way, nets in (("up", up), ("down", down)):
+            for net in nets:
+                halves = {(t[0], t[1] > middle) for t in self.terms if t[3] == way and t[0] in (net, twin(net))}
+                if self.twist and net and twin(net) in nets and side(net) == "L" and len(halves) == 4:
+                    pairs.append((way, net, twin(net)))
+        twisted = {(way, n) for way, p, q in pairs for n in (p, q)}
+
         spans = {}
         for net, x, y, way in self.terms:
-            ty = track_y[(way, net)]
+            part = ("R" if x > middle else "L") if (way, net) in twisted else None
+            ty = track_y[(way, twin(net) if part == "R" else net)]
             wire(self.cell, "M2", x, y, x, ty)
             square(self.cell, "V2", x, ty, CUT)
-            x1, x2 = spans.get((way, net), (x, x))
-            spans[(way, net)] = (min(x1, x), max(x2, x))
-        self.tracks = [(net, track_y[(way, net)], x1, x2) for (way, net), (x1, x2) in spans.items()]
+            x1, x2 = spans.get((way, net, part), (x, x))
+            spans[(way, net, part)] = (min(x1, x), max(x2, x))
+        self.tracks = [(net, track_y[(way, net)], x1, x2, None)
+                       for (way, net, part), (x1, x2) in spans.items() if part is None]
+        for way, p, n in pairs:
+            self.tracks += self.cross(way, p, n, track_y, spans)
         self.top = up_base + max(len(up) - 1, 0) * TRACK + 0.5
         self.bottom = down_base - max(len(down) - 1, 0) * TRACK - 0.5
         self.height = self.top - self.bottom
+
+    def cross(self, way, p, n, track_y, spans):
+        """Change tracks at the middle. On the track where the two nets come
+        closest (T), the net on the right (v) climbs to the other track (S)
+        at its first terminal; the net on the left (u) climbs beside it and
+        crosses over it on Metal5."""
+        a, b = track_y[(way, p)], track_y[(way, n)]
+        gap_a = spans[(way, n, "R")][0] - spans[(way, p, "L")][1]
+        gap_b = spans[(way, p, "R")][0] - spans[(way, n, "L")][1]
+        if gap_b <= gap_a:
+            u, v, t, s = n, p, b, a
+        else:
+            u, v, t, s = p, n, a, b
+        u2, v1 = spans[(way, u, "L")][1], spans[(way, v, "R")][0]
+        land = v1 + TRUNK
+        if min(gap_a, gap_b) < 0.8 or spans[(way, u, "R")][0] < land or spans[(way, v, "L")][1] > v1:
+            raise RuntimeError(f"{self.name}: no room to cross {p} and {n}")
+        cell = self.cell
+        stack(cell, v1, t, "M3", "M4")
+        wire(cell, "M4", v1, t, v1, s)
+        stack(cell, v1, s, "M3", "M4")
+        stack(cell, u2, t, "M3", "M4")
+        wire(cell, "M4", u2, t, u2, s)
+        stack(cell, u2, s, "M4", "M5")
+        wire(cell, "M5", u2, s, land, s)
+        stack(cell, land, s, "M3", "M5")
+        M4_PADS.setdefault(cell.name, []).extend((x, y) for x in (u2, v1, land) for y in (t, s))
+        return [(v, s, spans[(way, v, "L")][0], v1, "L"), (v, t, v1, spans[(way, v, "R")][1], "R"),
+                (u, t, spans[(way, u, "L")][0], u2, "L"), (u, s, land, spans[(way, u, "R")][1], "R")]
 
 
 # ------------------------------------------------------------------------------
@@ -916,7 +953,7 @@ def table_errors(name, table, wanted):
 
 def build(out):
     half_rows = [Row(f"half{i}", kind, entries) for i, (kind, entries) in enumerate(HALF_ROWS)]
-    centre_rows = [Row(f"centre{i}", kind, entries) for i, (kind, entries) in enumerate(CENTRE_ROWS)]
+    centre_rows = [Row(f"centre{i}", kind, entries, twist=True) for i, (kind, entries) in enumerate(CENTRE_ROWS)]
     wrong = devices_drawn()
     if wrong:
         raise RuntimeError("placement differs from the schematic:\n  " + "\n  ".join(wrong))
@@ -928,8 +965,8 @@ def build(out):
     for row in centre_rows:
         row.y = y - row.top
         y -= row.height
-        centre += [(net, ty + row.y, x1 - row.width / 2, x2 - row.width / 2)
-                   for net, ty, x1, x2 in row.tracks]
+        centre += [(net, ty + row.y, x1 - row.width / 2, x2 - row.width / 2, part)
+                   for net, ty, x1, x2, part in row.tracks]
     edge = snap(max([r.width / 2 for r in centre_rows] + [array.right + 1.0]) + 1.0)
 
     def slot(net):
@@ -942,7 +979,7 @@ def build(out):
         row.y = y - row.top
         row.x = -inner - row.width
         y -= row.height
-        half += [(net, ty + row.y, x1 + row.x, x2 + row.x, row.name) for net, ty, x1, x2 in row.tracks]
+        half += [(net, ty + row.y, x1 + row.x, x2 + row.x, row.name) for net, ty, x1, x2, part in row.tracks]
 
     # ---------------------------------------------------------------- nets
     half_rows_of, centre_rows_of = {}, {}
@@ -952,11 +989,13 @@ def build(out):
         for net, *rest in row.tracks:
             centre_rows_of.setdefault(left_name(net), set()).add(row.name)
     exits = {left_name(net) for net, way, ey in array.exits}
-    field = {net for net, rows in half_rows_of.items()
-             if len(rows) > 1 or net in centre_rows_of or net in exits or side(net) == "X" or net in PORTS}
+    field = {net for net in half_rows_of
+             if net in centre_rows_of or net in exits or side(net) in "XB" or net in PORTS}
+    half_local = {net for net, rows in half_rows_of.items() if net not in field and len(rows) > 1}
     local = {net for net, rows in centre_rows_of.items()
              if net not in field and net not in array.drops and len(rows) > 1}
-    errors = table_errors("TRUNKS", TRUNKS, field) + table_errors("LOCAL", LOCAL, local)
+    errors = (table_errors("TRUNKS", TRUNKS, field) + table_errors("HALF_LOCAL", HALF_LOCAL, half_local)
+              + table_errors("LOCAL", LOCAL, local))
     if errors:
         raise RuntimeError("track tables differ from the nets:\n  " + "\n  ".join(errors))
 
@@ -970,9 +1009,27 @@ def build(out):
     for net, ty, *rest in half:
         if net in field:
             spans[net].append(ty)
-    for net, ty, *rest in centre:
-        if left_name(net) in field:
-            spans[left_name(net)].append(ty)
+    # A centre track runs out to its field trunks, its local trunk or the
+    # summing-node drops; of two that change tracks, each half reaches the
+    # targets on its own side.
+    local_x = {}
+    for net, x in LOCAL.items():
+        local_x[net], local_x[twin(net)] = x, -x
+
+    def reaches(part, x):
+        return part is None or (part == "L") == (x < 0)
+
+    plan, local_ys = [], {}
+    for net, ty, x1, x2, part in centre:
+        name = left_name(net)
+        ways = [w for w in {"L": [-1], "R": [1], "B": [-1, 1]}[side(net)] if name in field and reaches(part, w)]
+        if ways:
+            spans[name].append(ty)
+        targets = [dx for dx, dy in array.drops.get(net, []) if reaches(part, dx)]
+        if net in local_x and reaches(part, local_x[net]):
+            targets.append(local_x[net])
+            local_ys.setdefault(net, []).append(ty)
+        plan.append((net, ty, x1, x2, ways, targets))
     for net, way, ey in array.exits:
         spans[left_name(net)].append(ey)
     for net, ty in bus.items():
@@ -989,14 +1046,23 @@ def build(out):
         if net in field:
             x2 = slot(net)
             stack(cell, x2, ty, "M3", "M4")
+        if net in HALF_LOCAL:
+            x = HALF_LOCAL[net] - inner
+            x1, x2 = min(x1, x), max(x2, x)
+            stack(cell, x, ty, "M3", "M4")
+            spans.setdefault(("half", net), []).append(ty)
         if x2 - x1 < 0.3:
             x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
         wire(cell, "M3", x1, ty, x2, ty)
+    pads = [(row.x + px, row.y + py) for row in half_rows for px, py in M4_PADS.get(row.cell.name, [])]
     for net, ys in spans.items():
+        x = HALF_LOCAL[net[1]] - inner if isinstance(net, tuple) else slot(net)
         y1, y2 = min(ys), max(ys)
         if y2 - y1 < 0.5:
             y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
-        wire(cell, "M4", slot(net), y1, slot(net), y2)
+        if any(abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6 for px, py in pads):
+            raise RuntimeError(f"trunk of {net} at x = {x} runs over a capacitor tab")
+        wire(cell, "M4", x, y1, x, y2)
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
 
@@ -1009,39 +1075,28 @@ def build(out):
         square(top, "M4", x, ty, PAD)
         square(top, "M5", x, ty, PAD)
 
-    local_x = {}
-    for net, x in LOCAL.items():
-        local_x[net] = x
-        local_x[twin(net)] = -x
-    for net, ty, x1, x2 in centre:
+    for net, ty, x1, x2, ways, targets in plan:
         name = left_name(net)
-        if name in field:
-            ways = {"L": [-1], "R": [1], "B": [-1, 1]}[side(net)]
-            for way in ways:
-                stack(top, way * edge, ty, "M3", "M5")
-                wire(top, "M5", way * edge, ty, -way * slot(name), ty)
-                landing(-way * slot(name), ty)
-            x1, x2 = min([x1] + [w * edge for w in ways]), max([x2] + [w * edge for w in ways])
-        targets = [dx for dx, dy in array.drops.get(net, [])]
-        if net in local_x:
-            targets.append(local_x[net])
+        for way in ways:
+            stack(top, way * edge, ty, "M3", "M5")
+            wire(top, "M5", way * edge, ty, -way * slot(name), ty)
+            landing(-way * slot(name), ty)
         for tx in targets:
             stack(top, tx, ty, "M3", "M4")
-        x1, x2 = min([x1] + targets), max([x2] + targets)
+        x1, x2 = min([x1] + targets + [w * edge for w in ways]), max([x2] + targets + [w * edge for w in ways])
         if x2 - x1 < 0.3:
             x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
         wire(top, "M3", x1, ty, x2, ty)
 
-    # local trunks keep off the capacitor tabs of the rows they cross
+    # local trunks keep off the capacitor tabs and track changes of the rows they cross
     pads = [(px - row.width / 2, row.y + py) for row in centre_rows
             for px, py in M4_PADS.get(row.cell.name, [])]
     local_spans = {}
     for net, x in local_x.items():
-        ys = [ty for n, ty, *rest in centre if n == net]
-        y1, y2 = min(ys), max(ys)
+        y1, y2 = min(local_ys[net]), max(local_ys[net])
         for px, py in pads:
             if abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6:
-                raise RuntimeError(f"local trunk of {net} at x = {x} runs over a capacitor tab at {px:.2f}")
+                raise RuntimeError(f"local trunk of {net} at x = {x} runs over a Metal4 landing at {px:.2f}")
         for other, (ox, o1, o2) in local_spans.items():
             if abs(ox - x) < TRUNK - 1e-6 and y1 < o2 + 1.0 and o1 < y2 + 1.0:
                 raise RuntimeError(f"local trunks of {net} and {other} meet at x = {x}")
@@ -1051,7 +1106,7 @@ def build(out):
     # summing nodes drop straight from the array to the input pair
     for net, drops in array.drops.items():
         for dx, dy in drops:
-            wire(top, "M4", dx, dy, dx, min(ty for n, ty, *rest in centre if n == net))
+            wire(top, "M4", dx, dy, dx, min(ty for n, ty, x1, x2, ways, targets in plan if n == net and dx in targets))
 
     for net, way, ey in array.exits:
         x = slot(left_name(net)) * (-1 if side(net) == "R" else 1)

@@ -22,3 +22,10 @@ def test_signoff_draws_the_layout_first():
     drawn = next(index for index, line in enumerate(commands) if "layout/mdac.py" in line)
     signed = next(index for index, line in enumerate(commands) if "signoff run" in line)
     assert drawn < signed
+
+
+def test_pn_balance_reads_a_fresh_extraction():
+    commands = dry_run("pn-balance").splitlines()
+    extracted = next(index for index, line in enumerate(commands) if "signoff extract" in line)
+    balanced = next(index for index, line in enumerate(commands) if "pn_balance.py" in line)
+    assert extracted < balanced and "runs/pn_balance.csv" in commands[balanced]
