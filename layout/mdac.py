@@ -159,29 +159,30 @@ HALF_ROWS = [
 ]
 
 # A part entry draws some of a device's fingers. A pair entry interleaves
-# two matched devices about x = 0, a mirror entry draws its second device
-# reversed beside the first, and a rev entry draws one device reversed. A
+# two matched devices about x = 0, and a rev entry draws a device reversed. A
 # flip entry turns a capacitor so that its bottom plate leaves upward. A
 # resistor stands with its a end up, or lies flat with its a end on the
 # right ("~name") or its b end there ("name~").
 CENTRE_ROWS = [
-    ("nmos", [("mirror", "XTPP", "XTPN")]),
+    ("nmos", ["XTPP", ("rev", "XOTA.xmeqn"), ("rev", "XTPN")]),
     ("pmos", [("part", "XOTA.xmtail", 18), ("pair", "XOTA.xmip", "XOTA.xmin"),
               ("part", "XOTA.xmtail", 18)]),
     ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn")]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
+    ("nmos", [("rev", "XOTA.xmeq1")]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
-    ("nmos", ["XOTA.xmeqn", "XOTA.xms3n", "XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3",
+    ("pmos", ["XOTA.xmeqp"]),
+    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3",
               "XOTA.xms7", "XOTA.xms5", "XOTA.xmsd", ("rev", "XOTA.xms6"), ("rev", "XOTA.xms8"),
               ("rev", "XOTA.xmr4"), ("rev", "XOTA.xmr6"), ("rev", "XOTA.xmr8"),
-              ("rev", "XOTA.xmr2n"), ("rev", "XOTA.xms2n"), ("rev", "XOTA.xms4n"), "XOTA.xmeq1"]),
+              ("rev", "XOTA.xmr2n"), ("rev", "XOTA.xms2n"), ("rev", "XOTA.xms4n")]),
     ("cmim", [("flip", "XOTA.xcetp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcsp"),
               ("flip", "XOTA.xcsn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcetn")]),
-    ("pmos", ["XOTA.xmeqp", "XOTA.xms3p", "XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"),
+    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"),
               ("rev", "XOTA.xms2p"), ("rev", "XOTA.xms4p")]),
     ("pmos", ["XDZ0P", "XOTA.xmbp", "XOTA.xmsu", "XOTA.xmbp2", "XDZ1P", "XOTA.xmpcd", "XOTA.xmsup",
               "XOTA.xmpbnc", "XDZ2P"]),
@@ -713,28 +714,35 @@ class Row:
         down = track_order({t[0] for t in self.terms if t[3] == "down"})
         up_base = height + CHANNEL_MARGIN + 0.3
         down_base = bottom - CHANNEL_MARGIN - 0.3
-        track_y = {("up", n): up_base + i * TRACK for i, n in enumerate(up) if n}
-        track_y.update({("down", n): down_base - i * TRACK for i, n in enumerate(down) if n})
         middle = self.width / 2
-
-        pairs = []
+        pairs, apart = [], {}
         for way, nets in (("up", up), ("down", down)):
             for net in nets:
+                if not net or twin(net) not in nets or side(net) != "L":
+                    continue
                 halves = {(t[0], t[1] > middle) for t in self.terms if t[3] == way and t[0] in (net, twin(net))}
-                if self.twist and net and twin(net) in nets and side(net) == "L" and len(halves) == 4:
+                if halves == {(net, False), (twin(net), True)}:
+                    apart[(way, net)], apart[(way, twin(net))] = "L", "R"
+                    nets[nets.index(twin(net))] = ""
+                elif self.twist and len(halves) == 4:
                     pairs.append((way, net, twin(net)))
         twisted = {(way, n) for way, p, q in pairs for n in (p, q)}
+        track_y = {("up", n): up_base + i * TRACK for i, n in enumerate(up) if n}
+        track_y.update({("down", n): down_base - i * TRACK for i, n in enumerate(down) if n})
+        for (way, net), part in apart.items():
+            if part == "R":
+                track_y[(way, net)] = track_y[(way, twin(net))]
 
         spans = {}
         for net, x, y, way in self.terms:
-            part = ("R" if x > middle else "L") if (way, net) in twisted else None
+            part = ("R" if x > middle else "L") if (way, net) in twisted else apart.get((way, net))
             ty = track_y[(way, twin(net) if part == "R" else net)]
             wire(self.cell, "M2", x, y, x, ty)
             square(self.cell, "V2", x, ty, CUT)
             x1, x2 = spans.get((way, net, part), (x, x))
             spans[(way, net, part)] = (min(x1, x), max(x2, x))
-        self.tracks = [(net, track_y[(way, net)], x1, x2, None)
-                       for (way, net, part), (x1, x2) in spans.items() if part is None]
+        self.tracks = [(net, track_y[(way, net)], x1, x2, part)
+                       for (way, net, part), (x1, x2) in spans.items() if (way, net) not in twisted]
         for way, p, n in pairs:
             self.tracks += self.cross(way, p, n, track_y, spans)
         self.top = up_base + max(len(up) - 1, 0) * TRACK + 0.5
@@ -999,10 +1007,15 @@ def build(out):
     if errors:
         raise RuntimeError("track tables differ from the nets:\n  " + "\n  ".join(errors))
 
-    bus_nets = [net for net in TRUNKS if net in field and
-                (side(net) == "X" or (side(net) == "B" and net not in centre_rows_of and net not in exits))]
+    # Straps that cross over stand in an order that reads the same mirrored,
+    # P nets outward from the middle and their twins beyond.
+    bus_nets = [net for net in TRUNKS if net in field and side(net) == "B"
+                and net not in centre_rows_of and net not in exits]
     bus_nets += [p for p in PORTS if not any(p in d.nets.values() for d in DEVICES.values())]
-    bus = {net: BUS + i * TRACK for i, net in enumerate(bus_nets)}
+    crossing = [net for net in TRUNKS if net in field and side(net) == "X"
+                and TRUNKS.index(net) < TRUNKS.index(twin(net))]
+    bus_nets += [None] + crossing[::-1] + [twin(net) for net in crossing]
+    bus = {net: BUS + i * TRACK for i, net in enumerate(bus_nets) if net}
 
     # ---------------------------------------------------------------- trunk spans
     spans = {net: [] for net in field}
@@ -1014,7 +1027,8 @@ def build(out):
     # targets on its own side.
     local_x = {}
     for net, x in LOCAL.items():
-        local_x[net], local_x[twin(net)] = x, -x
+        local_x[twin(net)] = -x
+        local_x[net] = x
 
     def reaches(part, x):
         return part is None or (part == "L") == (x < 0)
