@@ -1027,8 +1027,8 @@ def build(out):
     # targets on its own side.
     local_x = {}
     for net, x in LOCAL.items():
-        local_x[twin(net)] = -x
-        local_x[net] = x
+        local_x[twin(net)] = [-x]
+        local_x[net] = [x, -x] if twin(net) == net and x else [x]
 
     def reaches(part, x):
         return part is None or (part == "L") == (x < 0)
@@ -1040,9 +1040,10 @@ def build(out):
         if ways:
             spans[name].append(ty)
         targets = [dx for dx, dy in array.drops.get(net, []) if reaches(part, dx)]
-        if net in local_x and reaches(part, local_x[net]):
-            targets.append(local_x[net])
-            local_ys.setdefault(net, []).append(ty)
+        for x in local_x.get(net, []):
+            if reaches(part, x):
+                targets.append(x)
+                local_ys.setdefault((net, x), []).append(ty)
         plan.append((net, ty, x1, x2, ways, targets))
     for net, way, ey in array.exits:
         spans[left_name(net)].append(ey)
@@ -1106,15 +1107,15 @@ def build(out):
     pads = [(px - row.width / 2, row.y + py) for row in centre_rows
             for px, py in M4_PADS.get(row.cell.name, [])]
     local_spans = {}
-    for net, x in local_x.items():
-        y1, y2 = min(local_ys[net]), max(local_ys[net])
+    for (net, x), ys in local_ys.items():
+        y1, y2 = min(ys), max(ys)
         for px, py in pads:
             if abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6:
                 raise RuntimeError(f"local trunk of {net} at x = {x} runs over a Metal4 landing at {px:.2f}")
-        for other, (ox, o1, o2) in local_spans.items():
+        for (other, ox), (o1, o2) in local_spans.items():
             if abs(ox - x) < TRUNK - 1e-6 and y1 < o2 + 1.0 and o1 < y2 + 1.0:
                 raise RuntimeError(f"local trunks of {net} and {other} meet at x = {x}")
-        local_spans[net] = (x, y1, y2)
+        local_spans[(net, x)] = (y1, y2)
         wire(top, "M4", x, y1, x, y2)
 
     # summing nodes drop straight from the array to the input pair
@@ -1144,9 +1145,9 @@ def build(out):
         if name in field:
             x = slot(name) * (-1 if side(net) == "R" else 1)
             label(top, "M4", net, x, (min(spans[name]) + max(spans[name])) / 2)
-        elif net in local_spans:
-            x, y1, y2 = local_spans[net]
-            label(top, "M4", net, x, (y1 + y2) / 2)
+        elif net in LOCAL:
+            y1, y2 = local_spans[(net, LOCAL[net])]
+            label(top, "M4", net, LOCAL[net], (y1 + y2) / 2)
         elif net in bus:
             label(top, "M5", net, 0.0, bus[net])
         else:
