@@ -973,9 +973,14 @@ def build(out):
     for row in centre_rows:
         row.y = y - row.top
         y -= row.height
-        centre += [(net, ty + row.y, x1 - row.width / 2, x2 - row.width / 2, part)
-                   for net, ty, x1, x2, part in row.tracks]
     edge = snap(max([r.width / 2 for r in centre_rows] + [array.right + 1.0]) + 1.0)
+
+    # Tracks leave a row on Metal5 just beyond it, or beyond the local trunks.
+    reach = max(abs(x) for x in LOCAL.values()) + 1.6
+    for row in centre_rows:
+        exit = snap(min(edge, max(row.width / 2 + 1.0, reach)))
+        centre += [(net, ty + row.y, x1 - row.width / 2, x2 - row.width / 2, part, exit)
+                   for net, ty, x1, x2, part in row.tracks]
 
     def slot(net):
         return -(edge + FIELD_GAP + TRUNKS.index(net) * TRUNK)
@@ -1034,7 +1039,7 @@ def build(out):
         return part is None or (part == "L") == (x < 0)
 
     plan, local_ys = [], {}
-    for net, ty, x1, x2, part in centre:
+    for net, ty, x1, x2, part, exit in centre:
         name = left_name(net)
         ways = [w for w in {"L": [-1], "R": [1], "B": [-1, 1]}[side(net)] if name in field and reaches(part, w)]
         if ways:
@@ -1044,7 +1049,7 @@ def build(out):
             if reaches(part, x):
                 targets.append(x)
                 local_ys.setdefault((net, x), []).append(ty)
-        plan.append((net, ty, x1, x2, ways, targets))
+        plan.append((net, ty, x1, x2, ways, targets, exit))
     for net, way, ey in array.exits:
         spans[left_name(net)].append(ey)
     for net, ty in bus.items():
@@ -1090,15 +1095,15 @@ def build(out):
         square(top, "M4", x, ty, PAD)
         square(top, "M5", x, ty, PAD)
 
-    for net, ty, x1, x2, ways, targets in plan:
+    for net, ty, x1, x2, ways, targets, exit in plan:
         name = left_name(net)
         for way in ways:
-            stack(top, way * edge, ty, "M3", "M5")
-            wire(top, "M5", way * edge, ty, -way * slot(name), ty)
+            stack(top, way * exit, ty, "M3", "M5")
+            wire(top, "M5", way * exit, ty, -way * slot(name), ty)
             landing(-way * slot(name), ty)
         for tx in targets:
             stack(top, tx, ty, "M3", "M4")
-        x1, x2 = min([x1] + targets + [w * edge for w in ways]), max([x2] + targets + [w * edge for w in ways])
+        x1, x2 = min([x1] + targets + [w * exit for w in ways]), max([x2] + targets + [w * exit for w in ways])
         if x2 - x1 < 0.3:
             x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
         wire(top, "M3", x1, ty, x2, ty)
@@ -1121,7 +1126,7 @@ def build(out):
     # summing nodes drop straight from the array to the input pair
     for net, drops in array.drops.items():
         for dx, dy in drops:
-            wire(top, "M4", dx, dy, dx, min(ty for n, ty, x1, x2, ways, targets in plan if n == net and dx in targets))
+            wire(top, "M4", dx, dy, dx, min(ty for n, ty, x1, x2, ways, targets, exit in plan if n == net and dx in targets))
 
     for net, way, ey in array.exits:
         x = slot(left_name(net)) * (-1 if side(net) == "R" else 1)
