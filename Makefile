@@ -137,7 +137,7 @@ layout: build/gds/mdac.gds
 # The kit's PCell library writes its preprocessed modules to the temporary
 # folder under fixed names, so builds that run at once (the fault copies of
 # signoff run) clash unless each has a folder of its own.
-build/gds/mdac.gds: layout/mdac.py layout/netlist.py cells/mdac.spice cells/ota.spice cells/trim_switch.spice
+build/gds/mdac.gds: layout/mdac.py layout/devices.py layout/netlist.py cells/mdac.spice cells/ota.spice cells/trim_switch.spice
 	@mkdir -p build/gds build/pcell-tmp
 	TMPDIR=$(abspath build/pcell-tmp) $(KLAYOUT) -r layout/mdac.py -rd out=$@
 
