@@ -234,7 +234,8 @@ HALF_LOCAL = {
 }
 
 # Nets of the centre column alone take a Metal4 trunk over the rows at the
-# x given (um); a P net's N twin takes -x.
+# x given (um). A P net's N twin takes -x, and a shared net is split into
+# trunks at x and -x so that both sides see it alike.
 LOCAL = {
     "XOTA.d1p":   -6.0,  "XOTA.s1p":  -8.4,
     "XOTA.cmfb":   0.0,  "XOTA.rtp":  -2.4,  "XOTA.rbp":  -3.6,  "XOTA.ebp": -4.8,  "XOTA.etp": -7.2,
