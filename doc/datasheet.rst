@@ -487,19 +487,22 @@ Die, core                      100 x 100 um, 65 x 65 um
 9. Layout
 =========
 
-The MDAC core is drawn by ``layout/mdac.py``, one KLayout script on the
-kit's nmos, pmos, rppd and cmim cells, and ``make layout`` writes
-``build/gds/mdac.gds``. The eight active capacitor units stand in two columns
-of four with P and N alternating, so that each side's four share one
-centroid, inside a ring of dummies. The OTA input pair and first-stage loads
-are interdigitated with end dummies, and the P and N halves are mirror images
-about the centre column. Every net is wired on fixed Metal3 and Metal4
-tracks.
+The MDAC core is drawn by ``layout/mdac.py`` on the kit's nmos, pmos, rppd
+and cmim cells, and ``make layout`` writes ``build/gds/mdac.gds``. The P side
+is drawn once as a half-core and mirrored about the centre line to give the
+N side. A centre column between the halves holds the capacitor array, the
+OTA's first stage, the CMFB, the bias and the zero-state drivers, every row
+symmetric about the line. The eight active capacitor units stand in two
+columns of four with P and N alternating, so that each side's four share one
+centroid, inside a ring of dummies, and the input pair, stage 1 cascodes and
+loads are interdigitated with end dummies. Every net is wired from fixed
+track tables, and every P/N twin of the extracted wiring is within 2%
+(``make pn-balance``).
 
 .. image:: mdac_layout.png
    :alt: MDAC core layout
 
-The block measures 275.5 x 389.9 um and holds 212 devices. ``signoff run
+The block measures 302.3 x 466.5 um and holds 212 devices. ``signoff run
 signoff/mdac.toml`` finds no error with the kit's DRC deck, an LVS match
 against ``cells/mdac.spice``, and a loop phase margin on the extracted
 netlist above 60 degrees at every corner (section 4.2), and ends SIGNOFF

@@ -200,33 +200,86 @@ corners, 5% derate) on a 100 x 100 um die in about 3 minutes.
 ## 6. MDAC layout
 
 The MDAC core (OTA with its CMFB, capacitor array, DAC and zero-state
-switches, trim switch) is drawn by `layout/mdac.py`, one KLayout script on
-the kit's nmos, pmos, rppd and cmim cells. The eight active capacitor units,
-four a side, stand in two columns of four with P and N alternating, so that
-each side's four share one centroid, inside a ring of dummies,
-the OTA input pair and first-stage loads are interdigitated with end dummies,
-and the P and N switch groups and output stages are mirror images about the
-centre column. Every net is wired by the script on fixed Metal3 and Metal4
-tracks. `make layout` writes `build/gds/mdac.gds` (GDS is never committed).
+switches, trim switch) is drawn by `layout/mdac.py` on the kit's nmos, pmos,
+rppd and cmim cells, which `layout/devices.py` draws with their vias and
+wires. The script draws the P side once as a half-core left of the centre
+line and places its mirror image on the right as the N side, so every P net
+and its N twin lie on mirrored tracks. A centre column between the halves
+holds what both sides share or what must match across them, every row of it
+symmetric about the line. `make layout` writes `build/gds/mdac.gds` (GDS is
+never committed).
 
 ![MDAC layout](doc/mdac_layout.png)
 
-The block measures 275.5 x 389.9 um and holds 212 devices. `signoff run
+The parts of the floorplan are listed below.
+
+| Part | Drawing |
+|---|---|
+| Capacitor array | the eight active units in two columns of four with P and N alternating, so that each side's four share one centroid, inside a ring of dummies; the summing nodes drop on Metal4 lanes to the input pair |
+| Input pair, stage 1 cascodes and loads | interdigitated about the centre line with a dummy finger at each end; the left half of each row runs ABBA and the right half is its mirror with P and N exchanged |
+| Tail, bias and CMFB steering | the tail source split either side of the input pair, the bias rows and the steering device centred on the line |
+| CMFB | the sense capacitors next to the line with the refresh units beyond them, the switches mirrored in the rows above and below, so that cmfb is a short stub on the centre line |
+| Zero-state drivers | on the centre line; each is one finger in the schematic and drives both halves alike |
+| Half-core | the trim switch, the select drivers, the DAC, zero-state and input switches with their rppd ballasts, and the output stage with its Miller capacitor and nulling resistor |
+
+Every net is wired from fixed tables in the script. A net that joins the
+half to the centre column has a Metal4 trunk in a field between them (`TRUNKS`)
+and its twin the mirrored trunk. Nets of the half rows alone have trunks
+over those rows (`HALF_LOCAL`), and nets of the centre column alone have
+trunks at fixed places over it (`LOCAL`), a shared net split into two
+trunks either side of the line. In a centre row a P net and its twin change
+tracks at the middle, so that each runs half its length on either track,
+and twins that stand apart in a row share one track. The select lines
+selp and seln cross over on Metal5 straps above the array, in an order that
+reads the same mirrored. The build stops if a device of the schematic is
+drawn more or fewer times than it holds fingers, if the size table differs
+from the schematic, or if a track table lacks a net or holds one that needs
+no trunk.
+
+The block measures 302.3 x 466.5 um and holds 212 devices. `signoff run
 signoff/mdac.toml` finds no error with the kit's DRC deck (its density and
 antenna rules are not run on this cell), an LVS match against
 `cells/mdac.spice`, and extracts the capacitance of the wiring (no wire
 resistance). On that extracted netlist the loop phase margin, worst of the
-eight trim codes, is given below, and the run ends SIGNOFF PASS.
+eight trim codes (code 0 at every corner), is given below, and the run ends
+SIGNOFF PASS.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Phase margin, extracted (deg), at least 60 | 67.81 | 66.14 | 68.24 | 66.13 |
+| Phase margin, extracted (deg), at least 60 | 66.11 | 64.33 | 66.58 | 64.49 |
+
+`make pn-balance` extracts the core (`signoff extract signoff/mdac.toml
+mdac`) and writes `runs/pn_balance.csv` with the wiring capacitance of
+every twin pair, the mismatch and the largest couplings of the P net
+against the N net's couplings to the twins of the same neighbours. It
+fails if a twin differs by more than 2%. The table below gives the main
+twins of the extracted core.
+
+| Twin | P (fF) | N (fF) | Mismatch |
+|---|---|---|---|
+| outp, outn | 141.40 | 141.26 | +0.10% |
+| xota_o1p, xota_o1n | 101.44 | 101.53 | -0.09% |
+| xota_d1p, xota_d1n | 50.45 | 50.53 | -0.16% |
+| xota_s1p, xota_s1n | 82.46 | 82.35 | +0.13% |
+| sump, sumn | 32.49 | 32.42 | +0.24% |
+| botfp, botfn | 31.57 | 31.12 | +1.42% |
+| bot0p, bot0n | 33.80 | 33.37 | +1.28% |
+| xota_rtp, xota_rtn | 21.26 | 21.18 | +0.38% |
+| selp2, seln2 | 46.60 | 47.26 | -1.40% |
+
+All 43 twins are within 2%, the worst being botfp and botfn, whose units
+change sides in the array. The drawn wiring is larger than on the earlier
+core, which stood the P and N devices of stage 1 side by side: the
+interdigitated rows give each first-stage net a track the whole width of
+its row (design notes, 1.40). The extracted columns of section 2 and the
+recorded runs were made on the earlier core (commit 906583a) and have not
+been run again on this one.
 
 The planted faults are listed below with the row that catches each.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/hairpin_via.patch` | the Via1 under the upper end of every folded rppd is left out | LVS of `signoff/mdac.toml` |
+| `tests/faults/hairpin_via.patch` | the Via1 under the upper end of every folded rppd is left out (`layout/devices.py`) | LVS of `signoff/mdac.toml` |
 | `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin, on the rebuilt and extracted core |
 | `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (44.9 deg at tt), on the rebuilt and extracted core |
 | `tests/faults/bubble_counted_as_refp.patch` | the encoder counts a bubble as +1 | logic_failures |
@@ -246,6 +299,7 @@ The make targets are listed below.
 | `make` | the whole-stage bench at tt (`signoff sim signoff/budset.toml stage --corner tt`) |
 | `make test` | the project's own tests, the pending list, the layout, and `signoff run` on every configuration in `signoff/` (what CI runs) |
 | `make layout` | draws `build/gds/mdac.gds`; `make layout-png` redraws `doc/mdac_layout.png` |
+| `make pn-balance` | extracts the MDAC core and writes the P/N balance of its wiring into `runs/pn_balance.csv` |
 | `make trim-sweep` | settling against trim code at tt, ss_cold, ss_hot and ff_hot, into `runs/trim_sweep_*.csv` (about 80 minutes on 8 cores) |
 | `make tracking` | the tt code frozen against each corner's own code, with r_f and the sweep's r_f optimum, into `runs/k_tracking.csv` |
 | `make crossings` | the loop, thresholds and stage benches at the crossings of the ranges, into `runs/crossings.csv` |
@@ -281,7 +335,7 @@ The repository is laid out as below.
 | `model/` | the settling model of the amplify phase, `mdac_model.py` |
 | `rtl/` | the stage encoder, `stage_encoder.sv` |
 | `flow/` | the encoder's OpenROAD flow script, its design settings and constraints |
-| `layout/` | the MDAC layout script, its netlist reader, the picture and wiring report scripts |
+| `layout/` | the MDAC layout script with its device module and netlist reader, the picture, wiring and P/N balance scripts |
 | `benches/` | ngspice decks, the command benches with their measurement code (the model bench and its block runs among them), the encoder's testbenches, and the configurations of the recorded runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and scripts; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
