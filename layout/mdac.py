@@ -4,6 +4,7 @@
 # Run from the project root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mdac.py -rd out=build/gds/mdac.gds
 import fnmatch
+import math
 import os
 import re
 import sys
@@ -28,8 +29,7 @@ BUS = 1.5             # first bus strap above the array and the half rows
 # evenly over the units. An rppd drawn in two legs is folded once. Keys are
 # patterns on the schematic's names.
 
-REFRESH = 12                                  # CMFB refresh units, xcrtp and xcrtn
-EMPTY = 21                                    # CMFB emptied units, xcetp and xcetn
+REFRESH = 33                                  # CMFB refresh units, xcrtp and xcrtn
 
 SIZES = {
     "mdac": {
@@ -100,12 +100,18 @@ SIZES = {
         "xmeqp":          ("pmos",  8.0,  0.3,  1,  2),
         "xcs[pn]":        ("cmim",  5.8,  5.8,  1,  1),
         "xcrt[pn]":       ("cmim",  2.0,  2.0, REFRESH, REFRESH),
-        "xcet[pn]":       ("cmim",  2.0,  2.0, EMPTY, EMPTY),
-        "xm[rs][1-4]p":   ("pmos",  1.0,  0.3,  1,  1),
-        "xm[rs][1-8]n":   ("nmos",  1.0,  0.3,  1,  1),
-        "xmr[3-8]":       ("nmos",  1.0,  0.3,  1,  1),
-        "xms[5-8]":       ("nmos",  0.5,  0.13, 1,  1),
-        "xmsd":           ("nmos",  1.0,  0.13, 1,  1),
+        "xm[rs][12]p":    ("pmos",  1.0,  0.3,  1,  1),
+        "xm[rs][12]n":    ("nmos",  1.0,  0.3,  1,  1),
+        "xmr[34]":        ("nmos",  1.0,  0.3,  1,  1),
+        "xmrd[34]":       ("nmos",  0.5,  0.3,  1,  1),
+        "xms[56d]":       ("nmos",  0.5,  0.3,  1,  1),
+        "xmrt":           ("pmos",  4.0,  0.5,  6,  6),
+        "xmri":           ("pmos", 12.6,  0.35, 1,  3),
+        "xmrp":           ("pmos", 36.0,  0.35, 1,  7),
+        "xmr[cl]":        ("nmos", 43.3,  4.0,  1,  9),
+        "xmrf":           ("nmos",  1.5,  1.2,  1,  1),
+        "xmrs":           ("pmos",  2.5,  0.3,  1,  1),
+        "xcrc":           ("cmim", 18.0, 18.0,  1,  1),
     },
 }
 
@@ -126,10 +132,8 @@ SWAP = {"P": "N", "N": "P", "B": "C", "C": "B"}
 OTA_TWINS = [
     ("xmip", "xmin"), ("xmpcp", "xmpcn"), ("xmncp", "xmncn"), ("xmnlp", "xmnln"),
     ("xmn2p", "xmn2n"), ("xmp2p", "xmp2n"), ("xrzp", "xrzn"), ("xccp", "xccn"),
-    ("xcsp", "xcsn"), ("xcrtp", "xcrtn"), ("xcetp", "xcetn"),
-    ("xmr1n", "xmr2n"), ("xmr1p", "xmr2p"), ("xmr3", "xmr4"), ("xmr5", "xmr6"), ("xmr7", "xmr8"),
-    ("xms1n", "xms2n"), ("xms1p", "xms2p"), ("xms3n", "xms4n"), ("xms3p", "xms4p"),
-    ("xms5", "xms6"), ("xms7", "xms8"),
+    ("xcsp", "xcsn"), ("xcrtp", "xcrtn"), ("xmr1n", "xmr2n"), ("xmr1p", "xmr2p"), ("xmr3", "xmr4"),
+    ("xmrd3", "xmrd4"), ("xms1n", "xms2n"), ("xms1p", "xms2p"), ("xms5", "xms6"),
 ]
 
 # ------------------------------------------------------------------------------
@@ -174,14 +178,11 @@ CENTRE_ROWS = [
     ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn")]),
     ("nmos", [("rev", "XOTA.xmeqn")]),
     ("pmos", ["XOTA.xmeqp"]),
-    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3",
-              "XOTA.xms7", "XOTA.xms5", "XOTA.xmsd", ("rev", "XOTA.xms6"), ("rev", "XOTA.xms8"),
-              ("rev", "XOTA.xmr4"), ("rev", "XOTA.xmr6"), ("rev", "XOTA.xmr8"),
-              ("rev", "XOTA.xmr2n"), ("rev", "XOTA.xms2n"), ("rev", "XOTA.xms4n")]),
-    ("cmim", [("flip", "XOTA.xcetp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcsp"),
-              ("flip", "XOTA.xcsn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcetn")]),
-    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"),
-              ("rev", "XOTA.xms2p"), ("rev", "XOTA.xms4p")]),
+    ("nmos", ["XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmrd3", "XOTA.xmr3", "XOTA.xms5", "XOTA.xmsd",
+              ("rev", "XOTA.xms6"), ("rev", "XOTA.xmr4"), ("rev", "XOTA.xmrd4"), ("rev", "XOTA.xmr2n"),
+              ("rev", "XOTA.xms2n")]),
+    ("cmim", [("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcsp"), ("flip", "XOTA.xcsn"), ("flip", "XOTA.xcrtn")]),
+    ("pmos", ["XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"), ("rev", "XOTA.xms2p")]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
     ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
@@ -189,12 +190,16 @@ CENTRE_ROWS = [
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
+    ("pmos", ["XOTA.xmrt", "XOTA.xmri", "XOTA.xmrp", "XOTA.xmrs"]),
+    ("nmos", ["XOTA.xmrc", "XOTA.xmrf", "XOTA.xmrl"]),
+    ("cmim", ["XOTA.xcrc"]),
     ("pmos", ["XDZ0P", "XOTA.xmbp", "XOTA.xmsu", "XOTA.xmbp2", "XDZ1P", "XOTA.xmpcd", "XOTA.xmsup",
               "XOTA.xmpbnc", "XDZ2P"]),
     ("nmos", [("part", "XOTA.xmbn", 4), "XOTA.xmbn2", ("part", "XOTA.xmbn", 4)]),
     ("nmos", [("part", "XOTA.xmbn", 4), "XOTA.xmbn4", ("part", "XOTA.xmbn", 4)]),
     ("nmos", ["XOTA.xmbn3", "XOTA.xmnbnc", "XOTA.xmbn5"]),
     ("nmos", ["XDZ0N", "XOTA.xmpcs", "XDZ1N", "XOTA.xmsun", "XDZ2N"]),
+
     ("rppd", ["~XOTA.xrbnc"]),
     ("rppd", ["~XOTA.xrpc"]),
 ]
@@ -214,6 +219,8 @@ ARRAY = {
 # Track table. Nets that join half rows, the centre column and the bus take
 # a Metal4 trunk in the field, slot 0 next to the centre column; a blank
 # slot keeps a sensitive trunk apart. The N twin takes the mirrored slot.
+# Trunks are as wide as a via landing, so that two landings close together
+# leave no notch.
 TRUNKS = [
     "XOTA.o1p", None, "outp", None, "vdd", "vss", "ph1", "ph1b", "ph2", "ph2b", "vcm",
     "XOTA.vbp2", "selz0", "selz1", "selz2", "selzb0", "selzb1", "selzb2",
@@ -238,7 +245,8 @@ HALF_LOCAL = {
 # trunks at x and -x so that both sides see it alike.
 LOCAL = {
     "XOTA.d1p":   -6.0,  "XOTA.s1p":  -8.4,
-    "XOTA.cmfb":   0.0,  "XOTA.rtp":  -2.4,  "XOTA.rbp":  -3.6,  "XOTA.ebp": -4.8,  "XOTA.etp": -7.2,
+    "XOTA.cmfb":   0.0,  "XOTA.rtp":  -2.4,  "XOTA.rbp":  -3.6,  "XOTA.vb":  -7.2,  "XOTA.dr":  -4.8,
+    "vcmi":      -16.8,
     "XOTA.tail": -10.8,  "XOTA.vbp": -12.0,  "XOTA.vbpc": -13.2,  "XOTA.vbnc": -14.4,  "ibias": -15.6,
     "XOTA.pcs":   -1.2,  "XOTA.rbnc": -2.4,  "XOTA.sug":  -3.6,  "XOTA.vbpm": -4.8,  "XOTA.vbp2m": -6.0,
 }
@@ -340,8 +348,12 @@ def finger(name):
     kind, w, l, m, fingers = size(name)
     width = w * m / fingers
     if abs(width * 100 - round(width * 100)) > 1e-6:
-        # the PCell drops the contacts of a finger off the 10 nm grid
-        raise ValueError(f"{name}: finger width {width:.4f} um is off the 10 nm grid")
+        # The PCell drops the contacts of a finger under 0.3 um that is off
+        # the 10 nm grid. A wider one is drawn on the grid below, which LVS
+        # takes within its 1% (36 um in 7 fingers of 5.14 um).
+        if width < 0.3:
+            raise ValueError(f"{name}: finger width {width:.4f} um is off the 10 nm grid")
+        width = math.floor(width * 100 + 1e-6) / 100
     return width
 
 
@@ -829,7 +841,7 @@ def build(out):
             y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
         if any(abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6 for px, py in pads):
             raise RuntimeError(f"trunk of {net} at x = {x} runs over a capacitor tab")
-        wire(cell, "M4", x, y1, x, y2)
+        box(cell, "M4", x - PAD / 2, y1 - PAD / 2, x + PAD / 2, y2 + PAD / 2)
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
 
@@ -868,7 +880,7 @@ def build(out):
             if abs(ox - x) < TRUNK - 1e-6 and y1 < o2 + 1.0 and o1 < y2 + 1.0:
                 raise RuntimeError(f"local trunks of {net} and {other} meet at x = {x}")
         local_spans[(net, x)] = (y1, y2)
-        wire(top, "M4", x, y1, x, y2)
+        box(top, "M4", x - PAD / 2, y1 - PAD / 2, x + PAD / 2, y2 + PAD / 2)
 
     # summing nodes drop straight from the array to the input pair
     for net, drops in array.drops.items():
