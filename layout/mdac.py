@@ -1,11 +1,12 @@
 # ==============================================================================
-# mdac.py : MDAC core layout on the SG13G2 PCells
+# mdac.py : MDAC core layout, half-core mirrored about the centre line
 # ==============================================================================
 # Run from the project root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/mdac.py -rd out=build/gds/mdac.gds
 import fnmatch
 import math
 import os
+import re
 import sys
 
 import pya
@@ -14,6 +15,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import netlist  # noqa: E402
+from devices import (CHANNEL_MARGIN, CUT, GAP, M4_PADS, PAD, TM_WIDTH, TRACK, TRUNK, box, draw_cmim,  # noqa: E402
+                     draw_mos, draw_rppd, label, layout, nm, pcell, snap, square, stack, wire)
+
+FIELD_GAP = 1.5       # centre column edge to slot 0, last slot to the half rows
+BUS = 1.5             # first bus strap above the array and the half rows
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -23,8 +29,7 @@ import netlist  # noqa: E402
 # evenly over the units. An rppd drawn in two legs is folded once. Keys are
 # patterns on the schematic's names.
 
-REFRESH = 12                                  # CMFB refresh units, xcrtp and xcrtn
-EMPTY = 21                                    # CMFB emptied units, xcetp and xcetn
+REFRESH = 33                                  # CMFB refresh units, xcrtp and xcrtn
 
 SIZES = {
     "mdac": {
@@ -95,34 +100,57 @@ SIZES = {
         "xmeqp":          ("pmos",  8.0,  0.3,  1,  2),
         "xcs[pn]":        ("cmim",  5.8,  5.8,  1,  1),
         "xcrt[pn]":       ("cmim",  2.0,  2.0, REFRESH, REFRESH),
-        "xcet[pn]":       ("cmim",  2.0,  2.0, EMPTY, EMPTY),
-        "xm[rs][1-4]p":   ("pmos",  1.0,  0.3,  1,  1),
-        "xm[rs][1-8]n":   ("nmos",  1.0,  0.3,  1,  1),
-        "xmr[3-8]":       ("nmos",  1.0,  0.3,  1,  1),
-        "xms[5-8]":       ("nmos",  0.5,  0.13, 1,  1),
-        "xmsd":           ("nmos",  1.0,  0.13, 1,  1),
+        "xm[rs][12]p":    ("pmos",  1.0,  0.3,  1,  1),
+        "xm[rs][12]n":    ("nmos",  1.0,  0.3,  1,  1),
+        "xmr[34]":        ("nmos",  1.0,  0.3,  1,  1),
+        "xmrd[34]":       ("nmos",  0.5,  0.3,  1,  1),
+        "xms[56d]":       ("nmos",  0.5,  0.3,  1,  1),
+        "xmrt":           ("pmos",  4.0,  0.5,  6,  6),
+        "xmri":           ("pmos", 12.6,  0.35, 1,  3),
+        "xmrp":           ("pmos", 36.0,  0.35, 1,  7),
+        "xmr[cl]":        ("nmos", 43.3,  4.0,  1,  9),
+        "xmrf":           ("nmos",  1.5,  1.2,  1,  1),
+        "xmrs":           ("pmos",  2.5,  0.3,  1,  1),
+        "xcrc":           ("cmim", 18.0, 18.0,  1,  1),
     },
 }
 
 # ------------------------------------------------------------------------------
+# Twins
+# ------------------------------------------------------------------------------
+# The left half holds the P side and the right half is its mirror image, so
+# every device drawn in the half has a twin of the other side with the twin
+# nets. MDAC devices carry their side in the letters matched below; OTA
+# devices are paired by name.
+
+SIDE_LETTERS = [
+    r"XTP([PN])", r"XS[F210]([PN])[NP]", r"XD([PN])[210][NP]", r"XR([PN])[210]([PN])",
+    r"XR([PN])[210]([BC])", r"XZ[210]([PN])[NPB]", r"XC[F210]([PN])", r"XTR([PN])\..*",
+]
+SWAP = {"P": "N", "N": "P", "B": "C", "C": "B"}
+
+OTA_TWINS = [
+    ("xmip", "xmin"), ("xmpcp", "xmpcn"), ("xmncp", "xmncn"), ("xmnlp", "xmnln"),
+    ("xmn2p", "xmn2n"), ("xmp2p", "xmp2n"), ("xrzp", "xrzn"), ("xccp", "xccn"),
+    ("xcsp", "xcsn"), ("xcrtp", "xcrtn"), ("xmr1n", "xmr2n"), ("xmr1p", "xmr2p"), ("xmr3", "xmr4"),
+    ("xmrd3", "xmrd4"), ("xms1n", "xms2n"), ("xms1p", "xms2p"), ("xms5", "xms6"),
+]
+
+# ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# The capacitor array sits at the top of a centre column with the OTA core
-# below it. The P-side switches and output stage stand left of that column
-# and the N side right of it, drawn as mirror images, so that each output
-# stays on its own side between its trim switch and its stage 2. Each row
-# has a gate channel above and a source/drain channel below, one Metal3
-# track per net; Metal4 trunks beside the centre column join the channels.
-# Side rows list their devices outward to inward (the last one is nearest
-# the centre).
+# The capacitor array sits at the top of the centre column with the OTA
+# stage 1, the CMFB, the bias and the zero-state drivers below it, every row
+# symmetric about x = 0. The half rows hold the P-side switches, trim switch
+# and output stage, outward to inward (the last device is nearest the
+# centre), and stand left of a field of Metal4 trunks. The mirror image of
+# the half on the right is the N side.
 
-ROWS_P = [
+HALF_ROWS = [
     ("pmos", ["XTRP.XP0A", "XTRP.XP0B", "XTRP.XP0I", "XTRP.XP1A", "XTRP.XP1B", "XTRP.XP1I",
-              "XTRP.XP2A", "XTRP.XP2B", "XTRP.XP2I", "XDZ0P", "XDZ1P", "XDZ2P",
-              "XDP0P", "XDP1P", "XDP2P"]),
+              "XTRP.XP2A", "XTRP.XP2B", "XTRP.XP2I", "XDP0P", "XDP1P", "XDP2P"]),
     ("nmos", ["XTRP.XN0A", "XTRP.XN0B", "XTRP.XN0I", "XTRP.XN1A", "XTRP.XN1B", "XTRP.XN1I",
-              "XTRP.XN2A", "XTRP.XN2B", "XTRP.XN2I", "XDZ0N", "XDZ1N", "XDZ2N",
-              "XDP0N", "XDP1N", "XDP2N"]),
+              "XTRP.XN2A", "XTRP.XN2B", "XTRP.XN2I", "XDP0N", "XDP1N", "XDP2N"]),
     ("pmos", ["XRP0P", "XRP1P", "XRP2P", "XTRP.XP1", "XTRP.XP2", "XTRP.XP4", "XTRP.XPB",
               "XSFPP", "XZ0PP", "XS0PP", "XZ1PP", "XS1PP", "XZ2PP", "XS2PP"]),
     ("nmos", ["XRN0P", "XRN1P", "XRN2P", "XTRP.XN1", "XTRP.XN2", "XTRP.XN4", "XTRP.XNB",
@@ -131,59 +159,47 @@ ROWS_P = [
     ("rppd", ["XTRP.XR4~", "XTRP.XRB~"]),
     ("rppd", ["XTRP.XR2~"]),
     ("rppd", ["XTRP.XR1~"]),
-    ("pmos", ["XOTA.xms3p", "XOTA.xms1p", ("part", "XOTA.xmp2p", 35)]),
+    ("pmos", [("part", "XOTA.xmp2p", 35)]),
     ("pmos", [("part", "XOTA.xmp2p", 35)]),
     ("cmim", ["XOTA.xccp"]),
     ("rppd", ["~XOTA.xrzp"]),
-    ("nmos", ["XOTA.xms3n", "XOTA.xms1n", "XOTA.xmn2p"]),
-]
-
-ROWS_N = [
-    ("pmos", ["XTRN.XP0A", "XTRN.XP0B", "XTRN.XP0I", "XTRN.XP1A", "XTRN.XP1B", "XTRN.XP1I",
-              "XTRN.XP2A", "XTRN.XP2B", "XTRN.XP2I", "XDN0P", "XDN1P", "XDN2P"]),
-    ("nmos", ["XTRN.XN0A", "XTRN.XN0B", "XTRN.XN0I", "XTRN.XN1A", "XTRN.XN1B", "XTRN.XN1I",
-              "XTRN.XN2A", "XTRN.XN2B", "XTRN.XN2I", "XDN0N", "XDN1N", "XDN2N"]),
-    ("pmos", ["XRN0N", "XRN1N", "XRN2N", "XTRN.XP1", "XTRN.XP2", "XTRN.XP4", "XTRN.XPB",
-              "XSFNP", "XZ0NP", "XS0NP", "XZ1NP", "XS1NP", "XZ2NP", "XS2NP"]),
-    ("nmos", ["XRP0N", "XRP1N", "XRP2N", "XTRN.XN1", "XTRN.XN2", "XTRN.XN4", "XTRN.XNB",
-              "XSFNN", "XZ0NN", "XS0NN", "XZ1NN", "XS1NN", "XZ2NN", "XS2NN"]),
-    ("rppd", ["XZ0NB", "XRP0C", "XRN0C", "XZ1NB", "XRP1C", "XRN1C", "XZ2NB", "XRP2C", "XRN2C"]),
-    ("rppd", ["XTRN.XR4~", "XTRN.XRB~"]),
-    ("rppd", ["XTRN.XR2~"]),
-    ("rppd", ["XTRN.XR1~"]),
-    ("pmos", ["XOTA.xms4p", "XOTA.xms2p", ("part", "XOTA.xmp2n", 35)]),
-    ("pmos", [("part", "XOTA.xmp2n", 35)]),
-    ("cmim", ["XOTA.xccn"]),
-    ("rppd", ["~XOTA.xrzn"]),
-    ("nmos", ["XOTA.xms4n", "XOTA.xms2n", "XOTA.xmn2n"]),
+    ("nmos", ["XOTA.xmn2p"]),
 ]
 
 # A part entry draws some of a device's fingers. A pair entry interleaves
-# two matched devices, a mirror entry draws its second device reversed, and
-# a flip entry turns a capacitor so that its bottom plate leaves upward.
-# A resistor stands with its a end up, or lies flat with its a end on the
-# right ("~name") or its b end there ("name~"). Rows are centred on x = 0.
-ROWS_OTA = [
-    ("nmos", [("mirror", "XTPP", "XTPN")]),
+# two matched devices about x = 0, and a rev entry draws a device reversed. A
+# flip entry turns a capacitor so that its bottom plate leaves upward. A
+# resistor stands with its a end up, or lies flat with its a end on the
+# right ("~name") or its b end there ("name~").
+CENTRE_ROWS = [
+    ("nmos", ["XTPP", ("rev", "XTPN")]),
     ("pmos", [("part", "XOTA.xmtail", 18), ("pair", "XOTA.xmip", "XOTA.xmin"),
               ("part", "XOTA.xmtail", 18)]),
-    ("pmos", ["XOTA.xmpcp", "XOTA.xmst", "XOTA.xmeqp", "XOTA.xmpcn"]),
-    ("nmos", [("part", "XOTA.xmncp", 8), "XOTA.xmeq1", ("part", "XOTA.xmncn", 8)]),
-    ("nmos", [("part", "XOTA.xmncp", 8), "XOTA.xmeqn", ("part", "XOTA.xmncn", 8)]),
-    ("nmos", [("part", "XOTA.xmncp", 8), ("part", "XOTA.xmncn", 8)]),
-    ("nmos", ["XOTA.xmr1n", "XOTA.xmr7", "XOTA.xmr5", "XOTA.xmr3", "XOTA.xms7", "XOTA.xms5",
-              "XOTA.xmsd", "XOTA.xms6", "XOTA.xms8", "XOTA.xmr4", "XOTA.xmr6", "XOTA.xmr8",
-              "XOTA.xmr2n"]),
-    ("cmim", [("flip", "XOTA.xcsp"), ("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcetp"),
-              ("flip", "XOTA.xcetn"), ("flip", "XOTA.xcrtn"), ("flip", "XOTA.xcsn")]),
+    ("pmos", [("pair", "XOTA.xmpcp", "XOTA.xmpcn")]),
+    ("nmos", [("rev", "XOTA.xmeqn")]),
+    ("pmos", ["XOTA.xmeqp"]),
+    ("nmos", ["XOTA.xms1n", "XOTA.xmr1n", "XOTA.xmrd3", "XOTA.xmr3", "XOTA.xms5", "XOTA.xmsd",
+              ("rev", "XOTA.xms6"), ("rev", "XOTA.xmr4"), ("rev", "XOTA.xmrd4"), ("rev", "XOTA.xmr2n"),
+              ("rev", "XOTA.xms2n")]),
+    ("cmim", [("flip", "XOTA.xcrtp"), ("flip", "XOTA.xcsp"), ("flip", "XOTA.xcsn"), ("flip", "XOTA.xcrtn")]),
+    ("pmos", ["XOTA.xms1p", "XOTA.xmr1p", "XOTA.xmst", ("rev", "XOTA.xmr2p"), ("rev", "XOTA.xms2p")]),
+    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
+    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
+    ("nmos", [("pair", "XOTA.xmncp", "XOTA.xmncn", 8)]),
+    ("nmos", [("rev", "XOTA.xmeq1")]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
     ("nmos", [("pair", "XOTA.xmnlp", "XOTA.xmnln", 8)]),
-    ("pmos", ["XOTA.xmr1p", "XOTA.xmbp", "XOTA.xmbp2", "XOTA.xmpbnc", "XOTA.xmsu", "XOTA.xmsup",
-              "XOTA.xmpcd", "XOTA.xmr2p"]),
-    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn2", "XOTA.xmbn3"]),
-    ("nmos", [("part", "XOTA.xmbn", 8), "XOTA.xmbn4", "XOTA.xmbn5"]),
-    ("nmos", ["XOTA.xmnbnc", "XOTA.xmpcs", "XOTA.xmsun"]),
+    ("pmos", ["XOTA.xmrt", "XOTA.xmri", "XOTA.xmrp", "XOTA.xmrs"]),
+    ("nmos", ["XOTA.xmrc", "XOTA.xmrf", "XOTA.xmrl"]),
+    ("cmim", ["XOTA.xcrc"]),
+    ("pmos", ["XDZ0P", "XOTA.xmbp", "XOTA.xmsu", "XOTA.xmbp2", "XDZ1P", "XOTA.xmpcd", "XOTA.xmsup",
+              "XOTA.xmpbnc", "XDZ2P"]),
+    ("nmos", [("part", "XOTA.xmbn", 4), "XOTA.xmbn2", ("part", "XOTA.xmbn", 4)]),
+    ("nmos", [("part", "XOTA.xmbn", 4), "XOTA.xmbn4", ("part", "XOTA.xmbn", 4)]),
+    ("nmos", ["XOTA.xmbn3", "XOTA.xmnbnc", "XOTA.xmbn5"]),
+    ("nmos", ["XDZ0N", "XOTA.xmpcs", "XDZ1N", "XOTA.xmsun", "XDZ2N"]),
+
     ("rppd", ["~XOTA.xrbnc"]),
     ("rppd", ["~XOTA.xrpc"]),
 ]
@@ -195,132 +211,51 @@ UNIT = 9.08
 PITCH = 16.5
 MIDDLE = 10.0         # extra width of the middle column gap, which holds two lanes apart
 LANE = 4.2            # middle lanes either side of x = 0
-DROP_KEEP = 6.0       # other trunks stay this far from a summing-node drop
 ARRAY = {
     (0, 0): "XC2P", (1, 1): "XCFP", (0, 2): "XC1P", (1, 3): "XC0P",
     (1, 0): "XC2N", (0, 1): "XCFN", (1, 2): "XC1N", (0, 3): "XC0N",
 }
 
-# Nets whose wiring capacitance moves the loop: kept off their neighbours.
-SENSITIVE = ["sum[pn]", "bot*", "out[pn]", "inp", "inn", "XOTA.o1[pn]", "XOTA.cmfb",
-             "XOTA.z[pn]", "XOTA.d1[pn]"]
+# Track table. Nets that join half rows, the centre column and the bus take
+# a Metal4 trunk in the field, slot 0 next to the centre column; a blank
+# slot keeps a sensitive trunk apart. The N twin takes the mirrored slot.
+# Trunks are as wide as a via landing, so that two landings close together
+# leave no notch.
+TRUNKS = [
+    "XOTA.o1p", None, "outp", None, "vdd", "vss", "ph1", "ph1b", "ph2", "ph2b", "vcm",
+    "XOTA.vbp2", "selz0", "selz1", "selz2", "selzb0", "selzb1", "selzb2",
+    "botfp", None, "bot2p", None, "bot1p", None, "bot0p", None, "inp", None,
+    "refp", "refn", "trim0", "trim1", "trim2", "seln0", "seln1", "seln2", "selp0", "selp1", "selp2",
+]
 
-# ------------------------------------------------------------------------------
-# Process values
-# ------------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
-    "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
-    "TM1": (126, 0),
+# Nets of the half rows alone take a Metal4 trunk over those rows, x (um)
+# from the inner edge of the half rows.
+HALF_LOCAL = {
+    "XTRP.m1": -2.4, "XTRP.m2": -3.6, "XTRP.m4": -4.8, "XTRP.mb": -6.0,
+    "rz2p": -7.2, "rz1p": -8.4, "rz0p": -9.6,
+    "XTRP.g2": -10.8, "XTRP.g2b": -12.0, "XTRP.g1": -13.2, "XTRP.g1b": -14.4,
+    "XTRP.g0": -15.6, "XTRP.g0b": -16.8,
+    "rn2p": -18.0, "rp2p": -19.2, "selpb2": -20.4, "rn1p": -21.6, "rp1p": -22.8,
+    "selpb1": -24.0, "rn0p": -25.2, "rp0p": -26.4, "selpb0": -27.6,
+    "XOTA.zp": -20.0,
 }
-VIAS = {"V1": ("M1", "M2"), "V2": ("M2", "M3"), "V3": ("M3", "M4"), "V4": ("M4", "M5"),
-        "TV1": ("M5", "TM1")}
-STACK = ["M1", "M2", "M3", "M4", "M5", "TM1"]
 
-WIRE = 0.28           # Metal2 to Metal4 wires
-TRACK = 0.8           # track pitch in a channel
-TRUNK = 1.2           # trunk pitch
-CUT = 0.19            # Via1 to Via4
-PAD = 0.40            # lone via landing, above the minimum area
-GAP = {"nmos": 0.8, "pmos": 0.8, "rppd": 1.2, "cmim": 3.0}
-CHANNEL_MARGIN = 0.45
-TM_WIDTH = 1.64
-RPPD_KAPPA = 1.85     # rppd model: a bend adds 2 weff / kappa + ps to the length
-RPPD_WIDEN = 0.006    # rppd model: weff - w
-RPPD_SPACE = 0.18     # rppd PCell: leg spacing ps
+# Nets of the centre column alone take a Metal4 trunk over the rows at the
+# x given (um). A P net's N twin takes -x, and a shared net is split into
+# trunks at x and -x so that both sides see it alike.
+LOCAL = {
+    "XOTA.d1p":   -6.0,  "XOTA.s1p":  -8.4,
+    "XOTA.cmfb":   0.0,  "XOTA.rtp":  -2.4,  "XOTA.rbp":  -3.6,  "XOTA.vb":  -7.2,  "XOTA.dr":  -4.8,
+    "vcmi":      -16.8,
+    "XOTA.tail": -10.8,  "XOTA.vbp": -12.0,  "XOTA.vbpc": -13.2,  "XOTA.vbnc": -14.4,  "ibias": -15.6,
+    "XOTA.pcs":   -1.2,  "XOTA.rbnc": -2.4,  "XOTA.sug":  -3.6,  "XOTA.vbpm": -4.8,  "XOTA.vbp2m": -6.0,
+}
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+# Nets whose wiring capacitance moves the loop: a blank track either side
+SENSITIVE = ["sum[pn]", "bot*", "out[pn]", "inp", "inn", "XOTA.o1[pn]", "XOTA.cmfb",
+             "XOTA.z[pn]", "XOTA.d1[pn]", "XOTA.s1[pn]"]
+
 top = layout.create_cell("mdac")
-INDEX = {name: layout.layer(*ld) for name, ld in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 200.0)) * 5
-
-
-def snap(value):
-    return nm(value) / 1000.0
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    cell.shapes(INDEX[layer]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)),
-                                             nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(cell, layer, x, y, size):
-    x, y = snap(x), snap(y)
-    box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def wire(cell, layer, x1, y1, x2, y2):
-    """A straight wire of WIRE width, reaching past both ends to enclose vias."""
-    half, end = WIRE / 2, 0.15
-    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
-    if abs(x1 - x2) < 1e-9:
-        box(cell, layer, x1 - half, min(y1, y2) - end, x1 + half, max(y1, y2) + end)
-    else:
-        box(cell, layer, min(x1, x2) - end, y1 - half, max(x1, x2) + end, y1 + half)
-
-
-def stack(cell, x, y, lower, upper, pads=True):
-    """Vias from lower to upper metal at one point, with landing pads between."""
-    first, last = STACK.index(lower), STACK.index(upper)
-    for i in range(first, last):
-        name = [v for v, (a, b) in VIAS.items() if a == STACK[i]][0]
-        if name == "TV1":
-            square(cell, "TV1", x, y, 0.42)
-            square(cell, "M5", x, y, 0.8)
-            square(cell, "TM1", x, y, TM_WIDTH)
-        else:
-            square(cell, name, x, y, CUT)
-            if pads:
-                for metal in VIAS[name]:
-                    square(cell, metal, x, y, PAD)
-
-
-# ---------------------------------------------------------------- PCells
-
-PCELLS = {}
-M4_PADS = {}                                  # row cell -> Metal4 landings that trunks avoid
-
-
-def pcell(kind, **params):
-    key = (kind, tuple(sorted(params.items())))
-    if key not in PCELLS:
-        values = {k: (v if isinstance(v, str) else f"{v:.4f}".rstrip("0").rstrip(".") + "u")
-                  for k, v in params.items()}
-        cell = layout.create_cell(kind, "SG13_dev", values)
-        if cell is None:
-            raise RuntimeError(f"PCell {kind} {values} failed")
-        PCELLS[key] = cell
-    return PCELLS[key]
-
-
-def boxes(cell, layer):
-    found = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) != LAYERS[layer]:
-            continue
-        for it in cell.begin_shapes_rec(index):
-            if not it.shape().is_text():
-                b = it.shape().bbox().transformed(it.trans())
-                found.append((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
-    return found
-
-
-def columns(found, min_height):
-    """Distinct vertical stripes (left, right) of a PCell layer, left to right."""
-    stripes = {}
-    for x1, y1, x2, y2 in found:
-        if y2 - y1 >= min_height - 1e-6:
-            stripes[round(x1, 3)] = (x1, x2)
-    return [stripes[k] for k in sorted(stripes)]
-
 
 # ------------------------------------------------------------------------------
 # Schematic
@@ -339,6 +274,70 @@ def size(name):
     return netlist.lookup(SIZES, DEVICES[name])
 
 
+def twin_device(name):
+    if name.startswith("XOTA."):
+        local = name[5:]
+        for a, b in OTA_TWINS:
+            if local in (a, b):
+                return "XOTA." + (b if local == a else a)
+        return name
+    for pattern in SIDE_LETTERS:
+        match = re.fullmatch(pattern, name)
+        if match:
+            text = list(name)
+            for group in range(1, match.lastindex + 1):
+                text[match.start(group)] = SWAP[name[match.start(group)]]
+            return "".join(text)
+    return name
+
+
+def net_twins():
+    """Net of every pin of a device against the same pin of its twin."""
+    twins = {}
+    for name, device in DEVICES.items():
+        other = twin_device(name)
+        if other == name:
+            continue
+        if other not in DEVICES:
+            raise RuntimeError(f"{name} has no twin {other} in the schematic")
+        for pin, net in device.nets.items():
+            mate = DEVICES[other].nets[pin]
+            if twins.setdefault(net, mate) != mate:
+                raise RuntimeError(f"{net} twins both {twins[net]} and {mate} ({name} {pin})")
+    return twins
+
+
+TWINS = net_twins()
+
+
+def twin(net):
+    return TWINS.get(net, net)
+
+
+# Nets of the half's devices are left nets. A centre net is left where it
+# ends in p and its twin in n. A left net whose twin is a left net too
+# reaches both halves and crosses over on the bus.
+HALF_NETS = {n for kind, entries in HALF_ROWS for entry in entries
+             for n in DEVICES[(entry[1] if isinstance(entry, tuple) else entry).strip("~")].nets.values()}
+
+
+def side(net):
+    mate = twin(net)
+    if mate == net:
+        return "B"
+    left = net in HALF_NETS or (net.endswith("p") and mate.endswith("n") and mate not in HALF_NETS)
+    mate_left = mate in HALF_NETS or (mate.endswith("p") and net.endswith("n") and net not in HALF_NETS)
+    if left and mate_left:
+        return "X"
+    if left == mate_left:
+        raise RuntimeError(f"{net} and {mate}: no side")
+    return "L" if left else "R"
+
+
+def left_name(net):
+    return twin(net) if side(net) == "R" else net
+
+
 # ------------------------------------------------------------------------------
 # Row items
 # ------------------------------------------------------------------------------
@@ -349,8 +348,12 @@ def finger(name):
     kind, w, l, m, fingers = size(name)
     width = w * m / fingers
     if abs(width * 100 - round(width * 100)) > 1e-6:
-        # the PCell drops the contacts of a finger off the 10 nm grid
-        raise ValueError(f"{name}: finger width {width:.4f} um is off the 10 nm grid")
+        # The PCell drops the contacts of a finger under 0.3 um that is off
+        # the 10 nm grid. A wider one is drawn on the grid below, which LVS
+        # takes within its 1% (36 um in 7 fingers of 5.14 um).
+        if width < 0.3:
+            raise ValueError(f"{name}: finger width {width:.4f} um is off the 10 nm grid")
+        width = math.floor(width * 100 + 1e-6) / 100
     return width
 
 
@@ -368,23 +371,27 @@ def mos_items(name, count=None, reverse=False):
 
 def pair_items(name_a, name_b, count=None):
     """Two matched devices in units of two fingers (one where the count is
-    odd), ABBA order, with a dummy finger at each end."""
+    odd) with a dummy finger at each end. The left half runs ABBA and the
+    right half is its mirror with the devices exchanged, so the row is the
+    mirror image of itself with P and N swapped."""
     kind, w, l, m, fingers = size(name_a)
     count = count or fingers
     if size(name_b) != size(name_a):
         raise ValueError(f"{name_a} and {name_b} cannot be interleaved")
     wf = finger(name_a)
     unit = 2 if count % 2 == 0 else 1
+    left = [name_b if k % 4 in (1, 2) else name_a for k in range(count // unit)]
+    right = [name_a if name == name_b else name_b for name in reversed(left)]
     rail = "vdd" if kind == "pmos" else "vss"
     dummy = dict(type="mos", kind=kind, l=l, wf=wf, strips=[rail, rail], gates=[rail])
     items = [dummy]
-    for index in range(count // unit):
-        order = (name_a, name_b) if index % 2 == 0 else (name_b, name_a)
-        for name in order:
-            nets = DEVICES[name].nets
-            strips = [nets["s"], nets["d"], nets["s"]][:unit + 1]
-            items.append(dict(type="mos", kind=kind, l=l, wf=wf, gates=[nets["g"]] * unit,
-                              strips=strips))
+    for index, name in enumerate(left + right):
+        nets = DEVICES[name].nets
+        strips = [nets["s"], nets["d"], nets["s"]][:unit + 1]
+        if index >= len(left):
+            strips.reverse()
+        items.append(dict(type="mos", kind=kind, l=l, wf=wf, gates=[nets["g"]] * unit,
+                          strips=strips))
     return items + [dict(dummy)]
 
 
@@ -397,6 +404,8 @@ def expand(entry):
             return pair_items(*names)
         if form == "part":
             return mos_items(*names)
+        if form == "rev":
+            return mos_items(names[0], reverse=True)
         if form == "flip":
             return [dict(item, flip=True) for item in expand(names[0])]
         raise ValueError(f"unknown row entry {entry}")
@@ -411,162 +420,34 @@ def expand(entry):
     return mos_items(name)
 
 
-def draw_mos(cell, x, item, terms):
-    l, wf, nf = item["l"], item["wf"], len(item["gates"])
-    device = pcell(item["kind"], w=wf * nf, l=l, ng=str(nf))
-    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(nm(x), 0)))
-    strips = columns(boxes(device, "M1"), wf)
-    gates = columns(boxes(device, "GatPoly"), wf)
-    activ = max(b[2] for b in boxes(device, "Activ"))
-    if len(strips) != nf + 1 or len(gates) != nf:
-        raise RuntimeError(f"unexpected {item['kind']} PCell: {len(strips)} strips, {len(gates)} gates")
-
-    # source and drain landings below the diffusion
-    for (x1, x2), net in zip(strips, item["strips"]):
-        xc = snap(x + (x1 + x2) / 2)
-        box(cell, "M1", xc - 0.155, -0.45, xc + 0.155, 0.25)
-        square(cell, "V1", xc, -0.25, CUT)
-        terms.append((net, xc, -0.25, "down"))
-
-    # gate bars above, one per run of equal nets
-    index = 0
-    while index < nf:
-        last = index
-        while last + 1 < nf and item["gates"][last + 1] == item["gates"][index]:
-            last += 1
-        gx1, gx2 = x + gates[index][0], x + gates[last][1]
-        if gx2 - gx1 < 0.30:
-            middle = (gx1 + gx2) / 2
-            gx1, gx2 = middle - 0.15, middle + 0.15
-        yb = wf + 0.17
-        box(cell, "GatPoly", gx1, yb, gx2, yb + 0.36)
-        count = max(1, math.ceil((gx2 - gx1) / 6.0))
-        for k in range(count):
-            xc = snap(gx1 + (k + 0.5) * (gx2 - gx1) / count)
-            yc = snap(yb + 0.18)
-            square(cell, "Cont", xc, yc, 0.16)
-            box(cell, "M1", xc - 0.155, yc - 0.155, xc + 0.155, yc + 0.555)
-            square(cell, "V1", xc, yc + 0.40, CUT)
-            terms.append((item["gates"][index], xc, yc + 0.40, "up"))
-        index = last + 1
-    return x + activ, wf + 0.17 + 0.36 + 0.4
-
-
-def draw_rppd(cell, x, item, terms):
-    w, l, segments = item["w"], item["l"], item["segments"]
-    a, b = item["nets"]
-    if segments == 2:
-        return draw_hairpin(cell, x, item, terms)
-    if segments != 1:
-        raise ValueError(f"rppd in {segments} segments")
-    device = pcell("rppd", w=w, l=l)
-    if item["flat"]:
-        # turned a quarter: the first end lands on the right
-        cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Trans.R90, nm(x + l + 0.61), 0)))
-        terms.append((a, x + l + 0.61 + 0.28, w / 2, "down"))
-        terms.append((b, x + 0.61 - 0.28, w / 2, "down"))
-        for xc in (x + l + 0.61 + 0.28, x + 0.61 - 0.28):
-            square(cell, "V1", xc, w / 2, CUT)
-        return x + l + 1.22, w
-    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(nm(x), 0)))
-    square(cell, "V1", x + w / 2, -0.28, CUT)
-    square(cell, "V1", x + w / 2, l + 0.28, CUT)
-    terms.append((b, x + w / 2, -0.28, "down"))
-    terms.append((a, x + w / 2, l + 0.28, "up"))
-    return x + w, l + 0.43
-
-
-def draw_hairpin(cell, x, item, terms):
-    """A flat rppd folded once, both ends on the right. The legs are drawn so
-    that the kit's model, which counts the bend, gives it the effective
-    length of the straight resistor in the schematic."""
-    w, l = item["w"], item["l"]
-    if not item["flat"]:
-        raise ValueError("a folded rppd is drawn flat only")
-    leg = snap((l - 2 * (w + RPPD_WIDEN) / RPPD_KAPPA - RPPD_SPACE) / 2)
-    device = pcell("rppd", w=w, l=leg, b="1")
-    right = x + leg + 0.7
-    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans(pya.Trans.R90, nm(right), 0)))
-    lower, upper = w / 2, w + 0.18 + w / 2
-    square(cell, "V1", right + 0.28, lower, CUT)
-    terms.append((item["nets"][1], right + 0.28, lower, "down"))
-
-    # the upper end steps out on Metal1 so that its drop clears the lower one
-    box(cell, "M1", right + 0.13, upper - 0.23, right + 1.0, upper + 0.23)
-    square(cell, "V1", right + 0.8, upper, CUT)
-    terms.append((item["nets"][0], right + 0.8, upper, "down"))
-    return right + 1.0, 2 * w + 0.18
-
-
-def draw_cmim(cell, x, item, terms):
-    """Units on one merged bottom plate under one TopMetal1 sheet. The bottom
-    plate leaves downward and the top plate upward, or the other way round
-    where the item is flipped."""
-    w, l, m = item["w"], item["l"], item["m"]
-    top_net, bottom_net = item["nets"]
-    per_row = math.ceil(math.sqrt(m))
-    rows = math.ceil(m / per_row)
-    pitch_x, pitch_y = w + 1.2, l + 1.2
-    base = 1.6                                    # MIM bottom, above the plate tab
-    x2 = x + per_row * pitch_x
-    y2 = base - 0.6 + rows * pitch_y
-    island = y2 + 0.6
-    height = island + 1.7
-    middle = snap((x + x2) / 2)
-    flip = item.get("flip", False)
-
-    def fy(y):
-        return height - y if flip else y
-
-    def side(direction):
-        return {"up": "down", "down": "up"}[direction] if flip else direction
-
-    def plate(layer, x1, y1, x2, y2):
-        box(cell, layer, x1, fy(y1), x2, fy(y2))
-
-    unit = pcell("cmim", w=w, l=l)
-    for k in range(m):
-        ux, uy = x + 0.6 + (k % per_row) * pitch_x, base + (k // per_row) * pitch_y
-        cell.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(nm(ux), nm(min(fy(uy), fy(uy + l))))))
-    plate("M5", x, base - 0.6, x2, y2)
-    plate("TM1", x + 0.6, base, x2 - 0.6, y2 - 0.6)
-
-    # bottom plate: tab to a stack
-    plate("M5", middle - 0.4, 0.0, middle + 0.4, base - 0.6)
-    stack(cell, middle, fy(0.3), "M2", "M5")
-    M4_PADS.setdefault(cell.name, []).extend([(middle, fy(0.3)), (middle, fy(y2 + 1.6))])
-    terms.append((bottom_net, middle, fy(0.3), side("down")))
-
-    # top plate: TopMetal1 tab over an island beyond the plate
-    plate("TM1", middle - TM_WIDTH / 2, y2 - 0.6, middle + TM_WIDTH / 2, island + 1.1)
-    stack(cell, middle, fy(island + 0.4), "M5", "TM1")
-    plate("M5", middle - 0.4, island, middle + 0.4, island + 1.4)
-    stack(cell, middle, fy(island + 1.0), "M2", "M5")
-    terms.append((top_net, middle, fy(island + 1.0), side("up")))
-    return x2, height
-
-
 # ------------------------------------------------------------------------------
-# Rows and channels
+# Rows
 # ------------------------------------------------------------------------------
 
 def sensitive(net):
     return any(fnmatch.fnmatchcase(net, p) for p in SENSITIVE)
 
 
-def interleave(nets):
-    """Track order with an empty track either side of each sensitive net."""
+def track_order(nets):
+    """Channel tracks from the device outward: sensitive nets first with a
+    blank track after each, then the rest in the order of the track table."""
+    rank = {net: i for i, net in enumerate(TRUNKS)}
+    key = lambda n: (rank.get(left_name(n), len(rank)), left_name(n), n)
     order = []
-    for net in sorted(n for n in nets if sensitive(n)):
+    for net in sorted((n for n in nets if sensitive(n)), key=key):
         order += [net, None]
-    return order + sorted(n for n in nets if not sensitive(n))
+    return order + sorted((n for n in nets if not sensitive(n)), key=key)
 
 
 class Row:
-    """Devices on one line with a gate channel above and a diffusion channel below."""
+    """Devices on one line with a gate channel above and a diffusion channel
+    below. Metal2 drops reach one Via2 per terminal on the net's track; the
+    Metal3 tracks are drawn when the row is placed. In a row of the centre
+    column a P net and its twin change tracks at the middle, so that each
+    runs half its length on either track."""
 
-    def __init__(self, name, kind, entries):
-        self.name, self.kind = name, kind
+    def __init__(self, name, kind, entries, twist=False):
+        self.name, self.kind, self.twist = name, kind, twist
         self.cell = layout.create_cell(name)
         self.terms = []
         items = [item for entry in entries for item in expand(entry)]
@@ -582,7 +463,6 @@ class Row:
         self.route(height, bottom)
 
     def taps(self):
-        """One tap strip under the whole row, so every device is near its tie."""
         rail = "vdd" if self.kind == "pmos" else "vss"
         length = self.width - 0.4
         strip = pcell("ntap1" if self.kind == "pmos" else "ptap1", w=length, l=1.0)
@@ -596,25 +476,73 @@ class Row:
         return -2.6
 
     def route(self, height, bottom):
-        up = interleave({t[0] for t in self.terms if t[3] == "up"})
-        down = interleave({t[0] for t in self.terms if t[3] == "down"})
+        up = track_order({t[0] for t in self.terms if t[3] == "up"})
+        down = track_order({t[0] for t in self.terms if t[3] == "down"})
         up_base = height + CHANNEL_MARGIN + 0.3
         down_base = bottom - CHANNEL_MARGIN - 0.3
-        self.tracks = {}                      # net -> list of (y, x1, x2)
+        middle = self.width / 2
+        pairs, apart = [], {}
+        for way, nets in (("up", up), ("down", down)):
+            for net in nets:
+                if not net or twin(net) not in nets or side(net) != "L":
+                    continue
+                halves = {(t[0], t[1] > middle) for t in self.terms if t[3] == way and t[0] in (net, twin(net))}
+                if halves == {(net, False), (twin(net), True)}:
+                    apart[(way, net)], apart[(way, twin(net))] = "L", "R"
+                    nets[nets.index(twin(net))] = ""
+                elif self.twist and len(halves) == 4:
+                    pairs.append((way, net, twin(net)))
+        twisted = {(way, n) for way, p, q in pairs for n in (p, q)}
         track_y = {("up", n): up_base + i * TRACK for i, n in enumerate(up) if n}
         track_y.update({("down", n): down_base - i * TRACK for i, n in enumerate(down) if n})
+        for (way, net), part in apart.items():
+            if part == "R":
+                track_y[(way, net)] = track_y[(way, twin(net))]
+
         spans = {}
-        for net, x, y, side in self.terms:
-            ty = track_y[(side, net)]
+        for net, x, y, way in self.terms:
+            part = ("R" if x > middle else "L") if (way, net) in twisted else apart.get((way, net))
+            ty = track_y[(way, twin(net) if part == "R" else net)]
             wire(self.cell, "M2", x, y, x, ty)
             square(self.cell, "V2", x, ty, CUT)
-            x1, x2 = spans.get((side, net), (x, x))
-            spans[(side, net)] = (min(x1, x), max(x2, x))
-        for (side, net), (x1, x2) in spans.items():
-            self.tracks.setdefault(net, []).append((track_y[(side, net)], x1, x2))
+            x1, x2 = spans.get((way, net, part), (x, x))
+            spans[(way, net, part)] = (min(x1, x), max(x2, x))
+        self.tracks = [(net, track_y[(way, net)], x1, x2, part)
+                       for (way, net, part), (x1, x2) in spans.items() if (way, net) not in twisted]
+        for way, p, n in pairs:
+            self.tracks += self.cross(way, p, n, track_y, spans)
         self.top = up_base + max(len(up) - 1, 0) * TRACK + 0.5
         self.bottom = down_base - max(len(down) - 1, 0) * TRACK - 0.5
         self.height = self.top - self.bottom
+
+    def cross(self, way, p, n, track_y, spans):
+        """Change tracks at the middle. On the track where the two nets come
+        closest (T), the net on the right (v) climbs to the other track (S)
+        at its first terminal; the net on the left (u) climbs beside it and
+        crosses over it on Metal5."""
+        a, b = track_y[(way, p)], track_y[(way, n)]
+        gap_a = spans[(way, n, "R")][0] - spans[(way, p, "L")][1]
+        gap_b = spans[(way, p, "R")][0] - spans[(way, n, "L")][1]
+        if gap_b <= gap_a:
+            u, v, t, s = n, p, b, a
+        else:
+            u, v, t, s = p, n, a, b
+        u2, v1 = spans[(way, u, "L")][1], spans[(way, v, "R")][0]
+        land = v1 + TRUNK
+        if min(gap_a, gap_b) < 0.8 or spans[(way, u, "R")][0] < land or spans[(way, v, "L")][1] > v1:
+            raise RuntimeError(f"{self.name}: no room to cross {p} and {n}")
+        cell = self.cell
+        stack(cell, v1, t, "M3", "M4")
+        wire(cell, "M4", v1, t, v1, s)
+        stack(cell, v1, s, "M3", "M4")
+        stack(cell, u2, t, "M3", "M4")
+        wire(cell, "M4", u2, t, u2, s)
+        stack(cell, u2, s, "M4", "M5")
+        wire(cell, "M5", u2, s, land, s)
+        stack(cell, land, s, "M3", "M5")
+        M4_PADS.setdefault(cell.name, []).extend((x, y) for x in (u2, v1, land) for y in (t, s))
+        return [(v, s, spans[(way, v, "L")][0], v1, "L"), (v, t, v1, spans[(way, v, "R")][1], "R"),
+                (u, t, spans[(way, u, "L")][0], u2, "L"), (u, s, land, spans[(way, u, "R")][1], "R")]
 
 
 # ------------------------------------------------------------------------------
@@ -739,283 +667,264 @@ class Array:
         box(cell, "TM1", x1, self.my(4) + UNIT - inner, x2, y2)
         strap = self.my(-1) + UNIT / 2
         wire(cell, "M5", self.mx(-1) - 1.6, strap, self.left - 1.0, strap)
-        self.exits.append(("vss", "L", strap))
+        wire(cell, "M5", self.mx(2) + UNIT + 1.6, strap, self.right + 1.0, strap)
+        self.exits += [("vss", "L", strap), ("vss", "R", strap)]
 
 
 # ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
 
-def build(out):
-    rows_p = [Row(f"row_p{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_P)]
-    rows_n = [Row(f"row_n{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_N)]
-    rows_f = [Row(f"row_ota{i}", kind, entries) for i, (kind, entries) in enumerate(ROWS_OTA)]
-    wrong = placement_errors()
-    if wrong:
-        raise RuntimeError("placement differs from the schematic:\n  " + "\n  ".join(wrong))
-
-    # ---------------------------------------------------------------- heights
-    # y = 0 is the top edge of the array and of the side rows
-    y, y_rows = 0.0, {}
-    for row_p, row_n in zip(rows_p, rows_n):
-        y_rows[row_p.name] = y_rows[row_n.name] = y - max(row_p.top, row_n.top)
-        y -= max(row_p.height, row_n.height)
-    array = Array(top, -(5 * PITCH + UNIT + 3.0))
-    array_bottom = array.my(-1) - 3.0
-
-    # Side rows keep x from their inner end (negative outward) until the
-    # trunk fields have a width.
-    tracks = []                                # [net, kind, y, x1, x2, frame]
-    for side, rows in (("L", rows_p), ("R", rows_n)):
-        for row in rows:
-            for net, spans in row.tracks.items():
-                for ty, x1, x2 in spans:
-                    tracks.append([net, side, ty + y_rows[row.name],
-                                   x1 - row.width, x2 - row.width, side])
-
-    # bus channel over the top for nets on both sides that no OTA row carries,
-    # clear of the summing-node drops
-    sides = {}
-    for net, side, *rest in tracks:
-        sides.setdefault(net, set()).add(side)
-    for net, side, ey in array.exits:
-        sides.setdefault(net, set()).add(side)
-    f_nets = {net for row in rows_f for net in row.tracks}
-    bus_nets = sorted(n for n, s in sides.items() if {"L", "R"} <= s and n not in f_nets)
-    bus = {net: 1.5 + i * TRACK for i, net in enumerate(interleave(bus_nets + ["ph1eb"])) if net}
-    y = array_bottom - 1.0
-    for row in rows_f:
-        y_rows[row.name] = y - row.top
-        y -= row.height
-        for net, spans in row.tracks.items():
-            for ty, x1, x2 in spans:
-                tracks.append([net, "F", ty + y_rows[row.name], x1 - row.width / 2,
-                               x2 - row.width / 2, "G"])
-
-    # OTA tracks leave their rows just outside them, or outside the summing
-    # node drops where these pass
-    drop_x = max(abs(dx) for drops in array.drops.values() for dx, dy in drops) + 2.0
-    drop_y = min(t[2] for t in tracks if t[0] in array.drops) - 1.0
-    ends = {}                                  # (net, y) -> x where an OTA track leaves its row
-    for row in rows_f:
-        edge = row.width / 2 + 1.0
-        if y_rows[row.name] + row.top > drop_y:
-            edge = max(edge, drop_x)
-        for net, spans in row.tracks.items():
-            for ty, x1, x2 in spans:
-                ends[(net, ty + y_rows[row.name])] = edge
-    centre = max([array.right + 2.0] + [edge + 1.0 for edge in ends.values()])
-
-    # ---------------------------------------------------------------- trunks
-    # A net seen in one kind of row only gets a Metal4 trunk over those rows,
-    # near its tracks. A net that leaves its rows gets a trunk beside the
-    # centre column on each side it reaches; OTA tracks run out to those
-    # trunks and the bus joins the two sides.
-    places = {}
-    for net, kind, ty, x1, x2, frame in tracks:
-        places.setdefault(net, []).append((kind, ty, (x1 + x2) / 2))
-    for net, side, ey in array.exits:
-        places.setdefault(net, []).append((side + "x", ey, None))
-    for net, ty in bus.items():
-        places.setdefault(net, []).append(("B", ty, None))
-
-    busy = {"L": [], "R": [], "G": []}         # frame -> (x, y1, y2, keep)
-    for frame, rows, share in (("L", rows_p, 1.0), ("R", rows_n, 1.0), ("G", rows_f, 0.5)):
-        for row in rows:
-            for px, py in M4_PADS.get(row.cell.name, []):
-                busy[frame].append((px - share * row.width, y_rows[row.name] + py - 0.5,
-                                    y_rows[row.name] + py + 0.5, 0.8))
-    for net, drops in array.drops.items():
-        for dx, dy in drops:
-            busy["G"].append((dx, min(t[2] for t in tracks if t[0] == net), dy, DROP_KEEP))
-    for (net, ty), edge in ends.items():
-        for x in (-edge, edge):
-            busy["G"].append((x, ty - 0.5, ty + 0.5, TRUNK))
-
-    def allot(frame, candidates, y1, y2, net):
-        keep = 2 * TRUNK if sensitive(net) else TRUNK
-        for x in candidates:
-            if all(abs(x - bx) >= max(keep, bk) - 1e-6 or y2 + 1.0 < b1 or y1 - 1.0 > b2
-                   for bx, b1, b2, bk in busy[frame]):
-                busy[frame].append((x, y1, y2, keep))
-                return x
-        raise RuntimeError(f"no room for the trunk of {net}")
-
-    def around(middle):
-        start = round(middle / TRUNK) * TRUNK
-        return [start + (k + 1) // 2 * TRUNK * (1 if k % 2 else -1) for k in range(2000)]
-
-    exits = {e[0] for e in array.exits}
-    trunks = {}                                 # (net, key) -> [frame, x, y1, y2]
-    requests = []                               # (subfield, order, net, side, y1, y2)
-    for net in sorted(places, key=lambda n: (n in exits, not sensitive(n), n)):
-        found = places[net]
-        kinds = {k for k, _, _ in found}
-        if net in array.drops or (len(found) < 2 and net not in PORTS):
-            continue
-        if len(kinds) == 1 and kinds <= {"L", "R", "F"}:
-            kind = kinds.pop()
-            frame = "G" if kind == "F" else kind
-            ys = [ty for _, ty, _ in found]
-            middle = sorted(x for _, _, x in found)[len(found) // 2]
-            if kind != "F":
-                middle = min(middle, -2.0)
-            x = allot(frame, around(middle), min(ys), max(ys), net)
-            trunks[(net, kind)] = [frame, x, min(ys), max(ys)]
-            continue
-        for side in "LR":
-            if kinds & {side, side + "x"}:
-                ys = [ty for k, ty, _ in found if k in (side, side + "x", "F", "B")]
-                outer = sum(k == side for k, _, _ in found)
-                inner = sum(k in ("F", "B") for k, _, _ in found)
-                field, count = (side + "o", outer) if outer > inner else (side + "i", inner)
-                requests.append((field, -count, not sensitive(net), net, side, min(ys), max(ys)))
-        if {"L", "R"} <= {k[0] for k in kinds} and not kinds & {"F", "B"}:
-            raise RuntimeError(f"{net} reaches both sides with no joining track")
-
-    # Beside the centre column each side has an inner field, for trunks that
-    # mostly serve OTA tracks and the bus, and an outer one next to the side
-    # rows. The busiest trunks go nearest the rows they serve.
-    slots = [2.0 + k * TRUNK for k in range(400)]
-    for field in ("Li", "Lo", "Ri", "Ro"):
-        busy[field] = []
-    for field, *order, net, side, y1, y2 in sorted(requests):
-        x = allot(field, slots, y1, y2, net)
-        trunks[(net, side + "r")] = [field, x, y1, y2]
-
-    width = {}
-    for field in ("Li", "Lo", "Ri", "Ro"):
-        used = [t[1] for (n, k), t in trunks.items() if t[0] == field]
-        width[field] = max(used) + TRUNK if used else 0.0
-    left_edge = snap(-centre - width["Li"] - width["Lo"] - 2.0)
-    right_edge = snap(centre + width["Ri"] + width["Ro"] + 2.0)
-
-    def absolute(frame, x):
-        return {"L": left_edge + x, "R": right_edge - x, "Lo": left_edge + x, "Ro": right_edge - x,
-                "Li": -centre - x, "Ri": centre + x}.get(frame, x)
-
-    for t in tracks:
-        t[3], t[4] = sorted((absolute(t[5], t[3]), absolute(t[5], t[4])))
-    for key, t in trunks.items():
-        t[1] = absolute(t[0], t[1])
-
-    # ---------------------------------------------------------------- place rows
-    for row in rows_p:
-        x = absolute("L", -row.width)
-        top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(x), nm(y_rows[row.name]))))
-    for row in rows_n:
-        x = absolute("R", -row.width)
-        top.insert(pya.CellInstArray(row.cell.cell_index(),
-                                     pya.Trans(pya.Trans.M90, nm(x), nm(y_rows[row.name]))))
-    for row in rows_f:
-        top.insert(pya.CellInstArray(row.cell.cell_index(),
-                                     pya.Trans(nm(-row.width / 2), nm(y_rows[row.name]))))
-
-    # ---------------------------------------------------------------- wires
-    def targets(net, kinds):
-        found = [t[1] for (n, k), t in trunks.items() if n == net and k in kinds]
-        if "F" in kinds and net in array.drops:
-            found += [dx for dx, dy in array.drops[net]]
-        return found
-
-    # OTA tracks leave their rows on Metal5, above the side rows' Metal3
-    for net, kind, ty, x1, x2, frame in tracks:
-        if kind == "F":
-            local = targets(net, ("F",))
-            for tx in targets(net, ("Lr", "Rr")):
-                ex = math.copysign(ends[(net, ty)], tx)
-                stack(top, ex, ty, "M3", "M5")
-                wire(top, "M5", ex, ty, tx, ty)
-                square(top, "V4", tx, ty, CUT)
-                square(top, "M4", tx, ty, PAD)
-                x1, x2 = min(x1, ex), max(x2, ex)
-        else:
-            local = targets(net, (kind, kind + "r"))
-        x1, x2 = min([x1] + local), max([x2] + local)
-        if x2 - x1 < 0.3:
-            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
-        wire(top, "M3", x1, ty, x2, ty)
-        for tx in local:
-            square(top, "V3", tx, ty, CUT)
-
-    # bus over the top
-    for net, ty in bus.items():
-        xs = targets(net, ("Lr", "Rr"))
-        wire(top, "M5", min(xs + [-1.0]), ty, max(xs + [1.0]), ty)
-        for tx in xs:
-            square(top, "V4", tx, ty, CUT)
-            square(top, "M4", tx, ty, PAD)
-
-    for net, side, ey in array.exits:
-        tx = targets(net, (side + "r",))[0]
-        edge = array.left - 1.0 if side == "L" else array.right + 1.0
-        wire(top, "M5", edge, ey, tx, ey)
-        square(top, "V4", tx, ey, CUT)
-        square(top, "M4", tx, ey, PAD)
-
-    for frame, tx, y1, y2 in trunks.values():
-        if y2 - y1 < 0.5:
-            y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
-        wire(top, "M4", tx, y1, tx, y2)
-
-    # summing nodes drop straight from the array to the input pair
-    for net, drops in array.drops.items():
-        for dx, dy in drops:
-            wire(top, "M4", dx, dy, dx, min(t[2] for t in tracks if t[0] == net))
-
-    # ---------------------------------------------------------------- ports
-    for net in PORTS:
-        found = [t for (n, k), t in trunks.items() if n == net]
-        if found:
-            frame, tx, y1, y2 = found[0]
-            label(top, "M4", net, tx, (y1 + y2) / 2)
-        elif net in bus:
-            label(top, "M5", net, 0.0, bus[net])
-        else:
-            spans = [t for t in tracks if t[0] == net]
-            if not spans:
-                raise RuntimeError(f"port {net} has no metal")
-            label(top, "M3", net, (spans[0][3] + spans[0][4]) / 2, spans[0][2])
-
-    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    layout.write(out)
-    bbox = top.bbox()
-    print(f"mdac: {bbox.width() / 1000:.1f} um x {bbox.height() / 1000:.1f} um, "
-          f"{len(DEVICES)} devices, written to {out}")
-
-
-def label(cell, metal, text, x, y):
-    number = LAYERS[metal][0]
-    cell.shapes(layout.layer(number, 2)).insert(
-        pya.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
-    cell.shapes(layout.layer(number, 25)).insert(pya.Text(text, nm(x), nm(y)))
-
-
-def placement_errors():
-    """Devices the rows leave out, repeat or draw with fewer or more fingers."""
+def devices_drawn():
+    """Devices the tables leave out, repeat or draw with fewer or more
+    fingers. Every device of the half counts once more for its twin."""
     drawn = {name: 1 for name in ARRAY.values()}
-    for rows in (ROWS_P, ROWS_N, ROWS_OTA):
+
+    def add(name, count, half):
+        for each in ([name, twin_device(name)] if half else [name]):
+            drawn[each] = drawn.get(each, 0) + count
+
+    for rows, half in ((HALF_ROWS, True), (CENTRE_ROWS, False)):
         for kind, entries in rows:
             for entry in entries:
                 if not isinstance(entry, tuple):
                     name = entry.strip("~")
-                    whole = size(name)[4] if size(name)[0] in ("nmos", "pmos") else 1
-                    drawn[name] = drawn.get(name, 0) + whole
+                    add(name, size(name)[4] if size(name)[0] in ("nmos", "pmos") else 1, half)
                 elif entry[0] == "part":
-                    drawn[entry[1]] = drawn.get(entry[1], 0) + entry[2]
-                elif entry[0] == "flip":
-                    drawn[entry[1]] = drawn.get(entry[1], 0) + 1
+                    add(entry[1], entry[2], half)
+                elif entry[0] in ("flip", "rev"):
+                    add(entry[1], size(entry[1])[4] if entry[0] == "rev" else 1, half)
                 else:
                     count = entry[3] if len(entry) > 3 else size(entry[1])[4]
                     for name in entry[1:3]:
-                        drawn[name] = drawn.get(name, 0) + count
+                        add(name, count, half)
     errors = [f"{name} is not in the schematic" for name in sorted(set(drawn) - set(DEVICES))]
     for name in sorted(DEVICES):
         kind, fingers = size(name)[0], size(name)[4]
         wanted = fingers if kind in ("nmos", "pmos") else 1
         if drawn.get(name, 0) != wanted:
             errors.append(f"{name}: {drawn.get(name, 0)} drawn, {wanted} wanted")
+    for kind, entries in HALF_ROWS:
+        for entry in entries:
+            name = (entry[1] if isinstance(entry, tuple) else entry).strip("~")
+            if twin_device(name) == name:
+                raise RuntimeError(f"{name} has no twin and cannot stand in the half")
     return errors
+
+
+def table_errors(name, table, wanted):
+    given = {n for n in table if n}
+    errors = [f"{name} lacks {n}" for n in sorted(wanted - given)]
+    return errors + [f"{name} holds {n}, which needs no trunk there" for n in sorted(given - wanted)]
+
+
+def build(out):
+    half_rows = [Row(f"half{i}", kind, entries) for i, (kind, entries) in enumerate(HALF_ROWS)]
+    centre_rows = [Row(f"centre{i}", kind, entries, twist=True) for i, (kind, entries) in enumerate(CENTRE_ROWS)]
+    wrong = devices_drawn()
+    if wrong:
+        raise RuntimeError("placement differs from the schematic:\n  " + "\n  ".join(wrong))
+
+    # ---------------------------------------------------------------- centre column
+    # y = 0 is the top edge of the array and of the half rows
+    array = Array(top, -(5 * PITCH + UNIT + 3.0))
+    y, centre = array.my(-1) - 4.0, []
+    for row in centre_rows:
+        row.y = y - row.top
+        y -= row.height
+    edge = snap(max([r.width / 2 for r in centre_rows] + [array.right + 1.0]) + 1.0)
+
+    # Tracks leave a row on Metal5 just beyond it, or beyond the local trunks.
+    reach = max(abs(x) for x in LOCAL.values()) + 1.6
+    for row in centre_rows:
+        exit = snap(min(edge, max(row.width / 2 + 1.0, reach)))
+        centre += [(net, ty + row.y, x1 - row.width / 2, x2 - row.width / 2, part, exit)
+                   for net, ty, x1, x2, part in row.tracks]
+
+    def slot(net):
+        return -(edge + FIELD_GAP + TRUNKS.index(net) * TRUNK)
+
+    # ---------------------------------------------------------------- half rows
+    inner = edge + 2 * FIELD_GAP + (len(TRUNKS) - 1) * TRUNK
+    y, half = 0.0, []
+    for row in half_rows:
+        row.y = y - row.top
+        row.x = -inner - row.width
+        y -= row.height
+        half += [(net, ty + row.y, x1 + row.x, x2 + row.x, row.name) for net, ty, x1, x2, part in row.tracks]
+
+    # ---------------------------------------------------------------- nets
+    half_rows_of, centre_rows_of = {}, {}
+    for net, ty, x1, x2, name in half:
+        half_rows_of.setdefault(net, set()).add(name)
+    for row in centre_rows:
+        for net, *rest in row.tracks:
+            centre_rows_of.setdefault(left_name(net), set()).add(row.name)
+    exits = {left_name(net) for net, way, ey in array.exits}
+    field = {net for net in half_rows_of
+             if net in centre_rows_of or net in exits or side(net) in "XB" or net in PORTS}
+    half_local = {net for net, rows in half_rows_of.items() if net not in field and len(rows) > 1}
+    local = {net for net, rows in centre_rows_of.items()
+             if net not in field and net not in array.drops and len(rows) > 1}
+    errors = (table_errors("TRUNKS", TRUNKS, field) + table_errors("HALF_LOCAL", HALF_LOCAL, half_local)
+              + table_errors("LOCAL", LOCAL, local))
+    if errors:
+        raise RuntimeError("track tables differ from the nets:\n  " + "\n  ".join(errors))
+
+    # Straps that cross over stand in an order that reads the same mirrored,
+    # P nets outward from the middle and their twins beyond.
+    bus_nets = [net for net in TRUNKS if net in field and side(net) == "B"
+                and net not in centre_rows_of and net not in exits]
+    bus_nets += [p for p in PORTS if not any(p in d.nets.values() for d in DEVICES.values())]
+    crossing = [net for net in TRUNKS if net in field and side(net) == "X"
+                and TRUNKS.index(net) < TRUNKS.index(twin(net))]
+    bus_nets += [None] + crossing[::-1] + [twin(net) for net in crossing]
+    bus = {net: BUS + i * TRACK for i, net in enumerate(bus_nets) if net}
+
+    # ---------------------------------------------------------------- trunk spans
+    spans = {net: [] for net in field}
+    for net, ty, *rest in half:
+        if net in field:
+            spans[net].append(ty)
+    # A centre track runs out to its field trunks, its local trunk or the
+    # summing-node drops; of two that change tracks, each half reaches the
+    # targets on its own side.
+    local_x = {}
+    for net, x in LOCAL.items():
+        local_x[twin(net)] = [-x]
+        local_x[net] = [x, -x] if twin(net) == net and x else [x]
+
+    def reaches(part, x):
+        return part is None or (part == "L") == (x < 0)
+
+    plan, local_ys = [], {}
+    for net, ty, x1, x2, part, exit in centre:
+        name = left_name(net)
+        ways = [w for w in {"L": [-1], "R": [1], "B": [-1, 1]}[side(net)] if name in field and reaches(part, w)]
+        if ways:
+            spans[name].append(ty)
+        targets = [dx for dx, dy in array.drops.get(net, []) if reaches(part, dx)]
+        for x in local_x.get(net, []):
+            if reaches(part, x):
+                targets.append(x)
+                local_ys.setdefault((net, x), []).append(ty)
+        plan.append((net, ty, x1, x2, ways, targets, exit))
+    for net, way, ey in array.exits:
+        spans[left_name(net)].append(ey)
+    for net, ty in bus.items():
+        if net in field:
+            spans[net].append(ty)
+            if side(net) == "X":
+                spans[twin(net)].append(ty)
+
+    # ---------------------------------------------------------------- half
+    cell = layout.create_cell("half")
+    for row in half_rows:
+        cell.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(row.x), nm(row.y))))
+    for net, ty, x1, x2, name in half:
+        if net in field:
+            x2 = slot(net)
+            stack(cell, x2, ty, "M3", "M4")
+        if net in HALF_LOCAL:
+            x = HALF_LOCAL[net] - inner
+            x1, x2 = min(x1, x), max(x2, x)
+            stack(cell, x, ty, "M3", "M4")
+            spans.setdefault(("half", net), []).append(ty)
+        if x2 - x1 < 0.3:
+            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+        wire(cell, "M3", x1, ty, x2, ty)
+    pads = [(row.x + px, row.y + py) for row in half_rows for px, py in M4_PADS.get(row.cell.name, [])]
+    for net, ys in spans.items():
+        x = HALF_LOCAL[net[1]] - inner if isinstance(net, tuple) else slot(net)
+        y1, y2 = min(ys), max(ys)
+        if y2 - y1 < 0.5:
+            y1, y2 = (y1 + y2) / 2 - 0.25, (y1 + y2) / 2 + 0.25
+        if any(abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6 for px, py in pads):
+            raise RuntimeError(f"trunk of {net} at x = {x} runs over a capacitor tab")
+        box(cell, "M4", x - PAD / 2, y1 - PAD / 2, x + PAD / 2, y2 + PAD / 2)
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Trans.M90, 0, 0)))
+
+    # ---------------------------------------------------------------- centre rows
+    for row in centre_rows:
+        top.insert(pya.CellInstArray(row.cell.cell_index(), pya.Trans(nm(-row.width / 2), nm(row.y))))
+
+    def landing(x, ty):
+        square(top, "V4", x, ty, CUT)
+        square(top, "M4", x, ty, PAD)
+        square(top, "M5", x, ty, PAD)
+
+    for net, ty, x1, x2, ways, targets, exit in plan:
+        name = left_name(net)
+        for way in ways:
+            stack(top, way * exit, ty, "M3", "M5")
+            wire(top, "M5", way * exit, ty, -way * slot(name), ty)
+            landing(-way * slot(name), ty)
+        for tx in targets:
+            stack(top, tx, ty, "M3", "M4")
+        x1, x2 = min([x1] + targets + [w * exit for w in ways]), max([x2] + targets + [w * exit for w in ways])
+        if x2 - x1 < 0.3:
+            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+        wire(top, "M3", x1, ty, x2, ty)
+
+    # local trunks keep off the capacitor tabs and track changes of the rows they cross
+    pads = [(px - row.width / 2, row.y + py) for row in centre_rows
+            for px, py in M4_PADS.get(row.cell.name, [])]
+    local_spans = {}
+    for (net, x), ys in local_ys.items():
+        y1, y2 = min(ys), max(ys)
+        for px, py in pads:
+            if abs(px - x) < 1.0 and y1 - 0.6 < py < y2 + 0.6:
+                raise RuntimeError(f"local trunk of {net} at x = {x} runs over a Metal4 landing at {px:.2f}")
+        for (other, ox), (o1, o2) in local_spans.items():
+            if abs(ox - x) < TRUNK - 1e-6 and y1 < o2 + 1.0 and o1 < y2 + 1.0:
+                raise RuntimeError(f"local trunks of {net} and {other} meet at x = {x}")
+        local_spans[(net, x)] = (y1, y2)
+        box(top, "M4", x - PAD / 2, y1 - PAD / 2, x + PAD / 2, y2 + PAD / 2)
+
+    # summing nodes drop straight from the array to the input pair
+    for net, drops in array.drops.items():
+        for dx, dy in drops:
+            wire(top, "M4", dx, dy, dx, min(ty for n, ty, x1, x2, ways, targets, exit in plan if n == net and dx in targets))
+
+    for net, way, ey in array.exits:
+        x = slot(left_name(net)) * (-1 if side(net) == "R" else 1)
+        start = array.left - 1.0 if way == "L" else array.right + 1.0
+        wire(top, "M5", start, ey, x, ey)
+        landing(x, ey)
+
+    # ---------------------------------------------------------------- bus
+    for net, ty in bus.items():
+        if net not in field:
+            wire(top, "M5", -1.0, ty, 1.0, ty)
+            continue
+        x1, x2 = slot(net), -slot(twin(net))
+        wire(top, "M5", x1, ty, x2, ty)
+        landing(x1, ty)
+        landing(x2, ty)
+
+    # ---------------------------------------------------------------- ports
+    for net in PORTS:
+        name = left_name(net)
+        if name in field:
+            x = slot(name) * (-1 if side(net) == "R" else 1)
+            label(top, "M4", net, x, (min(spans[name]) + max(spans[name])) / 2)
+        elif net in LOCAL:
+            y1, y2 = local_spans[(net, LOCAL[net])]
+            label(top, "M4", net, LOCAL[net], (y1 + y2) / 2)
+        elif net in bus:
+            label(top, "M5", net, 0.0, bus[net])
+        else:
+            found = [t for t in centre if t[0] == net]
+            if not found:
+                raise RuntimeError(f"port {net} has no metal")
+            label(top, "M3", net, (found[0][2] + found[0][3]) / 2, found[0][1])
+
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    layout.write(out)
+    bbox = top.bbox()
+    print(f"mdac: {bbox.width() / 1000:.1f} um x {bbox.height() / 1000:.1f} um, "
+          f"{len(DEVICES)} devices, written to {out}")
 
 
 if __name__ == "__main__":
