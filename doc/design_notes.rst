@@ -516,71 +516,3 @@ temporary folder under a fixed name and removes it after loading, so one
 build deleted the other's file. The layout target now gives each build a
 temporary folder of its own under ``build/``, and two builds started
 together in two copies both ended well.
-
-1.35 P and N twins of the drawn core apart
-------------------------------------------
-
-The extraction of the earlier core gave the twins of stage 1 far apart:
-93.0 fF on s1p against 66.8 fF on s1n, 38.4 against 32.0 fF on d1p and
-d1n, 57.0 against 52.1 fF on rtp and rtn, and bot0p coupled 1.82 fF to
-selz0 where bot0n coupled 0.13 fF. The stage 1 cascodes stood side by side
-in one orientation, the trunk allocator gave the N nets first pick of the
-tracks, and the P side alone held the zero-state drivers. The core was
-redrawn as one half mirrored about the centre line, with fixed track tables
-and the shared devices in a centre column symmetric about the line. Every
-twin is now within 2% (``make pn-balance``, extracted core), the worst
-being botfp and botfn at 1.4%, where the units of the array change sides.
-
-1.36 First-stage output shorted to the cascode source
------------------------------------------------------
-
-The first drawing with the track change in the centre rows failed LVS,
-with o1p and s1n on one net. The Metal5 crossover of o1n in the cascode rows
-lands 1.2 um beyond its partner's first terminal, at x = 6.1 um, and its
-Metal4 landing overlapped the local trunk of s1n at x = 6.0 um. Each track
-change now records its Metal4 landings, the build stops when a local trunk
-comes within 1 um of one, and s1p and s1n moved to x = -8.4 and 8.4 um.
-
-1.37 Select lines unbalanced on the bus
----------------------------------------
-
-The straps that carry selp and seln across the centre line first stood in
-the order of the track table, so that each line had other neighbours than
-its twin. selp2 came to 46.4 fF and seln2 to 59.4 fF (24.5%), mostly from
-19 fF of coupling between one strap and its neighbour. The straps now stand
-with the P lines outward from the middle of the group and their twins
-beyond them, an order that reads the same mirrored, and the pair is within
-1.4%.
-
-1.38 Shared trunks of the centre column on one side
----------------------------------------------------
-
-The shared bias, tail and CMFB nets first had one trunk each over the
-centre column, all left of the line, and the P-side CMFB tracks that crossed
-them took up to 0.9 fF more than their twins (rbp 16.2 fF against rbn
-13.3 fF). A shared net now has two trunks, at x and -x, which both land on
-its tracks.
-
-1.39 Common-mode loop without gain at ss_cold
----------------------------------------------
-
-On the first extraction of the redrawn core the loop bench stopped at
-ss_cold with no common-mode margin for D = -1. The DC operating point of
-that deck did not converge (gmin and source stepping both failed), the
-transient operating point landed with the common-mode loop gain at 1e-4,
-and the other six decisions at the same corner gave 745. The later drawings
-converge at every corner and decision. A bench that starts from an
-operating point found by stepping alone is open to this, and a row that
-has no figure fails.
-
-1.40 Phase margin of the redrawn core
--------------------------------------
-
-The redrawn core gives a loop phase margin of 66.1, 64.3, 66.6 and 64.5
-degrees at tt, ss_cold, ss_hot and ff_hot (``signoff run
-signoff/mdac.toml``, extracted core, code 0 worst), about 1.7 degrees below
-the earlier core at every corner. The wiring of the first-stage nets grew
-with the interdigitated rows, where each net takes a track the whole width
-of its row: o1p from 82 to 101 fF, d1p from 38 to 50 fF, and outp from 120
-to 141 fF. Moving the CMFB rows level with the output stage cut 10 fF from
-each output and moved the margin by less than 0.2 degrees.

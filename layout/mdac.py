@@ -713,9 +713,12 @@ def devices_drawn():
 
 
 def table_errors(name, table, wanted):
+    """Nets the table lacks. A net it holds in vain is only reported, so that
+    a schematic which takes a net out of a row (a planted fault) still builds."""
     given = {n for n in table if n}
-    errors = [f"{name} lacks {n}" for n in sorted(wanted - given)]
-    return errors + [f"{name} holds {n}, which needs no trunk there" for n in sorted(given - wanted)]
+    for net in sorted(given - wanted):
+        print(f"note: {name} holds {net}, which needs no trunk there")
+    return [f"{name} lacks {n}" for n in sorted(wanted - given)]
 
 
 def build(out):
@@ -909,7 +912,7 @@ def build(out):
         if name in field:
             x = slot(name) * (-1 if side(net) == "R" else 1)
             label(top, "M4", net, x, (min(spans[name]) + max(spans[name])) / 2)
-        elif net in LOCAL:
+        elif (net, LOCAL.get(net)) in local_spans:
             y1, y2 = local_spans[(net, LOCAL[net])]
             label(top, "M4", net, LOCAL[net], (y1 + y2) / 2)
         elif net in bus:
