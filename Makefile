@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all stage test unit signoff pending trim-sweep sweeps picks tracking crossings mismatch-residue \
-        schematic-results waves plots layout layout-png layout-wiring pn-balance logic flow clean
+        schematic-results waves plots layout layout-png layout-wiring logic flow clean
 
 # ---------------------------------------------------------------- use
 all: stage
@@ -148,6 +148,7 @@ layout-wiring: build/gds/mdac.gds
 	signoff extract signoff/mdac.toml mdac
 	$(PYTHON) layout/wiring.py build/extracted/mdac.spice
 
+.PHONY: pn-balance
 pn-balance: build/gds/mdac.gds
 	signoff extract signoff/mdac.toml mdac
 	$(PYTHON) layout/pn_balance.py build/extracted/mdac.spice runs/pn_balance.csv
