@@ -7,7 +7,7 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all stage test unit signoff pending trim-sweep sweeps picks tracking crossings mismatch-residue \
+.PHONY: all stage test unit signoff pending trim-sweep cm-tail sweeps picks tracking crossings mismatch-residue \
         schematic-results waves plots layout layout-png layout-wiring logic flow clean
 
 # ---------------------------------------------------------------- use
@@ -51,6 +51,36 @@ trim-sweep:
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(SWEEP_CORNERS); do cat runs/trim_sweep_$$corner.csv || status=1; done; \
+	exit $$status
+
+CM_TAIL_LABEL   ?= before
+CM_TAIL_VIEW    ?= extracted
+CM_TAIL_CORNERS ?= $(SWEEP_CORNERS)
+CM_TAIL_PICKS   ?=
+CM_TAIL_SERIAL  ?=
+CM_TAIL_JOBS    ?= 2
+CM_TAIL_NAME    := $(CM_TAIL_LABEL)$(if $(filter schematic,$(CM_TAIL_VIEW)),_schematic)
+CM_TAIL_BUILD   := build/cm_tail/$(CM_TAIL_NAME)
+
+# Each corner runs the product and a scratch deck with an ideal output-CM
+# servo, CM_TAIL_JOBS cores a corner. CM_TAIL_SERIAL=1 runs the corners one
+# after another. Every corner runs even when one fails.
+cm-tail: $(if $(filter extracted,$(CM_TAIL_VIEW)),layout)
+	@case "$(CM_TAIL_VIEW)" in extracted|schematic) ;; *) echo "CM_TAIL_VIEW is extracted or schematic"; exit 2;; esac; \
+	rm -rf $(CM_TAIL_BUILD); mkdir -p $(CM_TAIL_BUILD); status=0; pids=""; \
+	for corner in $(CM_TAIL_CORNERS); do \
+	    echo "== CM tail at $$corner, $(CM_TAIL_VIEW)"; \
+	    signoff sim benches/cm_tail.toml cm_tail --corner $$corner -j $(CM_TAIL_JOBS) $(if $(filter schematic,$(CM_TAIL_VIEW)),--schematic) \
+	        -D part=$(CM_TAIL_BUILD)/part -D jobs=$(CM_TAIL_JOBS) $(if $(CM_TAIL_PICKS),-D picks=$(CM_TAIL_PICKS)) \
+	        --out $(CM_TAIL_BUILD)/$$corner > $(CM_TAIL_BUILD)/$$corner.log 2>&1 & \
+	    pid=$$!; \
+	    if [ -n "$(CM_TAIL_SERIAL)" ]; then wait $$pid || status=1; else pids="$$pids $$pid"; fi; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(PYTHON) benches/cm_tail.py --merge runs/cm_tail_$(CM_TAIL_NAME).csv runs/cm_tail_outcm_$(CM_TAIL_NAME).csv \
+	    "make cm-tail CM_TAIL_LABEL=$(CM_TAIL_LABEL) CM_TAIL_VIEW=$(CM_TAIL_VIEW)$(if $(CM_TAIL_PICKS), CM_TAIL_PICKS=$(CM_TAIL_PICKS))" \
+	    $(foreach corner,$(CM_TAIL_CORNERS),$(CM_TAIL_BUILD)/part/$(corner)) || status=1; \
+	cat runs/cm_tail_$(CM_TAIL_NAME).csv || status=1; \
 	exit $$status
 
 # The model side runs in a few minutes a corner. The transistor side is the

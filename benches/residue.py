@@ -50,13 +50,15 @@ GAIN_COLUMNS = {
 
 # ---------------------------------------------------------------- decks
 
-def deck(title, header, netlist, code, schedule, columns):
+def deck(title, header, netlist, code, schedule, columns, extra=""):
+    """Residue deck; extra lines go in after the fixture (diagnostic elements of scratch decks)."""
     lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
     probes = sorted(set(re.findall(r"v\([^()]*\)", " ".join(columns.values()))))
     return f"""* {title}
 {header}
 .include {netlist}
 {fixture(code)}
+{extra}
 {schedule.sources()}
 .option method=gear reltol=1e-4
 .save {' '.join(probes)}
@@ -82,7 +84,7 @@ def waveforms(folder, columns):
     return data
 
 
-def settling_job(folder, header, netlist, code, steps, stretch):
+def settling_job(folder, header, netlist, code, steps, stretch, columns=SETTLING_COLUMNS, extra=""):
     """One run: warm-up cycles, then for each step its previous input and the stretched target."""
     cycles = warmup()
     measured = []
@@ -91,8 +93,7 @@ def settling_job(folder, header, netlist, code, steps, stretch):
         cycles.append((target, stretch, None))
         measured.append(len(cycles) - 1)
     schedule = Schedule(cycles)
-    text = deck(f"residue settling, code {code}", header, netlist, code, schedule,
-                SETTLING_COLUMNS)
+    text = deck(f"residue settling, code {code}", header, netlist, code, schedule, columns, extra)
     return (folder, "settle", text), schedule, measured
 
 
@@ -104,8 +105,8 @@ def window(time, values, start, stop):
     return [t for t, _ in inside], [v for _, v in inside]
 
 
-def settling_figures(folder, schedule, measured, steps):
-    data = waveforms(folder, SETTLING_COLUMNS)
+def settling_figures(folder, schedule, measured, steps, columns=SETTLING_COLUMNS):
+    data = waveforms(folder, columns)
     time, residue = data["time"], data["residue"]
     figures = {}
     for index, (name, _, _) in zip(measured, steps):
