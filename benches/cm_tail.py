@@ -16,7 +16,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 import residue  # noqa: E402
 import waves  # noqa: E402
-from mdacbench import EARLY  # noqa: E402
+from mdacbench import EARLY, EDGE  # noqa: E402
 
 STEPS    = ("fs_up", "fs_down")
 ENDS     = (0, 7)          # trim codes run beside the corner's pick
@@ -28,14 +28,16 @@ CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 COLUMNS = {"residue": "v(outp)-v(outn)", "outcm": "(v(outp)+v(outn))/2"}
 
-# Scratch deck only: an ideal servo that holds the output common mode in ph2
-# at the level the product run settles to. Each source sinks 50 mS x (cm -
-# level) from its output, a pure common-mode current. It is off in ph1 and
-# carries no current once settled, because a servo at vcm would fight the
-# SC CMFB with milliamperes and move the OTA's operating point.
-SERVO = """* ideal output-CM servo in ph2, diagnostic only
-Bcmp outp 0 i = {gm} * ((v(outp) + v(outn)) / 2 - {level:.5f}) * v(ph2) / v(vdd)
-Bcmn outn 0 i = {gm} * ((v(outp) + v(outn)) / 2 - {level:.5f}) * v(ph2) / v(vdd)"""
+# Scratch deck only: an ideal servo that holds the output common mode at the
+# level the product run settles to, in the measured amplify phases alone.
+# Each source sinks 50 mS x (cm - level) from its output, a pure common-mode
+# current. It is off through the warm-up and the other cycles, where it
+# would train the SC CMFB to a level that runs the outputs into a rail in
+# ph1, and it carries no current once settled.
+SERVO = """* ideal output-CM servo in the measured amplify phases, diagnostic only
+Vservo servo 0 {enable}
+Bcmp outp 0 i = {gm} * ((v(outp) + v(outn)) / 2 - {level:.5f}) * v(servo)
+Bcmn outn 0 i = {gm} * ((v(outp) + v(outn)) / 2 - {level:.5f}) * v(servo)"""
 SERVO_GM = 0.05
 
 FIELDS = ["corner", "code", "step", "settling_ns", "servo_settling_ns", "tail_pct", "tail_at_ns",
@@ -101,11 +103,24 @@ def settled_level(data, schedule, measured):
     return sum(levels) / len(levels)
 
 
+def servo_lines(schedule, measured, level):
+    """Servo text, enabled from ph2 rise to ph2 fall of each measured cycle."""
+    points = [(0.0, 0)]
+    for index in measured:
+        cycle = schedule.cycles[index]
+        points += [(cycle["ph2_rise"], 0), (cycle["ph2_rise"] + EDGE, 1),
+                   (cycle["ph2_fall"], 1), (cycle["ph2_fall"] + EDGE, 0)]
+    enable = "pwl(" + " ".join(f"{t:.4e} {v}" for t, v in points) + ")"
+    return SERVO.format(enable=enable, gm=SERVO_GM, level=level)
+
+
 def code_run(root, header, netlist, code, kind, level=None):
-    extra = "" if level is None else SERVO.format(gm=SERVO_GM, level=level)
     steps = chosen_steps()
-    job, schedule, measured = residue.settling_job(root / f"code{code}_{kind}", header, netlist, code, steps,
-                                                   STRETCH, COLUMNS, extra)
+    folder = root / f"code{code}_{kind}"
+    job, schedule, measured = residue.settling_job(folder, header, netlist, code, steps, STRETCH, COLUMNS)
+    if level is not None:
+        job, schedule, measured = residue.settling_job(folder, header, netlist, code, steps, STRETCH, COLUMNS,
+                                                       servo_lines(schedule, measured, level))
     ngspice.run(*job)
     figures = residue.settling_figures(job[0], schedule, measured, steps, COLUMNS)
     return figures, residue.waveforms(job[0], COLUMNS), schedule, measured
