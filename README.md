@@ -217,7 +217,7 @@ The parts of the floorplan are listed below.
 |---|---|
 | Capacitor array | the eight active units in two columns of four with P and N alternating, so that each side's four share one centroid, inside a ring of dummies; the summing nodes drop on Metal4 lanes to the input pair |
 | Input pair, stage 1 cascodes and loads | interdigitated about the centre line with a dummy finger at each end; the left half of each row runs ABBA and the right half is its mirror with P and N exchanged |
-| Tail, bias and CMFB steering | the tail source split either side of the input pair, the bias rows and the steering device centred on the line |
+| Tail, bias and CMFB steering | the tail source split either side of the input pair, the bias rows, the steering device and the stage 1 replica of the CMFB reference with its 0.5 pF capacitor centred on the line |
 | CMFB | the sense capacitors next to the line with the refresh units beyond them, the switches mirrored in the rows above and below, so that cmfb is a short stub on the centre line |
 | Zero-state drivers | on the centre line; each is one finger in the schematic and drives both halves alike |
 | Half-core | the trim switch, the select drivers, the DAC, zero-state and input switches with their rppd ballasts, and the output stage with its Miller capacitor and nulling resistor |
@@ -236,7 +236,7 @@ drawn more or fewer times than it holds fingers, if the size table differs
 from the schematic, or if a track table lacks a net or holds one that needs
 no trunk.
 
-The block measures 302.3 x 466.5 um and holds 212 devices. `signoff run
+The block measures 302.3 x 520.6 um and holds 210 devices. `signoff run
 signoff/mdac.toml` finds no error with the kit's DRC deck (its density and
 antenna rules are not run on this cell), an LVS match against
 `cells/mdac.spice`, and extracts the capacitance of the wiring (no wire
@@ -246,7 +246,7 @@ SIGNOFF PASS.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Phase margin, extracted (deg), at least 60 | 66.11 | 64.33 | 66.58 | 64.49 |
+| Phase margin, extracted (deg), at least 60 | 66.02 | 64.23 | 66.50 | 64.42 |
 
 `make pn-balance` extracts the core (`signoff extract signoff/mdac.toml
 mdac`) and writes `runs/pn_balance.csv` with the wiring capacitance of
@@ -257,18 +257,18 @@ twins of the extracted core.
 
 | Twin | P (fF) | N (fF) | Mismatch |
 |---|---|---|---|
-| outp, outn | 141.40 | 141.26 | +0.10% |
-| xota_o1p, xota_o1n | 101.44 | 101.53 | -0.09% |
-| xota_d1p, xota_d1n | 50.45 | 50.53 | -0.16% |
-| xota_s1p, xota_s1n | 82.46 | 82.35 | +0.13% |
-| sump, sumn | 32.49 | 32.42 | +0.24% |
-| botfp, botfn | 31.57 | 31.12 | +1.42% |
-| bot0p, bot0n | 33.80 | 33.37 | +1.28% |
-| xota_rtp, xota_rtn | 21.26 | 21.18 | +0.38% |
-| selp2, seln2 | 46.60 | 47.26 | -1.40% |
+| outp, outn | 140.74 | 140.62 | +0.09% |
+| xota_o1p, xota_o1n | 103.57 | 103.58 | -0.02% |
+| xota_d1p, xota_d1n | 50.86 | 50.94 | -0.16% |
+| xota_s1p, xota_s1n | 88.50 | 88.26 | +0.27% |
+| sump, sumn | 32.59 | 32.51 | +0.24% |
+| botfp, botfn | 32.38 | 31.93 | +1.40% |
+| bot0p, bot0n | 34.42 | 33.98 | +1.27% |
+| xota_rtp, xota_rtn | 28.49 | 28.45 | +0.17% |
+| selp2, seln2 | 48.40 | 49.10 | -1.43% |
 
-All 43 twins are within 2%, the worst being botfp and botfn, whose units
-change sides in the array. The drawn wiring is larger than on the earlier
+All 41 twins are within 2%, the worst being selp2 and seln2, which cross
+over on the bus, and botfp and botfn, whose units change sides in the array. The drawn wiring is larger than on the earlier
 core, which stood the P and N devices of stage 1 side by side: the
 interdigitated rows give each first-stage net a track the whole width of
 its row (design notes, 1.40). The extracted columns of section 2 and the
