@@ -341,8 +341,6 @@ def left_name(net):
 # ------------------------------------------------------------------------------
 # Row items
 # ------------------------------------------------------------------------------
-# Every item leaves terminals (net, x, y, side): a Via1 landing from which a
-# Metal2 drop runs up ("up") or down ("down") to the net's track.
 
 def finger(name):
     kind, w, l, m, fingers = size(name)
@@ -398,8 +396,6 @@ def pair_items(name_a, name_b, count=None):
 def expand(entry):
     if isinstance(entry, tuple):
         form, *names = entry
-        if form == "mirror":
-            return mos_items(names[0]) + mos_items(names[1], reverse=True)
         if form == "pair":
             return pair_items(*names)
         if form == "part":
@@ -442,9 +438,11 @@ def track_order(nets):
 class Row:
     """Devices on one line with a gate channel above and a diffusion channel
     below. Metal2 drops reach one Via2 per terminal on the net's track; the
-    Metal3 tracks are drawn when the row is placed. In a row of the centre
-    column a P net and its twin change tracks at the middle, so that each
-    runs half its length on either track."""
+    Metal3 tracks are drawn when the row is placed. A P net and its twin
+    that stand apart, P left of the middle and N right of it, share one
+    track. In a row of the centre column twins that both reach across the
+    middle change tracks there, so that each runs half its length on either
+    track."""
 
     def __init__(self, name, kind, entries, twist=False):
         self.name, self.kind, self.twist = name, kind, twist
