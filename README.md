@@ -275,13 +275,15 @@ its row (design notes, 1.40). The extracted columns of section 2 and the
 recorded runs were made on the earlier core (commit 906583a) and have not
 been run again on this one.
 
-The planted faults are listed below with the row that catches each.
+The planted faults are listed below with the row that catches each. The
+margins of the two loop faults come from `signoff sim signoff/mdac.toml loop
+--corner tt` on a patched copy of the mirrored core.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/hairpin_via.patch` | the Via1 under the upper end of every folded rppd is left out (`layout/devices.py`) | LVS of `signoff/mdac.toml` |
-| `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin, on the rebuilt and extracted core |
-| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (44.9 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin (5.8 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (42.9 deg at tt), on the rebuilt and extracted core |
 | `tests/faults/bubble_counted_as_refp.patch` | the encoder counts a bubble as +1 | logic_failures |
 
 ## 7. Sign-off
