@@ -50,13 +50,15 @@ GAIN_COLUMNS = {
 
 # ---------------------------------------------------------------- decks
 
-def deck(title, header, netlist, code, schedule, columns):
+def deck(title, header, netlist, code, schedule, columns, extra=""):
+    """Residue deck; extra lines go in after the fixture (diagnostic elements of scratch decks)."""
     lets = "\n".join(f"let {name} = {expression}" for name, expression in columns.items())
     probes = sorted(set(re.findall(r"v\([^()]*\)", " ".join(columns.values()))))
     return f"""* {title}
 {header}
 .include {netlist}
 {fixture(code)}
+{extra}
 {schedule.sources()}
 .option method=gear reltol=1e-4
 .save {' '.join(probes)}
@@ -86,11 +88,12 @@ def waveforms(folder, columns):
     return data
 
 
-def settling_job(folder, header, netlist, code, steps, stretch, gain=False):
+def settling_job(folder, header, netlist, code, steps, stretch, columns=None, extra="", gain=False):
     """One run: warm-up cycles, then for each step its previous input and the stretched target.
 
     With gain, the gain reads follow the last step in the same run, which
-    spares them a warm-up of their own.
+    spares them a warm-up of their own. extra goes into the deck as deck()
+    takes it.
     """
     cycles = warmup()
     measured = []
@@ -99,9 +102,10 @@ def settling_job(folder, header, netlist, code, steps, stretch, gain=False):
         cycles.append((target, stretch, None))
         measured.append(len(cycles) - 1)
     reads = gain_cycles(cycles) if gain else {}
-    columns = {**SETTLING_COLUMNS, **GAIN_COLUMNS} if gain else SETTLING_COLUMNS
+    if columns is None:
+        columns = {**SETTLING_COLUMNS, **GAIN_COLUMNS} if gain else SETTLING_COLUMNS
     schedule = Schedule(cycles)
-    text = deck(f"residue settling, code {code}", header, netlist, code, schedule, columns)
+    text = deck(f"residue settling, code {code}", header, netlist, code, schedule, columns, extra)
     if gain:
         return (folder, "settle", text), schedule, measured, reads
     return (folder, "settle", text), schedule, measured
