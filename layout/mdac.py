@@ -220,10 +220,11 @@ ARRAY = {
 # a Metal4 trunk in the field, slot 0 next to the centre column; a blank
 # slot keeps a sensitive trunk apart. The N twin takes the mirrored slot.
 # Trunks are as wide as a via landing, so that two landings close together
-# leave no notch.
+# leave no notch. The stage-2 load bias runs between the supplies: beside
+# selz0 it took 50 fF from it, and each zero-state select kicked both loads.
 TRUNKS = [
-    "XOTA.o1p", None, "outp", None, "vdd", "vss", "ph1", "ph1b", "ph2", "ph2b", "vcm",
-    "XOTA.vbp2", "selz0", "selz1", "selz2", "selzb0", "selzb1", "selzb2",
+    "XOTA.o1p", None, "outp", None, "vdd", "XOTA.vbp2", "vss", "ph1", "ph1b", "ph2", "ph2b", "vcm",
+    "selz0", "selz1", "selz2", "selzb0", "selzb1", "selzb2",
     "botfp", None, "bot2p", None, "bot1p", None, "bot0p", None, "inp", None,
     "refp", "refn", "trim0", "trim1", "trim2", "seln0", "seln1", "seln2", "selp0", "selp1", "selp2",
 ]
