@@ -21,6 +21,7 @@ HELD_READ = 0.1e-9     # before ph2 falls, after ph2e has fallen
 OFFSET = 0.05          # either side of D VR/4, so the residue is about 0.2 V
 GAIN_SPAN = 0.12       # either side of D VR/4, so the residue is about 0.48 V
 GAIN_DECISIONS = (-1, 0, 1)
+VCM = 0.6
 
 
 def settling_steps():
@@ -159,7 +160,7 @@ def gain_job(folder, header, netlist, code):
 
 
 def gain_readings(folder, schedule, reads, columns=GAIN_COLUMNS):
-    """Input, held residue and both common modes at each read.
+    """Input, held residue and both common modes at each read, and the output common mode of its ph1.
 
     The held residue is read just before the next stage's input switches open
     on ph2, once ph2e has opened its top plates. The switch charge of ph2 lands
@@ -171,8 +172,17 @@ def gain_readings(folder, schedule, reads, columns=GAIN_COLUMNS):
         cycle = schedule.cycles[index]
         at = cycle["ph2_fall"] - HELD_READ
         readings[key] = dict(vin=cycle["vin"], decision=cycle["code"],
+                             sampling_outcm=measure.sample(data["time"], data["outcm"], cycle["ph1_fall"] - EARLY),
                              **{name: measure.sample(data["time"], data[name], at) for name in GAIN_COLUMNS})
     return readings
+
+
+def outcm_error_mv(readings, level=VCM):
+    """Largest distance of the output common mode from vcm over the reads of both phases, in mV."""
+    levels = [reading[name] for reading in readings.values() for name in ("outcm", "sampling_outcm")]
+    if not levels:
+        raise measure.MeasureError("common mode: no reads")
+    return max(abs(value - level) for value in levels) * 1e3
 
 
 def region_gain_errors(readings):
@@ -314,7 +324,8 @@ def main():
         print(f"step {name}: {value:.2f} ns", file=sys.stderr)
     for (decision, side), reading in sorted(readings.items()):
         print(f"gain read D {decision:+d} vin {reading['vin']:+.3f} V: held {reading['held']:+.5f} V, "
-              f"output cm {reading['outcm']:.4f} V, summing cm {reading['sumcm']:.4f} V", file=sys.stderr)
+              f"output cm {reading['outcm']:.4f} V ({reading['sampling_outcm']:.4f} V in ph1), "
+              f"summing cm {reading['sumcm']:.4f} V", file=sys.stderr)
     for decision, value in gain_errors.items():
         print(f"gain error D {decision:+d}: {value:.4f} %", file=sys.stderr)
     print(f"worst step {worst_name}, worst gain region D {worst_region:+d}, "
@@ -323,6 +334,7 @@ def main():
     print(f"settling_ns = {worst_value:.3f}")
     print(f"amplify_start_mv = {start_level * 1e3:.2f}")
     print(f"gain_error_pct = {gain_error:.4f}")
+    print(f"outcm_error_mv = {outcm_error_mv(readings):.2f}")
     for decision, value in gain_errors.items():
         print(f"gain_error_{region_name(decision)}_pct = {value:.4f}")
 

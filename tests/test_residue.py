@@ -264,3 +264,15 @@ def test_search_start_stays_in_range():
     assert residue.search_start(3) == (2, 3, 4)
     assert residue.search_start(0) == (0, 1)
     assert residue.search_start(7) == (6, 7)
+
+
+def test_outcm_error_over_both_phases():
+    found = readings({0: 1.0})
+    for reading in found.values():
+        reading["sampling_outcm"] = 0.6
+    found[(0, 1)]["outcm"] = 0.588
+    assert residue.outcm_error_mv(found) == pytest.approx(12.0)
+    found[(0, -1)]["sampling_outcm"] = 0.621
+    assert residue.outcm_error_mv(found) == pytest.approx(21.0)
+    with pytest.raises(measure.MeasureError):
+        residue.outcm_error_mv({})
