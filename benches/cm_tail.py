@@ -20,7 +20,7 @@ from mdacbench import EARLY, EDGE  # noqa: E402
 
 STEPS    = ("fs_up", "fs_down")
 ENDS     = (0, 7)          # trim codes run beside the corner's pick
-STRETCH  = 150e-9          # amplify phase, as in the trim sweeps
+STRETCH  = 150e-9          # amplify phase of the tail records, before and after
 AFTER    = 15e-9           # tail read from here after ph2 rise
 BAR      = 0.01            # % of final value
 PITCH    = 0.5e-9          # output CM record

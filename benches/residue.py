@@ -13,7 +13,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 from mdacbench import AMPLIFY, EARLY, VR, Schedule, fixture, warmup  # noqa: E402
 
-STRETCH = 150e-9       # amplify phase for the settling figure
+STRETCH = 80e-9        # amplify phase for the settling figure, 150 ns gave the same within 0.01 ns
 SEARCH_STRETCH = 80e-9  # settled to 1e-6 by then at a 4.5 ns closed-loop time constant
 BAND = 1e-3            # 0.1% of final value
 FULL_SCALE = 0.5
