@@ -225,7 +225,7 @@ def test_sweep_resume_refuses_another_corner_or_a_garbled_file(tmp_path, monkeyp
     with pytest.raises(SystemExit):
         residue.sweep(tmp_path, "", "unused.spice", target, [2], "ss_hot", resume=True)
     with pytest.raises(SystemExit):
-        residue.sweep(tmp_path, "", "unused.spice", target, [2], "tt", stretch=80e-9, resume=True)
+        residue.sweep(tmp_path, "", "unused.spice", target, [2], "tt", stretch=150e-9, resume=True)
     lines = target.read_text().splitlines()
     target.write_text("\n".join(lines[:2] + ["2,12.000,fs_up"]) + "\n")
     with pytest.raises(SystemExit):
