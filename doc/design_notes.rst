@@ -660,3 +660,59 @@ with the interdigitated rows, where each net takes a track the whole width
 of its row: o1p from 82 to 101 fF, d1p from 38 to 50 fF, and outp from 120
 to 141 fF. Moving the CMFB rows level with the output stage cut 10 fF from
 each output and moved the margin by less than 0.2 degrees.
+
+1.42 Stage-2 load bias beside a zero-state select
+-------------------------------------------------
+
+On the first extraction of the mirrored core with the referenced CMFB, the
+steps into D = -2, -1 and 0 settled in 18.9 to 22.2 ns at tt and in 26.8 to
+29.5 ns at ss_cold (code 2, 150 ns amplify phase, ``signoff sim
+benches/trim_sweep.toml trim_sweep -D codes=2``), against 13.6 to 16.3 ns
+and 13.9 to 20.4 ns for the other regions. The schematic gave 18.0 to
+20.6 ns at ss_cold in every region. The residue carried a tail of 0.11 to
+0.14% at 20 ns that decayed in about 12 ns, and only where unit 0 took the
+zero state. In the extracted netlist selz0 coupled 50.3 fF and selzb0
+12.0 fF to vbp2, the gate of the stage-2 PMOS loads, whose Metal4 trunk ran
+next to the selz0 trunk in the track table. Every rise of selz0 kicked both
+loads alike, the output common mode moved, and the current that returned it
+through C_f met the feedback gates' unequal capacitance. The
+vbp2 trunk now runs between vdd and vss. It couples 10.6 fF to selz0 and
+10.6 fF to selzb0, whose edges cancel, and code 2 settles in 16.34 ns at tt
+and 20.41 ns at ss_cold with every region alike (same command, extracted
+core).
+
+1.43 Residue runs that fell back on a transient operating point
+---------------------------------------------------------------
+
+The operating point of the extracted residue decks failed Newton, gmin and
+source stepping, with or without rshunt, node sets or a larger iteration
+limit, and ngspice then found it by a transient of its own. That took 40 s
+of every 150 s search run. The residue decks now start from zero with
+``uic``, as at a power-up with the supplies on, and the warm-up cycles bring
+the bias and the CMFB to their steady levels. On the search run of code 2 at
+tt the four steps agreed within 0.05 ns with the earlier start (fs_up 17.83
+against 17.79 ns, the others within 0.011 ns).
+
+The settling figure is now read on an 80 ns amplify phase. With the
+referenced CMFB the output level no longer creeps, and code 2 gave 16.35 and
+16.34 ns at tt and 20.40 and 20.41 ns at ss_cold on 80 and 150 ns phases
+(extracted core, same command with ``-D stretch``).
+
+1.44 Next-stage load and whole-stage code
+-----------------------------------------
+
+The next-stage model cleared its bottom plates in ph1, so every amplify
+phase started into an empty load, while a flip-around next stage leaves its
+plates on refp or refn from its own amplify phase. Its plates now go to the
+references by the sign of the residue it took before, through their own
+switches, so a residue of the opposite sign moves each 0.25 pF plate by up
+to 0.5 V. The whole-stage decks held trim code 3 at every corner while the
+search picked code 2 at the tt and ss processes. They now take each
+process's code from ``benches/trim_codes.spice``, keyed on the corner
+library's NMOS dphibo, and echo it. The stage deck ends on one input twice,
+the second time amplified for 150 ns, and its post compares the two held
+residues, because its 1 LSB bar is eight times the 0.1% band.
+
+The reference pins were driven through 5 ohm in the MDAC benches and 1 ohm in
+the whole-stage decks. Both now use one drive, 5 ohm on refp and refn and
+10 ohm on vcm and vcmi, each with 20 pF of decoupling (datasheet section 3.1).
