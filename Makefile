@@ -22,10 +22,13 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+
+# signoff runs JOBS benches side by side; each runs its own ngspice decks one
+# at a time, so the machine holds JOBS simulations and no more.
 signoff: layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config -j $(JOBS) || exit 1; \
+	    BUDSET_JOBS=1 signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 pending:
