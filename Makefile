@@ -22,7 +22,6 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-
 # signoff runs JOBS benches side by side; each runs its own ngspice decks one
 # at a time, so the machine holds JOBS simulations and no more.
 signoff: layout
