@@ -98,7 +98,10 @@ xmrp    dr    vbpc  d1r   vdd   sg13_lv_pmos w=36u  l=0.35u ng=7 $ cascode densi
 xmrc    dr    vbnc  sr    vss   sg13_lv_nmos w=43.3u l=4u  ng=9  $ cascode density as xmncp
 xmrl    sr    ibias vss   vss   sg13_lv_nmos w=43.3u l=4u  ng=9  $ 10.8 uA, 1/6 of both loads and xmpcs
 xmrf    vb    dr    vss   vss   sg13_lv_nmos w=1.5u l=1.2u ng=1  $ puts dr near o1, room for both cascodes
-xcrc    dr    vss               cap_cmim     w=18u  l=18u        $ 0.5 pF, 60 deg in the replica loop with the refresh caps on vb
+* xcrc goes to vdd so that dr comes up with the supply. The replica then
+* starts from above its level, where xmrf and the full sink current pull it
+* down, rather than from below, where only the steering share charges it.
+xcrc    dr    vdd               cap_cmim     w=20u  l=20u        $ 0.6 pF, 62 deg in the replica loop with the refresh caps on vb
 
 * The diode has about 0.5 V across it where xmst has the full tail level,
 * and DIBL at 0.3 um lowers vb by a few mV, which puts the outputs up to

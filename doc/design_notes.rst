@@ -546,9 +546,9 @@ and vbnc and a load from ibias, so its tail node matches the main one within
 sinks into the diode-connected steering replica whatever current the input
 replica leaves, so the steering replica carries close to one sixth of the
 main steering current (5.5 to 5.8 times less) over the corners. The replica
-loop has 40 to 49 dB of gain and crosses over at 7 to 13 MHz. With the
-refresh caps on vb in ph2 its margin is 60.7 degrees at tt and at least
-64.7 degrees elsewhere, and 88 degrees or more in ph1 (loop broken at the
+loop has 40 to 49 dB of gain and crosses over at 6 to 9 MHz in ph2. With
+the refresh caps on vb in ph2 its margin is 62.2 degrees at tt and at least
+65.7 degrees elsewhere, and 88 degrees or more in ph1 (loop broken at the
 gate of xmrf, AC runs outside CI).
 
 The following were met on the way, each from the same operating point with
@@ -573,6 +573,15 @@ phases. As xmr3 and xmr4 open at the end of ph2, half their channel charge
 stays on the bottom plates, which adds to the voltage that the refresh caps
 carry into ph1. Half-size dummies on ph2b took it back to 1 to 5 mV.
 
+The start-up bench first gave 4 cycles at ss_cold. A transient of its deck
+with the replica nodes saved (outside CI) showed vb at 0.52 to 0.62 V until
+300 ns. The compensation cap then went from dr to vss, so dr started at
+0 V and was charged only by the steering share of the replica, about
+2.4 uA into 0.5 pF. The cap now goes to vdd, so dr comes up with the supply
+and is pulled down to its level by xmrf and the full sink current. vb then
+settles by 180 ns, and ss_cold takes 3 cycles. On the way the outputs
+overshoot to 1.06 V for one cycle, while vb is still low.
+
 In ph2 the switches xms5 and xms6 now have vb on one side and cmfb on the
 other, within millivolts of each other, so the leakage of section 1.27 is
 gone. They and their dummy are back at 0.3 um, and the ff_hot output level
@@ -590,5 +599,5 @@ xmrc     43.3/4 um        xmncp, same current density
 xmrl     43.3/4 um        xmnlp and xmnln with xmpcs, one sixth
 xmrs     2.5/0.3 um       xmst, one sixth, diode-connected
 xmrf     1.5/1.2 um       xmn2p, same length
-xcrc     18 um square     none, 0.5 pF on dr for the replica loop
+xcrc     20 um square     none, 0.6 pF from dr to vdd for the replica loop
 =======  ===============  =======================================================
