@@ -587,6 +587,27 @@ other, within millivolts of each other, so the leakage of section 1.27 is
 gone. They and their dummy are back at 0.3 um, and the ff_hot output level
 moves 2 mV over the amplify phase.
 
+The output common mode of every corner is given below, on the schematic.
+The sampling and amplify levels are those of the last cycle of the start-up
+bench (``signoff sim signoff/budset.toml startup --corner CORNER
+--schematic``), read 3 ns before ph2e rises and as it falls. The margins and
+the gain come from the loop bench (``signoff sim signoff/budset.toml loop
+--corner CORNER --schematic``), where the worst common-mode configuration is
+the sampling phase at every corner.
+
+=======  ===========  ===========  =========  ==========  =======  ========
+Corner   Sampling     Amplify      CM margin  DM margin   DC gain  Start-up
+         (V)          (V)          (deg)      (deg)       (dB)     (cycles)
+=======  ===========  ===========  =========  ==========  =======  ========
+tt       0.6055       0.6010       80.2       70.4        83.9     2
+ss_cold  0.6075       0.6037       85.1       68.9        84.4     3
+ss_hot   0.6054       0.6010       84.7       71.1        78.4     2
+ff_hot   0.6049       0.6003       85.2       68.4        79.7     2
+=======  ===========  ===========  =========  ==========  =======  ========
+
+The stage bench at tt gives 1.45 mW (``signoff sim signoff/budset.toml stage
+--corner tt --schematic``), 12 uW more than before.
+
 The table lists the replica.
 
 =======  ===============  =======================================================
@@ -601,3 +622,16 @@ xmrs     2.5/0.3 um       xmst, one sixth, diode-connected
 xmrf     1.5/1.2 um       xmn2p, same length
 xcrc     20 um square     none, 0.6 pF from dr to vdd for the replica loop
 =======  ===============  =======================================================
+
+1.36 Input replica on vcm
+-------------------------
+
+The planted fault ``tests/faults/replica_input_on_vcm.patch`` ties the gate
+of the input replica to vcm instead of vcmi. The replica's tail then sits
+near 1.06 V, vb rises with it, and on the schematic at tt the output common
+mode settles at 0.340 V in sampling and 0.223 V in amplify. The start-up
+bench finds no cycle inside its 50 mV window and gives no count, so the
+startup row fails (``signoff sim signoff/budset.toml startup --corner tt
+--schematic`` on a patched copy). The reconstruction error of the same run
+stays near 0.08 LSB, and the loop bench holds cmfb with its own servo, so
+the start-up row is the one that catches it.
