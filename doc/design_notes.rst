@@ -605,8 +605,12 @@ ss_hot   0.6054       0.6010       84.7       71.1        78.4     2
 ff_hot   0.6049       0.6003       85.2       68.4        79.7     2
 =======  ===========  ===========  =========  ==========  =======  ========
 
-The stage bench at tt gives 1.45 mW (``signoff sim signoff/budset.toml stage
---corner tt --schematic``), 12 uW more than before.
+The residue bench reads the output common mode at 0.6012 to 0.6041 V at its
+gain reads over the four corners, with settling of 17.0 to 24.1 ns and gain
+errors of 0.035% to 0.087% (``signoff sim signoff/budset.toml residue
+--corner CORNER --schematic``). The stage bench at tt gives 1.45 mW
+(``signoff sim signoff/budset.toml stage --corner tt --schematic``), 12 uW
+more than before.
 
 The table lists the replica.
 
