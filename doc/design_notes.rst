@@ -546,9 +546,9 @@ and vbnc and a load from ibias, so its tail node matches the main one within
 sinks into the diode-connected steering replica whatever current the input
 replica leaves, so the steering replica carries close to one sixth of the
 main steering current (5.5 to 5.8 times less) over the corners. The replica
-loop has 40 to 49 dB of gain and crosses over at 7 to 13 MHz. With the
-refresh caps on vb in ph2 its margin is 60.7 degrees at tt and at least
-64.7 degrees elsewhere, and 88 degrees or more in ph1 (loop broken at the
+loop has 40 to 49 dB of gain and crosses over at 6 to 9 MHz in ph2. With
+the refresh caps on vb in ph2 its margin is 62.2 degrees at tt and at least
+65.7 degrees elsewhere, and 88 degrees or more in ph1 (loop broken at the
 gate of xmrf, AC runs outside CI).
 
 The following were met on the way, each from the same operating point with
@@ -573,10 +573,44 @@ phases. As xmr3 and xmr4 open at the end of ph2, half their channel charge
 stays on the bottom plates, which adds to the voltage that the refresh caps
 carry into ph1. Half-size dummies on ph2b took it back to 1 to 5 mV.
 
+The start-up bench first gave 4 cycles at ss_cold. A transient of its deck
+with the replica nodes saved (outside CI) showed vb at 0.52 to 0.62 V until
+300 ns. The compensation cap then went from dr to vss, so dr started at
+0 V and was charged only by the steering share of the replica, about
+2.4 uA into 0.5 pF. The cap now goes to vdd, so dr comes up with the supply
+and is pulled down to its level by xmrf and the full sink current. vb then
+settles by 180 ns, and ss_cold takes 3 cycles. On the way the outputs
+overshoot to 1.06 V for one cycle, while vb is still low.
+
 In ph2 the switches xms5 and xms6 now have vb on one side and cmfb on the
 other, within millivolts of each other, so the leakage of section 1.27 is
 gone. They and their dummy are back at 0.3 um, and the ff_hot output level
 moves 2 mV over the amplify phase.
+
+The output common mode of every corner is given below, on the schematic.
+The sampling and amplify levels are those of the last cycle of the start-up
+bench (``signoff sim signoff/budset.toml startup --corner CORNER
+--schematic``), read 3 ns before ph2e rises and as it falls. The margins and
+the gain come from the loop bench (``signoff sim signoff/budset.toml loop
+--corner CORNER --schematic``), where the worst common-mode configuration is
+the sampling phase at every corner.
+
+=======  ===========  ===========  =========  ==========  =======  ========
+Corner   Sampling     Amplify      CM margin  DM margin   DC gain  Start-up
+         (V)          (V)          (deg)      (deg)       (dB)     (cycles)
+=======  ===========  ===========  =========  ==========  =======  ========
+tt       0.6055       0.6010       80.2       70.4        83.9     2
+ss_cold  0.6075       0.6037       85.1       68.9        84.4     3
+ss_hot   0.6054       0.6010       84.7       71.1        78.4     2
+ff_hot   0.6049       0.6003       85.2       68.4        79.7     2
+=======  ===========  ===========  =========  ==========  =======  ========
+
+The residue bench reads the output common mode at 0.6012 to 0.6041 V at its
+gain reads over the four corners, with settling of 17.0 to 24.1 ns and gain
+errors of 0.035% to 0.087% (``signoff sim signoff/budset.toml residue
+--corner CORNER --schematic``). The stage bench at tt gives 1.45 mW
+(``signoff sim signoff/budset.toml stage --corner tt --schematic``), 12 uW
+more than before.
 
 The table lists the replica.
 
@@ -590,9 +624,10 @@ xmrc     43.3/4 um        xmncp, same current density
 xmrl     43.3/4 um        xmnlp and xmnln with xmpcs, one sixth
 xmrs     2.5/0.3 um       xmst, one sixth, diode-connected
 xmrf     1.5/1.2 um       xmn2p, same length
-xcrc     18 um square     none, 0.5 pF on dr for the replica loop
+xcrc     20 um square     none, 0.6 pF from dr to vdd for the replica loop
 =======  ===============  =======================================================
 
+<<<<<<< HEAD
 1.36 P and N twins of the drawn core apart
 ------------------------------------------
 
@@ -716,3 +751,17 @@ residues, because its 1 LSB bar is eight times the 0.1% band.
 The reference pins were driven through 5 ohm in the MDAC benches and 1 ohm in
 the whole-stage decks. Both now use one drive, 5 ohm on refp and refn and
 10 ohm on vcm and vcmi, each with 20 pF of decoupling (datasheet section 3.1).
+=======
+1.36 Input replica on vcm
+-------------------------
+
+The planted fault ``tests/faults/replica_input_on_vcm.patch`` ties the gate
+of the input replica to vcm instead of vcmi. The replica's tail then sits
+near 1.06 V, vb rises with it, and on the schematic at tt the output common
+mode settles at 0.340 V in sampling and 0.223 V in amplify. The start-up
+bench finds no cycle inside its 50 mV window and gives no count, so the
+startup row fails (``signoff sim signoff/budset.toml startup --corner tt
+--schematic`` on a patched copy). The reconstruction error of the same run
+stays near 0.08 LSB, and the loop bench holds cmfb with its own servo, so
+the start-up row is the one that catches it.
+>>>>>>> cmfb
