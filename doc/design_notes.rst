@@ -627,8 +627,20 @@ xmrf     1.5/1.2 um       xmn2p, same length
 xcrc     20 um square     none, 0.6 pF from dr to vdd for the replica loop
 =======  ===============  =======================================================
 
-<<<<<<< HEAD
-1.36 P and N twins of the drawn core apart
+1.36 Input replica on vcm
+-------------------------
+
+The planted fault ``tests/faults/replica_input_on_vcm.patch`` ties the gate
+of the input replica to vcm instead of vcmi. The replica's tail then sits
+near 1.06 V, vb rises with it, and on the schematic at tt the output common
+mode settles at 0.340 V in sampling and 0.223 V in amplify. The start-up
+bench finds no cycle inside its 50 mV window and gives no count, so the
+startup row fails (``signoff sim signoff/budset.toml startup --corner tt
+--schematic`` on a patched copy). The reconstruction error of the same run
+stays near 0.08 LSB, and the loop bench holds cmfb with its own servo, so
+the start-up row is the one that catches it.
+
+1.37 P and N twins of the drawn core apart
 ------------------------------------------
 
 The extraction of the earlier core gave the twins of stage 1 far apart:
@@ -642,7 +654,7 @@ and the shared devices in a centre column symmetric about the line. Every
 twin is now within 2% (``make pn-balance``, extracted core), the worst
 being botfp and botfn at 1.4%, where the units of the array change sides.
 
-1.37 First-stage output shorted to the cascode source
+1.38 First-stage output shorted to the cascode source
 -----------------------------------------------------
 
 The first drawing with the track change in the centre rows failed LVS,
@@ -652,7 +664,7 @@ Metal4 landing overlapped the local trunk of s1n at x = 6.0 um. Each track
 change now records its Metal4 landings, the build stops when a local trunk
 comes within 1 um of one, and s1p and s1n moved to x = -8.4 and 8.4 um.
 
-1.38 Select lines unbalanced on the bus
+1.39 Select lines unbalanced on the bus
 ---------------------------------------
 
 The straps that carry selp and seln across the centre line first stood in
@@ -663,7 +675,7 @@ with the P lines outward from the middle of the group and their twins
 beyond them, an order that reads the same mirrored, and the pair is within
 1.4%.
 
-1.39 Shared trunks of the centre column on one side
+1.40 Shared trunks of the centre column on one side
 ---------------------------------------------------
 
 The shared bias, tail and CMFB nets first had one trunk each over the
@@ -672,7 +684,7 @@ them took up to 0.9 fF more than their twins (rbp 16.2 fF against rbn
 13.3 fF). A shared net now has two trunks, at x and -x, which both land on
 its tracks.
 
-1.40 Common-mode loop without gain at ss_cold
+1.41 Common-mode loop without gain at ss_cold
 ---------------------------------------------
 
 On the first extraction of the redrawn core the loop bench stopped at
@@ -684,7 +696,7 @@ converge at every corner and decision. A bench that starts from an
 operating point found by stepping alone is open to this, and a row that
 has no figure fails.
 
-1.41 Phase margin of the redrawn core
+1.42 Phase margin of the redrawn core
 -------------------------------------
 
 The redrawn core gives a loop phase margin of 66.1, 64.3, 66.6 and 64.5
@@ -696,7 +708,7 @@ of its row: o1p from 82 to 101 fF, d1p from 38 to 50 fF, and outp from 120
 to 141 fF. Moving the CMFB rows level with the output stage cut 10 fF from
 each output and moved the margin by less than 0.2 degrees.
 
-1.42 Stage-2 load bias beside a zero-state select
+1.43 Stage-2 load bias beside a zero-state select
 -------------------------------------------------
 
 On the first extraction of the mirrored core with the referenced CMFB, the
@@ -716,7 +728,7 @@ vbp2 trunk now runs between vdd and vss. It couples 10.6 fF to selz0 and
 and 20.41 ns at ss_cold with every region alike (same command, extracted
 core).
 
-1.43 Residue runs that fell back on a transient operating point
+1.44 Residue runs that fell back on a transient operating point
 ---------------------------------------------------------------
 
 The operating point of the extracted residue decks failed Newton, gmin and
@@ -733,7 +745,7 @@ referenced CMFB the output level no longer creeps, and code 2 gave 16.35 and
 16.34 ns at tt and 20.40 and 20.41 ns at ss_cold on 80 and 150 ns phases
 (extracted core, same command with ``-D stretch``).
 
-1.44 Next-stage load and whole-stage code
+1.45 Next-stage load and whole-stage code
 -----------------------------------------
 
 The next-stage model cleared its bottom plates in ph1, so every amplify
@@ -751,17 +763,3 @@ residues, because its 1 LSB bar is eight times the 0.1% band.
 The reference pins were driven through 5 ohm in the MDAC benches and 1 ohm in
 the whole-stage decks. Both now use one drive, 5 ohm on refp and refn and
 10 ohm on vcm and vcmi, each with 20 pF of decoupling (datasheet section 3.1).
-=======
-1.36 Input replica on vcm
--------------------------
-
-The planted fault ``tests/faults/replica_input_on_vcm.patch`` ties the gate
-of the input replica to vcm instead of vcmi. The replica's tail then sits
-near 1.06 V, vb rises with it, and on the schematic at tt the output common
-mode settles at 0.340 V in sampling and 0.223 V in amplify. The start-up
-bench finds no cycle inside its 50 mV window and gives no count, so the
-startup row fails (``signoff sim signoff/budset.toml startup --corner tt
---schematic`` on a patched copy). The reconstruction error of the same run
-stays near 0.08 LSB, and the loop bench holds cmfb with its own servo, so
-the start-up row is the one that catches it.
->>>>>>> cmfb
