@@ -45,7 +45,8 @@ The first review found the eight faults R1 to R8.
        by about 0.3 V at the start of amplify.
      - degrades settling
      - The first-stage outputs are equalised during ph1 as well.
-     - Residue run on one fixed-seed mismatch sample (not yet recorded)
+     - Residue runs on two fixed-seed mismatch samples
+       (``runs/mismatch_residue.csv``, earlier core)
    * - R4
      - A code picked at D = +3 alone, where one feedback device conducts
        strongly, does not hold near mid-rail, where the overdrive of a plain
@@ -64,8 +65,8 @@ The first review found the eight faults R1 to R8.
        that carries 80% of it at tt. The feedback gates use a PMOS five times
        the NMOS width so that their own resistance rises at most threefold
        at ss_cold.
-     - ``residue`` and ``loop`` at every corner, k tracking run (not yet
-       recorded)
+     - ``residue`` and ``loop`` at every corner, k tracking run
+       (``runs/k_tracking.csv``, earlier core)
    * - R6
      - Comparator 3 at its +60 mV limit plus 3 mV of OTA offset puts the
        residue beyond +/-VR, and an input common-mode error moves the
@@ -73,8 +74,8 @@ The first review found the eight faults R1 to R8.
      - degrades margin
      - Comparator sigma is held to 10 mV including the ladder, and the
        thresholds are run at both ends of vcm +/-30 mV.
-     - ``thresholds.threshold_error_mv``, 20 samples; vcm crossing run (not
-       yet recorded)
+     - ``thresholds.threshold_error_mv``, 20 samples; crossing runs
+       (``runs/crossings.csv``, earlier core)
    * - R7
      - The kT/C estimate left out the 95 fF summing-node parasitic, which
        takes the noise sum to 208 uVrms against 200 uVrms.
@@ -206,3 +207,123 @@ section 1.2 of the design notes and in the README.
        (section 1.20 of the design notes).
      - ``loop.phase_margin_deg`` and ``loop.dc_gain_db`` at every corner, on
        the schematic and on the extracted MDAC
+
+3. Review of the drawn core and the model
+=========================================
+
+The landed design was reviewed again on the extracted core at four corners,
+with scratch variants of the residue deck to find the coupling from output
+common mode to differential residue. The seven faults below were found.
+E6 concerns the model and stands open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - The feedback gate stores more channel charge near 0.85 V than near
+       0.35 V (66.2 against 47.9 fF at code 0). The 19 mV dip of the output
+       common mode after a full-scale step returns through C_f and meets
+       that imbalance, so code 0 carried a 0.1% tail at 16 ns and settled
+       in 12.8 or 16.6 ns by the direction of the step.
+     - blocks model_agreement; erodes settling margin
+     - Not repaired. Three cell changes were tried (design notes, section
+       on the feedback gate): the gate at the output end, which cut the
+       tail at code 2 from 0.039 to 0.016% and made code 0 overshoot 0.49%;
+       the base gate as a linear resistor, which left 0.018 to 0.027%; and
+       60 fF at the plate, which made it worse. None meets the 0.01% bar,
+       and the gates are kept as they were. The bar stands in
+       ``signoff/pending`` with its record.
+     - ``make cm-tail`` (``runs/cm_tail_before.csv``,
+       ``runs/cm_tail_after.csv``), trim sweep
+   * - E2
+     - The CMFB set out - cmfb by a charge ratio with no reference, so the
+       output level spread over 0.515 to 0.64 V and crept from 624 to
+       643 mV through the amplify phase at ss_cold, where code 2 settled in
+       33.0 ns. The start-up bench gave no count on the schematic at tt,
+       ss_hot and ff_hot.
+     - blocks settling margin at ss_cold
+     - Refresh caps charged to vcm - vb, with vb from a one-sixth replica
+       of stage 1 (design notes 1.35). The output level is 0.600 to
+       0.608 V in both phases on the schematic, and code 2 settles in
+       20.4 ns at ss_cold on the extracted core.
+     - ``startup.startup_cycles`` at every corner; ``residue.outcm_error_mv``
+       with its goal of 15 mV; ``runs/schematic.csv``
+   * - E3
+     - The next-stage load cleared its plates in ph1, so every amplify
+       phase started into an empty load.
+     - bench too kind
+     - The plates start each ph2 on refp or refn by the sign of the
+       residue the load took before (design notes 1.45).
+     - ``residue`` and ``loop`` at every corner
+   * - E4
+     - The whole-stage decks held code 3 at every corner, and their 1 LSB
+       bar is eight times the 0.1% band.
+     - bench hides a fault
+     - The decks take each process's code from
+       ``benches/trim_codes.spice``, and the stage deck compares a normal
+       and a stretched amplify phase on one input.
+     - ``stage.stretch_difference_pct`` with its goal of 0.1%,
+       ``stage.trim_code``
+   * - E5
+     - The extracted P and N twins differed by up to 28% (s1p and s1n),
+       and the layout script had grown a placer, a channel router and a
+       trunk allocator.
+     - erodes matching
+     - One half-core drawn from fixed tables and mirrored about the centre
+       line (design notes 1.37 to 1.43). Every twin is within 2%.
+     - ``make pn-balance`` (``runs/pn_balance.csv``), ``signoff run
+       signoff/mdac.toml``
+   * - E6
+     - The model holds one half circuit with a single linear feedback
+       gate and no common-mode loop, 25.7% from the transistors.
+     - blocks model_agreement
+     - Open, in ``signoff/pending``.
+     - ``model.model_error_pct``
+   * - E7
+     - No fault touched the CMFB.
+     - weak fault set
+     - The fault ``replica_input_on_vcm`` ties the input replica to vcm.
+     - ``startup.startup_cycles`` under that fault
+
+The plan's fixes were then read against the specification, and five faults
+in them were corrected (F1 to F5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 15 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+   * - F1
+     - An equal-area feedback gate loses its NMOS at ss_cold and breaks the
+       tracking budget.
+     - breaks tracking
+     - The 5:1 gate is kept, and every change is judged by the tail bar.
+   * - F2
+     - A 2 mV bar on the output common mode at 15 ns needs a faster loop
+       than class A gives.
+     - plan over-constrained
+     - The bar was dropped, and stage 2 stays class A with one CM loop.
+   * - F3
+     - The model was compared on full-scale steps while the pick uses the
+       worst of sixteen.
+     - blocks the pick
+     - Open with E6.
+   * - F4
+     - CI took 58 minutes.
+     - breaks the CI aim
+     - Bench wall times are recorded in the README, the amplify phase is
+       80 ns, and the faults run on short benches where one catches them.
+   * - F5
+     - A fixed plate state is the opposite full scale for positive
+       residues only.
+     - bench too kind
+     - The plates follow the sign of the previous residue.
