@@ -502,7 +502,7 @@ track tables, and every P/N twin of the extracted wiring is within 2%
 .. image:: mdac_layout.png
    :alt: MDAC core layout
 
-The block measures 302.3 x 520.6 um and holds 210 devices. ``signoff run
+The block measures 302.3 x 522.6 um and holds 210 devices. ``signoff run
 signoff/mdac.toml`` finds no error with the kit's DRC deck, an LVS match
 against ``cells/mdac.spice``, and a loop phase margin on the extracted
 netlist above 60 degrees at every corner (section 4.2), and ends SIGNOFF

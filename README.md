@@ -220,7 +220,7 @@ The parts of the floorplan are listed below.
 | Tail, bias and CMFB steering | the tail source split either side of the input pair, the bias rows, the steering device and the stage 1 replica of the CMFB reference with its 0.5 pF capacitor centred on the line |
 | CMFB | the sense capacitors next to the line with the refresh units beyond them, the switches mirrored in the rows above and below, so that cmfb is a short stub on the centre line |
 | Zero-state drivers | on the centre line; each is one finger in the schematic and drives both halves alike |
-| Half-core | the trim switch, the select drivers, the DAC, zero-state and input switches with their rppd ballasts, and the output stage with its Miller capacitor and nulling resistor |
+| Half-core | the select drivers and the trim logic, the DAC, zero-state and input switches with their rppd ballasts, the trim ballasts, and beside the output stage the trim gates, the Miller capacitor and the nulling resistor |
 
 Every net is wired from fixed tables in the script. A net that joins the
 half to the centre column has a Metal4 trunk in a field between them (`TRUNKS`)
@@ -236,7 +236,7 @@ drawn more or fewer times than it holds fingers, if the size table differs
 from the schematic, or if a track table lacks a net or holds one that needs
 no trunk.
 
-The block measures 302.3 x 520.6 um and holds 210 devices. `signoff run
+The block measures 302.3 x 522.6 um and holds 210 devices. `signoff run
 signoff/mdac.toml` finds no error with the kit's DRC deck (its density and
 antenna rules are not run on this cell), an LVS match against
 `cells/mdac.spice`, and extracts the capacitance of the wiring (no wire
@@ -246,7 +246,7 @@ SIGNOFF PASS.
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Phase margin, extracted (deg), at least 60 | 66.02 | 64.23 | 66.50 | 64.42 |
+| Phase margin, extracted (deg), at least 60 | 65.79 | 62.93 | 65.83 | 64.46 |
 
 `make pn-balance` extracts the core (`signoff extract signoff/mdac.toml
 mdac`) and writes `runs/pn_balance.csv` with the wiring capacitance of
@@ -257,15 +257,15 @@ twins of the extracted core.
 
 | Twin | P (fF) | N (fF) | Mismatch |
 |---|---|---|---|
-| outp, outn | 140.74 | 140.62 | +0.09% |
-| xota_o1p, xota_o1n | 103.57 | 103.58 | -0.02% |
+| outp, outn | 148.05 | 147.92 | +0.09% |
+| xota_o1p, xota_o1n | 103.44 | 103.46 | -0.02% |
 | xota_d1p, xota_d1n | 50.86 | 50.94 | -0.16% |
 | xota_s1p, xota_s1n | 88.50 | 88.26 | +0.27% |
 | sump, sumn | 32.59 | 32.51 | +0.24% |
-| botfp, botfn | 32.38 | 31.93 | +1.40% |
-| bot0p, bot0n | 34.42 | 33.98 | +1.27% |
+| botfp, botfn | 34.61 | 34.16 | +1.30% |
+| bot0p, bot0n | 33.52 | 33.08 | +1.31% |
 | xota_rtp, xota_rtn | 28.49 | 28.45 | +0.17% |
-| selp2, seln2 | 48.40 | 49.10 | -1.43% |
+| selp2, seln2 | 46.53 | 47.22 | -1.49% |
 
 All 41 twins are within 2%, the worst being selp2 and seln2, which cross
 over on the bus, and botfp and botfn, whose units change sides in the array. The drawn wiring is larger than on the earlier
