@@ -271,7 +271,7 @@ All 41 twins are within 2%, the worst being selp2 and seln2, which cross
 over on the bus, and botfp and botfn, whose units change sides in the array. The drawn wiring is larger than on the earlier
 core, which stood the P and N devices of stage 1 side by side: the
 interdigitated rows give each first-stage net a track the whole width of
-its row (design notes, 1.40). The extracted columns of section 2 and the
+its row (design notes, 1.42). The extracted columns of section 2 and the
 recorded runs were made on the earlier core (commit 906583a) and have not
 been run again on this one.
 
