@@ -282,8 +282,8 @@ margins of the two loop faults come from `signoff sim signoff/mdac.toml loop
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/hairpin_via.patch` | the Via1 under the upper end of every folded rppd is left out (`layout/devices.py`) | LVS of `signoff/mdac.toml` |
-| `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin (5.8 deg at tt), on the rebuilt and extracted core |
-| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (42.9 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin (6.1 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (43.0 deg at tt), on the rebuilt and extracted core |
 | `tests/faults/bubble_counted_as_refp.patch` | the encoder counts a bubble as +1 | logic_failures |
 
 ## 7. Sign-off
