@@ -639,3 +639,92 @@ startup row fails (``signoff sim signoff/budset.toml startup --corner tt
 --schematic`` on a patched copy). The reconstruction error of the same run
 stays near 0.08 LSB, and the loop bench holds cmfb with its own servo, so
 the start-up row is the one that catches it.
+
+1.37 P and N twins of the drawn core apart
+------------------------------------------
+
+The extraction of the earlier core gave the twins of stage 1 far apart:
+93.0 fF on s1p against 66.8 fF on s1n, 38.4 against 32.0 fF on d1p and
+d1n, 57.0 against 52.1 fF on rtp and rtn, and bot0p coupled 1.82 fF to
+selz0 where bot0n coupled 0.13 fF. The stage 1 cascodes stood side by side
+in one orientation, the trunk allocator gave the N nets first pick of the
+tracks, and the P side alone held the zero-state drivers. The core was
+redrawn as one half mirrored about the centre line, with fixed track tables
+and the shared devices in a centre column symmetric about the line. Every
+twin is now within 2% (``make pn-balance``, extracted core). The worst are
+selp2 and seln2 at 1.5%, which cross over on the bus, and bot0p and botfp
+at 1.3% against their twins, whose units change sides in the array.
+
+1.38 First-stage output shorted to the cascode source
+-----------------------------------------------------
+
+The first drawing with the track change in the centre rows failed LVS,
+with o1p and s1n on one net. The Metal5 crossover of o1n in the cascode rows
+lands 1.2 um beyond its partner's first terminal, at x = 6.1 um, and its
+Metal4 landing overlapped the local trunk of s1n at x = 6.0 um. Each track
+change now records its Metal4 landings, the build stops when a local trunk
+comes within 1 um of one, and s1p and s1n moved to x = -8.4 and 8.4 um.
+
+1.39 Select lines unbalanced on the bus
+---------------------------------------
+
+The straps that carry selp and seln across the centre line first stood in
+the order of the track table, so that each line had other neighbours than
+its twin. selp2 came to 46.4 fF and seln2 to 59.4 fF (24.5%), mostly from
+19 fF of coupling between one strap and its neighbour. The straps now stand
+with the P lines outward from the middle of the group and their twins
+beyond them, an order that reads the same mirrored, and the pair is within
+1.4%.
+
+1.40 Shared trunks of the centre column on one side
+---------------------------------------------------
+
+The shared bias, tail and CMFB nets first had one trunk each over the
+centre column, all left of the line, and the P-side CMFB tracks that crossed
+them took up to 0.9 fF more than their twins (rbp 16.2 fF against rbn
+13.3 fF). A shared net now has two trunks, at x and -x, which both land on
+its tracks.
+
+1.41 Common-mode loop without gain at ss_cold
+---------------------------------------------
+
+On the first extraction of the redrawn core the loop bench stopped at
+ss_cold with no common-mode margin for D = -1. The DC operating point of
+that deck did not converge (gmin and source stepping both failed), the
+transient operating point landed with the common-mode loop gain at 1e-4,
+and the other six decisions at the same corner gave 745. The later drawings
+converge at every corner and decision. A bench that starts from an
+operating point found by stepping alone is open to this, and a row that
+has no figure fails.
+
+1.42 Phase margin of the redrawn core
+-------------------------------------
+
+With the referenced CMFB and the trim gates at the output end, the redrawn
+core gives a loop phase margin of 65.8, 62.9, 65.8 and 64.5 degrees at tt,
+ss_cold, ss_hot and ff_hot (``signoff run signoff/mdac.toml``, extracted
+core, code 0 worst), 1.7 to 3.2 degrees below the earlier core with the
+earlier cells. The interdigitated rows of stage 1 give every first-stage net
+a track the whole width of its row and put the source strips of the two
+sides face to face: o1p grew from 82 to 103 fF and d1p from 38 to 51 fF,
+and the coupling between the twins, which counts twice for a differential
+signal, grew from 0.9 to 9.6 fF on d1 and from 0.6 to 6.7 fF on o1. Putting
+the N tracks beyond the rails in the rows of stage 1 cut the twin coupling
+of o1 to 2.3 fF but added more to ground through the longer drops, and was
+not kept.
+
+The output took 156 fF once the trim gates moved to the output end, because
+they stood with the DAC switches at the top of the half and drew outp up to
+them. The trim gates now have rows of their own beside the output stage,
+and the output is at 148 fF (120 fF on the earlier core). Moving the CMFB
+rows level with the output stage had cut 10 fF from each output before.
+
+1.43 Replica fingers off the grid
+---------------------------------
+
+The replica's cascodes of the CMFB reference are 36 um in 7 fingers and
+43.3 um in 9 fingers, 5.143 and 4.811 um a finger, which the kit's PCell
+cannot draw on its 5 nm grid. The layout draws them at 5.14 and 4.81 um,
+0.06% and 0.02% narrow, which LVS takes within its 1%. A finger under 0.3 um
+off the 10 nm grid still stops the build, because the PCell then leaves out
+its contacts.
