@@ -674,7 +674,7 @@ its twin. selp2 came to 46.4 fF and seln2 to 59.4 fF (24.5%), mostly from
 19 fF of coupling between one strap and its neighbour. The straps now stand
 with the P lines outward from the middle of the group and their twins
 beyond them, an order that reads the same mirrored, and the pair is within
-1.4%.
+1.5%.
 
 1.40 Shared trunks of the centre column on one side
 ---------------------------------------------------
