@@ -651,8 +651,9 @@ in one orientation, the trunk allocator gave the N nets first pick of the
 tracks, and the P side alone held the zero-state drivers. The core was
 redrawn as one half mirrored about the centre line, with fixed track tables
 and the shared devices in a centre column symmetric about the line. Every
-twin is now within 2% (``make pn-balance``, extracted core), the worst
-being botfp and botfn at 1.4%, where the units of the array change sides.
+twin is now within 2% (``make pn-balance``, extracted core). The worst are
+selp2 and seln2 at 1.5%, which cross over on the bus, and bot0p and botfp
+at 1.3% against their twins, whose units change sides in the array.
 
 1.38 First-stage output shorted to the cascode source
 -----------------------------------------------------
@@ -673,7 +674,7 @@ its twin. selp2 came to 46.4 fF and seln2 to 59.4 fF (24.5%), mostly from
 19 fF of coupling between one strap and its neighbour. The straps now stand
 with the P lines outward from the middle of the group and their twins
 beyond them, an order that reads the same mirrored, and the pair is within
-1.4%.
+1.5%.
 
 1.40 Shared trunks of the centre column on one side
 ---------------------------------------------------
@@ -699,16 +700,36 @@ has no figure fails.
 1.42 Phase margin of the redrawn core
 -------------------------------------
 
-The redrawn core gives a loop phase margin of 66.1, 64.3, 66.6 and 64.5
-degrees at tt, ss_cold, ss_hot and ff_hot (``signoff run
-signoff/mdac.toml``, extracted core, code 0 worst), about 1.7 degrees below
-the earlier core at every corner. The wiring of the first-stage nets grew
-with the interdigitated rows, where each net takes a track the whole width
-of its row: o1p from 82 to 101 fF, d1p from 38 to 50 fF, and outp from 120
-to 141 fF. Moving the CMFB rows level with the output stage cut 10 fF from
-each output and moved the margin by less than 0.2 degrees.
+With the referenced CMFB and the trim gates at the output end, the redrawn
+core gives a loop phase margin of 65.8, 62.9, 65.8 and 64.5 degrees at tt,
+ss_cold, ss_hot and ff_hot (``signoff run signoff/mdac.toml``, extracted
+core, code 0 worst), 1.7 to 3.2 degrees below the earlier core with the
+earlier cells. The interdigitated rows of stage 1 give every first-stage net
+a track the whole width of its row and put the source strips of the two
+sides face to face: o1p grew from 82 to 103 fF and d1p from 38 to 51 fF,
+and the coupling between the twins, which counts twice for a differential
+signal, grew from 0.9 to 9.6 fF on d1 and from 0.6 to 6.7 fF on o1. Putting
+the N tracks beyond the rails in the rows of stage 1 cut the twin coupling
+of o1 to 2.3 fF but added more to ground through the longer drops, and was
+not kept.
 
-1.43 Stage-2 load bias beside a zero-state select
+The output took 156 fF once the trim gates moved to the output end, because
+they stood with the DAC switches at the top of the half and drew outp up to
+them. The trim gates now have rows of their own beside the output stage,
+and the output is at 148 fF (120 fF on the earlier core). Moving the CMFB
+rows level with the output stage had cut 10 fF from each output before.
+
+1.43 Replica fingers off the grid
+---------------------------------
+
+The replica's cascodes of the CMFB reference are 36 um in 7 fingers and
+43.3 um in 9 fingers, 5.143 and 4.811 um a finger, which the kit's PCell
+cannot draw on its 5 nm grid. The layout draws them at 5.14 and 4.81 um,
+0.06% and 0.02% narrow, which LVS takes within its 1%. A finger under 0.3 um
+off the 10 nm grid still stops the build, because the PCell then leaves out
+its contacts.
+
+1.44 Stage-2 load bias beside a zero-state select
 -------------------------------------------------
 
 On the first extraction of the mirrored core with the referenced CMFB, the
@@ -728,7 +749,7 @@ vbp2 trunk now runs between vdd and vss. It couples 10.6 fF to selz0 and
 and 20.41 ns at ss_cold with every region alike (same command, extracted
 core).
 
-1.44 Residue runs that fell back on a transient operating point
+1.45 Residue runs that fell back on a transient operating point
 ---------------------------------------------------------------
 
 The operating point of the extracted residue decks failed Newton, gmin and
@@ -745,7 +766,7 @@ referenced CMFB the output level no longer creeps, and code 2 gave 16.35 and
 16.34 ns at tt and 20.40 and 20.41 ns at ss_cold on 80 and 150 ns phases
 (extracted core, same command with ``-D stretch``).
 
-1.45 Next-stage load and whole-stage code
+1.46 Next-stage load and whole-stage code
 -----------------------------------------
 
 The next-stage model cleared its bottom plates in ph1, so every amplify
