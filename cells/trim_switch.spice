@@ -13,13 +13,8 @@
 *   2x      31.9 k     6.4 k  25.5 k
 *   1x      63.7 k     9.5 k  54.2 k
 *
-* r_f runs from 9.3 k (code 0) to 4.6 k (code 7) in steps of about 10%.
-*
-* Each gate sits at the output end (b) and its ballast at the C_f plate (a).
-* The gate's channel charge depends on the level, and behind the ballast it
-* turned the common-mode current of the output into a differential error
-* (design notes, 1.36). At the output end only the gate's own resistance
-* lies between that charge and the OTA.
+* r_f runs from 9.3 k (code 0) to 4.6 k (code 7) in steps of about 10%. The
+* worst-step optimum of this two-stage OTA lies near 6.3 k at tt (code 3).
 
 .subckt trim_switch a b en enb trim2 trim1 trim0 vdd vss
 
@@ -47,23 +42,23 @@ XN0I  g0   g0b   vss   vss sg13_lv_nmos w=0.5u l=0.13u   $ light load
 XP0I  g0   g0b   vdd   vdd sg13_lv_pmos w=1u   l=0.13u   $ light load
 
 * ---------------------------------------------------------------- base branch
-XNB   b    en    mb    vss sg13_lv_nmos w=1.53u l=0.3u   $ 1.9 k with the PMOS at 0.6 V
-XPB   b    enb   mb    vdd sg13_lv_pmos w=7.7u  l=0.3u   $ 5x n, mid-rail at ss_cold
-XRB   mb   a     vss rppd w=0.5u l=14.2u                 $ 7.4 k ballast
+XNB   a    en    mb    vss sg13_lv_nmos w=1.53u l=0.3u   $ 1.9 k with the PMOS at 0.6 V
+XPB   a    enb   mb    vdd sg13_lv_pmos w=7.7u  l=0.3u   $ 5x n, mid-rail at ss_cold
+XRB   mb   b     vss rppd w=0.5u l=14.2u                 $ 7.4 k ballast
 
 * ---------------------------------------------------------------- 4x branch
-XN4   b    g2    m4    vss sg13_lv_nmos w=0.88u l=0.3u   $ 3.2 k
-XP4   b    g2b   m4    vdd sg13_lv_pmos w=4.4u  l=0.3u   $ 5x n
-XR4   m4   a     vss rppd w=0.5u l=24.4u                 $ 12.7 k ballast
+XN4   a    g2    m4    vss sg13_lv_nmos w=0.88u l=0.3u   $ 3.2 k
+XP4   a    g2b   m4    vdd sg13_lv_pmos w=4.4u  l=0.3u   $ 5x n
+XR4   m4   b     vss rppd w=0.5u l=24.4u                 $ 12.7 k ballast
 
 * ---------------------------------------------------------------- 2x branch
-XN2   b    g1    m2    vss sg13_lv_nmos w=0.45u l=0.3u   $ 6.4 k
-XP2   b    g1b   m2    vdd sg13_lv_pmos w=2.24u l=0.3u   $ 5x n
-XR2   m2   a     vss rppd w=0.5u l=49.3u                 $ 25.5 k ballast
+XN2   a    g1    m2    vss sg13_lv_nmos w=0.45u l=0.3u   $ 6.4 k
+XP2   a    g1b   m2    vdd sg13_lv_pmos w=2.24u l=0.3u   $ 5x n
+XR2   m2   b     vss rppd w=0.5u l=49.3u                 $ 25.5 k ballast
 
 * ---------------------------------------------------------------- 1x branch
-XN1   b    g0    m1    vss sg13_lv_nmos w=0.3u  l=0.3u   $ 9.5 k, narrowest contacted finger
-XP1   b    g0b   m1    vdd sg13_lv_pmos w=1.5u  l=0.3u   $ 5x n
-XR1   m1   a     vss rppd w=0.5u l=105u                  $ 54.2 k ballast, 85% of the branch
+XN1   a    g0    m1    vss sg13_lv_nmos w=0.3u  l=0.3u   $ 9.5 k, narrowest contacted finger
+XP1   a    g0b   m1    vdd sg13_lv_pmos w=1.5u  l=0.3u   $ 5x n
+XR1   m1   b     vss rppd w=0.5u l=105u                  $ 54.2 k ballast, 85% of the branch
 
 .ends trim_switch

@@ -39,7 +39,7 @@ def test_schematic_flattens_to_extracted_names():
     assert "ota" not in models and "trim_switch" not in models
     assert device(lines, "xxota_xmip")[1:5] == ["xota_d1p", "sumn", "xota_tail", "vdd"]
     assert device(lines, "xxota_xmst")[2] == "xota_cmfb"
-    assert device(lines, "xxtrp_xnb")[1:3] == ["outp", "ph2"]
+    assert device(lines, "xxtrp_xnb")[1:3] == ["botfp", "ph2"]
     assert "xota_cmfb" in acbench.mdac_nodes(lines)
 
 
