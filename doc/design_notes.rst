@@ -516,3 +516,138 @@ temporary folder under a fixed name and removes it after loading, so one
 build deleted the other's file. The layout target now gives each build a
 temporary folder of its own under ``build/``, and two builds started
 together in two copies both ended well.
+
+1.35 Servo run that trained the CMFB
+------------------------------------
+
+The first servo deck of the common-mode tail bench (``make cm-tail``, section
+1.36) held the output common mode at vcm through every ph2, warm-up
+included. At ss_cold on the schematic the SC CMFB settled against the servo,
+the outputs stood at 1.07 V in ph1, and the servo residue of fs_up came out
+at -0.2 mV instead of 0.5 V (a "tail" of 3%). The servo now holds the level
+that the product run settles to at the end of its measured windows, and only
+from ph2 rise to ph2 fall of those windows, so it carries no current once
+settled and the CMFB sees the same cycles as in the product run. The same
+run then gave servo and product residues within 0.003% of each other at the
+end of the window.
+
+1.36 Feedback gate turning common-mode current into a differential error
+------------------------------------------------------------------------
+
+Each trim branch had its transmission gate at the C_f plate and its rppd
+ballast at the output. The PMOS is five times the NMOS, so the gate stores
+more channel charge on the side of the residue that sits near refp than on
+the side near refn (53 fF at 0.35 V against 74 fF at 0.85 V at code 0, an AC
+run of the schematic cell at tt outside CI). After a full-scale step the
+class-A output stage dips the output common mode by about 19 mV, and the
+common-mode current that returns it flows through both ballasts. The two
+gates draw unequal shares of it, and the difference drops across the
+ballast as a differential error that follows the common-mode recovery. On
+the extracted core at tt code 0 it is an overshoot of 0.097% (fs_up) and
+0.100% (fs_down) at 16 ns, so fs_up settles in 12.8 ns and fs_down in
+16.6 ns. The ballast of every branch
+scales with its gate's resistance, so each branch has about the same product
+of ballast resistance and gate capacitance, and each branch that is on adds
+the same share of the error.
+
+``make cm-tail`` measures the error. It runs fs_up and fs_down at codes 0, 7
+and the corner's pick, once on the product netlist and once on a scratch
+deck with an ideal output common-mode servo (section 1.35). Its figure is
+the largest difference of the two residues from 15 ns after ph2 rise to the
+end of the window, each taken against its own final value, in % of final,
+and the bar is 0.01%. On the drawn core before the repair no row at tt
+meets it, and the worst is 0.128% at ff_hot code 0
+(``runs/cm_tail_before.csv``).
+
+The variants below were run at tt. The first row is that record. The other
+extracted figures come from copies of its extracted netlist with the trim
+devices rewired, on the decks and measurement of the bench (ngspice outside
+signoff, outside CI), and the schematic figures from ``make cm-tail CM_TAIL_VIEW=schematic`` on a
+copy of the tree with the variant's cell. Each cell of the table gives the
+tail of fs_up and of fs_down in % and the slower settling of the two in ns.
+
+===============================  ===================  ===================  ===================
+Variant                          Code 0               Code 2               Code 7
+===============================  ===================  ===================  ===================
+Gate at plate, extracted         0.064, 0.075, 16.6   0.039, 0.051, 17.9   0.038, 0.052, 21.5
+Base gate as 1.9 k resistor      0.018, 0.027, 13.3   0.022, 0.034, 14.8
+Gate at output, extracted        0.040, 0.054, 20.5   0.016, 0.025, 19.3
+Gate at output, 60 fF at plate   0.106, 0.111, 27.5
+Gate at plate, schematic         0.024, 0.024, 17.9   0.009, 0.009, 20.1   0.013, 0.013, 22.0
+Gate at output, schematic        0.033, 0.033, 19.3   0.017, 0.017, 21.8   0.006, 0.007, 24.1
+===============================  ===================  ===================  ===================
+
+With the base gate replaced by a linear 1.9 k resistor, code 0 settles in
+13.2 and 13.3 ns and loses its overshoot, but still carries 0.018% and
+0.027%. That floor comes from the other level-dependent charge (the DAC
+switches and the sampling-switch junctions) and from the output stage, and
+no change to this cell takes the tail below it, so the 0.01% bar is not met.
+
+With the gate at the output end, only the gate's own resistance lies
+between half of its channel charge and the OTA, about a ninth of the
+resistance and charge product of the first order. The extracted tail at
+code 2 falls by 2.5 times. The gate's capacitance now loads the output
+instead, which costs damping. Code 0 overshoots 0.49% at 14 ns and settles
+in 20.5 ns, and code 2 settles 1.4 ns later than before. Putting 60 fF of
+MIM at each plate, in place of the charge that left it, raises the overshoot
+to 4.1%, so it does not give the damping back.
+
+Two other ways were weighed and not simulated in the loop. A dummy NMOS
+beside each gate, its gate on the branch enable and its source and drain on
+the plate, at five times the NMOS width gives 106 fF at both 0.35 and
+0.85 V (AC run outside CI), but leaves a 122 fF peak at mid-rail and doubles
+the capacitance behind the ballast. A smaller gate needs a smaller ballast
+share for the same r_f, below the 80% that the supply and temperature
+tracking of r_f rests on.
+
+The output-end order was then drawn and run on the extracted core. No
+device changes size, ``make layout`` draws the new order from the schematic
+(279.1 x 389.9 um against 275.5 x 389.9 um), and ``signoff run
+signoff/mdac.toml --only drc,lvs`` passes on it. The table gives the tail of
+fs_up and fs_down in % and their settling in ns with the gates at the plate
+(``runs/cm_tail_before.csv``) and at the output end (``make cm-tail
+CM_TAIL_LABEL=after CM_TAIL_CORNERS="tt ss_cold"`` at the commit with that
+order, ``runs/cm_tail_after.csv``).
+
+=======  ====  ============  ============  ===============  ==============
+Corner   Code  Tail, plate   Tail, output  Settling, plate  Settling, outp
+=======  ====  ============  ============  ===============  ==============
+tt       0     0.064, 0.075  0.037, 0.047  12.8, 16.6       21.5, 21.8
+tt       2     0.039, 0.051  0.015, 0.024  17.9, 17.9       19.0, 18.8
+tt       7     0.038, 0.052  0.016, 0.024  21.5, 21.3       24.6, 24.5
+ss_cold  0     0.009, 0.024  0.039, 0.016  15.6, 15.4       20.8, 21.3
+ss_cold  2     0.017, 0.018  0.075, 0.052  21.1, 20.7       22.3, 21.7
+ss_cold  7     0.014, 0.020  0.076, 0.060  24.3, 23.8       27.4, 27.2
+=======  ====  ============  ============  ===============  ==============
+
+At tt the tail falls by about half at every code, but at ss_cold it grows
+three to four times at codes 2 and 7. A likely reason, not yet checked, is
+that at ss_cold the gate's resistance rises towards three times its tt value
+while the ballast hardly moves, and its capacitance changes most with level.
+Settling is slower at every row. On the schematic the new order also settles 1.5 to
+2.2 ns later at every code at tt (table below), and its tails are no better
+at tt and ff_hot. The schematic's tails are set more by its own common-mode
+step of 34 mV at ph2 rise (section 1.29) than by the gate, because the
+approach, still 0.3% to 0.8% off at 15 ns, differs by a few per cent with
+and without the servo.
+
+The schematic's settling against code at tt is given below in ns, worst of
+the sixteen steps (``signoff sim benches/trim_sweep.toml trim_sweep --corner
+tt --schematic -D codes=0,2,4,7``, on copies of the tree with each cell).
+The least lies at code 0, the end of the range, with either order.
+
+====  =============  ==============
+Code  Gate at plate  Gate at output
+====  =============  ==============
+0     18.0           20.2
+2     23.2           24.9
+4     25.3           26.8
+7     26.6           28.8
+====  =============  ==============
+
+The gates therefore stay at the plate, and the trim switch is as drawn. The
+tail bar of 0.01% is not met on either view, with either order, and the
+linear base switch shows that a floor of about 0.02% remains outside this
+cell at tt. The next step is to find that floor's source among the DAC and
+sampling switches, and to look for a gate order whose resistance does not
+grow at ss_cold, before the gate is changed again.

@@ -97,6 +97,9 @@ section 7.
 | `runs/crossings.csv` (loop, thresholds and stage at ff 105 C 1.08 V, ff 105 C 1.32 V with wcs passives, ss -40 C 1.08 V with bcs passives) | phase margin 61.6 to 68.9 deg, DC gain 76.2 to 84.3 dB, threshold error at most 1.9 mV over input CM 0.57 to 0.63 V, reconstruction error at most 0.118 LSB, power 1.15 to 1.79 mW |
 | `runs/mismatch_residue.csv` (residue bench, two fixed-seed samples at tt) | code 2 both, settling 18.2 and 18.5 ns, residue at the start of amplify 30.4 and 30.8 mV, gain error 0.081% and 0.128% |
 | `runs/picks.csv` (`make picks`) | model's pick 0, 1, 1, 0 and search's pick 2, 2, 2, 3 at tt, ss_cold, ss_hot, ff_hot; the model's pick settles 17%, 4% and 13% slower and 6% faster at the corner |
+| `runs/cm_tail_before.csv` (`make cm-tail CM_TAIL_LABEL=before`, extracted core before the gate repair) | tail against the servo from 15 ns in % of final, 0.064 and 0.075 at code 0 and 0.039 and 0.051 at code 2 at tt, at most 0.128 (ff_hot, code 0), and only ss_cold code 0 fs_up meets 0.01% |
+| `runs/cm_tail_after.csv` (`make cm-tail CM_TAIL_LABEL=after CM_TAIL_CORNERS="tt ss_cold"`, extracted core with each trim gate at the output end, commit 3269aa9, since reverted) | 0.015 to 0.047 at tt, about half of the first order, but 0.016 to 0.076 at ss_cold, three to four times more at codes 2 and 7, and slower settling at every row (design notes, 1.36) |
+| `runs/cm_tail_before_schematic.csv` (`make cm-tail CM_TAIL_VIEW=schematic`, first order of the trim gates) | 0.006 to 0.066 over the four corners, which the schematic's common-mode step at ph2 rise sets more than the gate (design notes, 1.36) |
 | `runs/step_response_tt.csv`, `runs/loop_gain_tt.csv` (`make waves`, tt, code 2) | fs_up 17.94 ns, fs_down 17.87 ns, d-3hi 18.43 ns; loop crossover 41.0 MHz with 70.2 deg at D = +3 |
 
 ## 3. Trim code against settling
@@ -247,6 +250,7 @@ The make targets are listed below.
 | `make test` | the project's own tests, the pending list, the layout, and `signoff run` on every configuration in `signoff/` (what CI runs) |
 | `make layout` | draws `build/gds/mdac.gds`; `make layout-png` redraws `doc/mdac_layout.png` |
 | `make trim-sweep` | settling against trim code at tt, ss_cold, ss_hot and ff_hot, into `runs/trim_sweep_*.csv` (about 80 minutes on 8 cores) |
+| `make cm-tail` | fs_up and fs_down at codes 0, 7 and the pick at every corner, on the product and on a scratch deck with an ideal output common-mode servo, into `runs/cm_tail_LABEL.csv` and `runs/cm_tail_outcm_LABEL.csv` (`CM_TAIL_LABEL`, `CM_TAIL_VIEW=schematic`, `CM_TAIL_CORNERS`, `CM_TAIL_PICKS`, `CM_TAIL_SERIAL=1`, `CM_TAIL_JOBS`) |
 | `make tracking` | the tt code frozen against each corner's own code, with r_f and the sweep's r_f optimum, into `runs/k_tracking.csv` |
 | `make crossings` | the loop, thresholds and stage benches at the crossings of the ranges, into `runs/crossings.csv` |
 | `make mismatch-residue` | the residue bench on two fixed-seed mismatch samples at tt, into `runs/mismatch_residue.csv` |
