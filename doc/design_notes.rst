@@ -545,25 +545,24 @@ gates draw unequal shares of it, and the difference drops across the
 ballast as a differential error that follows the common-mode recovery. On
 the extracted core at tt code 0 it is an overshoot of 0.097% (fs_up) and
 0.100% (fs_down) at 16 ns, so fs_up settles in 12.8 ns and fs_down in
-16.6 ns. The ballast of every branch
-scales with its gate's resistance, so each branch has about the same product
-of ballast resistance and gate capacitance, and each branch that is on adds
-the same share of the error.
+16.6 ns. The ballast of every branch scales with its gate's resistance, so
+each branch has about the same product of ballast resistance and gate
+capacitance, and each branch that is on adds the same share of the error.
 
 ``make cm-tail`` measures the error. It runs fs_up and fs_down at codes 0, 7
 and the corner's pick, once on the product netlist and once on a scratch
 deck with an ideal output common-mode servo (section 1.35). Its figure is
 the largest difference of the two residues from 15 ns after ph2 rise to the
 end of the window, each taken against its own final value, in % of final,
-and the bar is 0.01%. On the drawn core before the repair no row at tt
-meets it, and the worst is 0.128% at ff_hot code 0
+and the bar is 0.01%. On the drawn core as it stands no row at tt meets
+it, and the worst is 0.128% at ff_hot code 0
 (``runs/cm_tail_before.csv``).
 
 The variants below were run at tt. The first row is that record. The other
 extracted figures come from copies of its extracted netlist with the trim
 devices rewired, on the decks and measurement of the bench (ngspice outside
-signoff, outside CI), and the schematic figures from ``make cm-tail CM_TAIL_VIEW=schematic`` on a
-copy of the tree with the variant's cell. Each cell of the table gives the
+signoff, outside CI), and the schematic figures from ``make cm-tail
+CM_TAIL_VIEW=schematic`` on copies of the tree with each cell. Each cell of the table gives the
 tail of fs_up and of fs_down in % and the slower settling of the two in ns.
 
 ===============================  ===================  ===================  ===================
