@@ -875,7 +875,7 @@ signoff/mdac.toml --only drc,lvs`` passes on it. The table gives the tail of
 fs_up and fs_down in % and their settling in ns with the gates at the plate
 (``runs/cm_tail_before.csv``) and at the output end (``make cm-tail
 CM_TAIL_LABEL=after CM_TAIL_CORNERS="tt ss_cold"`` at the commit with that
-order, ``runs/cm_tail_after.csv``).
+order, ``runs/cm_tail_gate_at_output.csv``).
 
 =======  ====  ============  ============  ===============  ==============
 Corner   Code  Tail, plate   Tail, output  Settling, plate  Settling, outp

@@ -240,7 +240,7 @@ E6 concerns the model and stands open in ``signoff/pending``.
        and the gates are kept as they were. The bar stands in
        ``signoff/pending`` with its record.
      - ``make cm-tail`` (``runs/cm_tail_before.csv``,
-       ``runs/cm_tail_after.csv``), trim sweep
+       ``runs/cm_tail_gate_at_output.csv``), trim sweep
    * - E2
      - The CMFB set out - cmfb by a charge ratio with no reference, so the
        output level spread over 0.515 to 0.64 V and crept from 624 to
