@@ -257,7 +257,7 @@ def merge(rows_target, outcm_target, origin, parts):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--part", help="folder for this corner's rows, run by signoff")
-    parser.add_argument("--picks", default="tt=2,ss_cold=2,ss_hot=2,ff_hot=3", help="corner=code, with commas")
+    parser.add_argument("--picks", default="tt=3,ss_cold=2,ss_hot=2,ff_hot=5", help="corner=code, with commas")
     parser.add_argument("--merge", nargs="+", metavar=("ROWS OUTCM ORIGIN", "PART"),
                         help="join the corners' parts into the two CSVs")
     arguments = parser.parse_args()
