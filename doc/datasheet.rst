@@ -115,20 +115,22 @@ Trim code               0 to 7, static                                picked per
 ----------------------------------
 
 The DAC branches draw their charge from refp and refn in the first
-nanoseconds of every amplify phase, and the zero-state branches and the CMFB
-draw theirs from vcm. Each of these pins must be driven as below, which an
-on-chip buffer with its decoupling next to the stage can give. The residue,
-loop, noise and whole-stage testbenches drive the pins exactly so
-(``benches/references.spice``).
+nanoseconds of every amplify phase, the zero-state branches and the CMFB
+draw theirs from vcm, and the ladder draws 60 uA from refp to refn all the
+time. Each pin must be driven as below, which an on-chip buffer with its
+decoupling next to the stage can give. The DC limit keeps the ladder's drop
+under 0.01% of VR, because each unit of D multiplies an error of VR into the
+residue. The residue, loop, noise and whole-stage testbenches drive the pins
+exactly so (``benches/references.spice``).
 
-=========  ==========================  ==========================
-Pin        Source resistance           Decoupling to vss
-=========  ==========================  ==========================
-refp       at most 5 ohm to 100 MHz    20 pF, next to the stage
-refn       at most 5 ohm to 100 MHz    20 pF, next to the stage
-vcm        at most 10 ohm to 100 MHz   20 pF, next to the stage
-vcmi       at most 10 ohm to 100 MHz   20 pF, next to the stage
-=========  ==========================  ==========================
+=========  ===========  ======================  ==========================
+Pin        At DC        Up to 100 MHz           Decoupling to vss
+=========  ===========  ======================  ==========================
+refp       0.1 ohm      5 ohm                   20 pF, next to the stage
+refn       0.1 ohm      5 ohm                   20 pF, next to the stage
+vcm        0.1 ohm      10 ohm                  20 pF, next to the stage
+vcmi       0.1 ohm      10 ohm                  20 pF, next to the stage
+=========  ===========  ======================  ==========================
 
 Results are given at the four corners below.
 

@@ -783,8 +783,16 @@ the second time amplified for 150 ns, and its post compares the two held
 residues, because its 1 LSB bar is eight times the 0.1% band.
 
 The reference pins were driven through 5 ohm in the MDAC benches and 1 ohm in
-the whole-stage decks. Both now use one drive, 5 ohm on refp and refn and
-10 ohm on vcm and vcmi, each with 20 pF of decoupling (datasheet section 3.1).
+the whole-stage decks. Both first took one drive of 5 ohm on refp and refn
+and 10 ohm on vcm and vcmi with 20 pF of decoupling. The stage bench then
+gave 0.39 to 0.47 LSB of reconstruction error at every corner (extracted
+core), against 0.09 to 0.15 LSB before: the residue was 1.8 mV off at
+D = +3 and -3 and in proportion to D between, because the ladder's 60 uA
+dropped 0.3 mV across each 5 ohm and VR came out 0.12% low. A buffer holds
+its pin at DC and loses loop gain with frequency, so the drive is now
+0.1 ohm at DC rising to 5 ohm (10 ohm on vcm and vcmi) at 100 MHz, an
+inductor across the resistor, with the same decoupling (datasheet section
+3.1).
 =======
 1.47 Servo run that trained the CMFB
 ------------------------------------
