@@ -252,8 +252,8 @@ E6 concerns the model and stands open in ``signoff/pending``.
        of stage 1 (design notes 1.35). The output level is 0.600 to
        0.608 V in both phases on the schematic, and code 2 settles in
        20.4 ns at ss_cold on the extracted core.
-     - ``startup.startup_cycles`` at every corner; ``residue.outcm_error_mv``
-       with its goal of 15 mV; ``runs/schematic.csv``
+     - ``startup.startup_cycles`` at every corner; ``outcm_error_mv``,
+       printed by the residue bench at every corner
    * - E3
      - The next-stage load cleared its plates in ph1, so every amplify
        phase started into an empty load.
@@ -268,8 +268,8 @@ E6 concerns the model and stands open in ``signoff/pending``.
      - The decks take each process's code from
        ``benches/trim_codes.spice``, and the stage deck compares a normal
        and a stretched amplify phase on one input.
-     - ``stage.stretch_difference_pct`` with its goal of 0.1%,
-       ``stage.trim_code``
+     - ``stretch_difference_pct`` and ``trim_code``, printed by the stage
+       bench at every corner
    * - E5
      - The extracted P and N twins differed by up to 28% (s1p and s1n),
        and the layout script had grown a placer, a channel router and a
