@@ -223,7 +223,7 @@ The parts of the floorplan are listed below.
 | Tail, bias and CMFB steering | the tail source split either side of the input pair, the bias rows, the steering device and the stage 1 replica of the CMFB reference with its 0.5 pF capacitor centred on the line |
 | CMFB | the sense capacitors next to the line with the refresh units beyond them, the switches mirrored in the rows above and below, so that cmfb is a short stub on the centre line |
 | Zero-state drivers | on the centre line; each is one finger in the schematic and drives both halves alike |
-| Half-core | the select drivers and the trim logic, the DAC, zero-state and input switches with their rppd ballasts, the trim ballasts, and beside the output stage the trim gates, the Miller capacitor and the nulling resistor |
+| Half-core | the select drivers and the trim logic, the DAC, trim, zero-state and input switches, their rppd ballasts, and the output stage with the Miller capacitor and the nulling resistor |
 
 Every net is wired from fixed tables in the script. A net that joins the
 half to the centre column has a Metal4 trunk in a field between them (`TRUNKS`)
@@ -280,13 +280,17 @@ been run again on this one.
 
 The planted faults are listed below with the row that catches each. The
 margins of the two loop faults come from `signoff sim signoff/mdac.toml loop
---corner tt` on a patched copy of the mirrored core.
+--corner tt` on a patched copy of the mirrored core, with the trim gates at
+the output end. The two loop faults stand in `signoff/mdac.toml`, whose loop
+bench runs the differential loop alone, and the others in
+`signoff/budset.toml`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `tests/faults/hairpin_via.patch` | the Via1 under the upper end of every folded rppd is left out (`layout/devices.py`) | LVS of `signoff/mdac.toml` |
 | `tests/faults/nulling_resistor_on_output.patch` | the nulling resistors tie to the OTA outputs instead of the first-stage outputs | phase_margin (6.1 deg at tt), on the rebuilt and extracted core |
-| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt | phase_margin (43.0 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/miller_cap_at_unit_size.patch` | the Miller capacitors are drawn at the 125 fF unit size in the schematic and the layout table; the model's loop moves with it, from 69.7 to 45.6 deg at code 0 at tt (earlier core) | phase_margin (43.0 deg at tt), on the rebuilt and extracted core |
+| `tests/faults/replica_input_on_vcm.patch` | the input replica of the CMFB reference takes its gate from vcm instead of vcmi, so vb and the output common mode move by about 0.3 V | startup (no cycle inside the 50 mV window), on the rebuilt and extracted core |
 | `tests/faults/bubble_counted_as_refp.patch` | the encoder counts a bubble as +1 | logic_failures |
 
 ## 7. Sign-off
