@@ -927,3 +927,50 @@ linear base switch shows that a floor of about 0.02% remains outside this
 cell at tt. The next step is to find that floor's source among the DAC and
 sampling switches, and to look for a gate order whose resistance does not
 grow at ss_cold, before the gate is changed again.
+
+1.49 Output common mode over a stretched amplify phase at ss_cold
+-----------------------------------------------------------------
+
+In the 150 ns amplify phases of the tail record on the repaired core
+(``runs/cm_tail_outcm_after.csv``) the output common mode at ss_cold starts
+at 0.621 V, dips to 0.613 V at 10 ns and then rises to 0.627 V at 140 ns,
+still moving 0.1 mV in 10 ns, while at tt it stays at 0.601 V from 20 ns on.
+In the normal 48 ns phases the residue bench reads it within 7.6 mV of vcm
+in both phases at ss_cold (``outcm_error_mv``, extracted core), so the
+0.60 V +/-15 mV of the plan holds in operation. The slow rise, with a time
+constant of some tens of nanoseconds, is not yet explained. It may come
+from the stage-2 load bias, whose diode carries 10 uA into about 8 pF of
+load gates, or from the summing-node common mode that the replica of the
+reference does not follow. It is a candidate for the tail floor of section
+1.48 at ss_cold.
+
+1.50 CI run time
+----------------
+
+CI took 58 minutes on 8 cores and about 410 CPU-minutes. The following were
+changed, each with its figures checked against the earlier bench.
+
+- Each ngspice run of the loop bench spent 2.8 s of its 3.8 s loading the
+  kit's models. The eight codes, and the seven decisions of the
+  common-mode loop, now share one run a mode by ``alter`` of the trim and
+  select sources, and the DC sweep brackets each level with 501 points and
+  then takes 301 about it, against 2001 and three of 1001. The figures at
+  tt were the same to 0.01 degree and 0.01 dB, on 126 CPU-seconds against
+  245 (``signoff sim signoff/budset.toml loop --corner tt``).
+- The drawn core's own configuration runs the differential loop alone, and
+  the two loop faults moved there from the stage configuration.
+- The residue bench runs its sixteen steps in two runs, with the gain reads
+  in the first, on an 80 ns amplify phase from zero (section 1.45), and
+  starts its search at the recorded code of the process and its
+  neighbours.
+- The threshold bisection takes 8 and 4 steps, a 0.63 mV grid, and each
+  decision is read 2.2 ns after a clock edge at 0.3 ns. A decision that
+  is still unresolved then is counted as invalid and fails the figure.
+- signoff runs JOBS benches side by side, and each runs its own decks one
+  at a time, so that no core runs two simulations.
+
+Bounds of the project's own on printed figures (the stretched cycle's
+difference and the output common mode) were first written as signoff
+goals. signoff judges goals on the figures of rows alone and failed the run
+with "this run measured no figure", so these figures are printed and
+reported without a gate of signoff's.
