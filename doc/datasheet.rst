@@ -148,14 +148,12 @@ ff_hot     ff         1.32       105              bcs
 
 The extracted figures come from ``signoff run signoff/budset.toml`` in CI on
 a clean clone, with the drawn MDAC extracted by Magic (wiring capacitance,
-no wire resistance). The schematic figures come from ``make
-schematic-results`` at the same corners and are recorded in
-``runs/schematic.csv``. The schematic carries no wire loads on the MDAC core.
-The whole-stage rows (reconstruction, power, start-up) run the extracted
-MDAC with the other blocks as schematics, because those blocks have no
-layout. Note that the whole-stage decks hold trim code 3 at every corner
-(``benches/stage_fixture.spice``), not the picked code. Limits are the
-specification's.
+no wire resistance). The schematic figures come from ``signoff sim
+signoff/budset.toml BENCH --corner CORNER --schematic`` runs of the
+referenced CMFB (design notes, 1.35). The whole-stage rows (reconstruction,
+power, start-up) run the extracted MDAC with the other blocks as schematics,
+because those blocks have no layout, and take each process's code from
+``benches/trim_codes.spice``. Limits are the specification's.
 
 4.1 Residue Settling
 --------------------

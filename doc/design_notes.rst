@@ -701,24 +701,24 @@ has no figure fails.
 1.42 Phase margin of the redrawn core
 -------------------------------------
 
-With the referenced CMFB and the trim gates at the output end, the redrawn
-core gives a loop phase margin of 65.8, 62.9, 65.8 and 64.5 degrees at tt,
-ss_cold, ss_hot and ff_hot (``signoff run signoff/mdac.toml``, extracted
-core, code 0 worst), 1.7 to 3.2 degrees below the earlier core with the
-earlier cells. The interdigitated rows of stage 1 give every first-stage net
-a track the whole width of its row and put the source strips of the two
-sides face to face: o1p grew from 82 to 103 fF and d1p from 38 to 51 fF,
-and the coupling between the twins, which counts twice for a differential
-signal, grew from 0.9 to 9.6 fF on d1 and from 0.6 to 6.7 fF on o1. Putting
-the N tracks beyond the rails in the rows of stage 1 cut the twin coupling
-of o1 to 2.3 fF but added more to ground through the longer drops, and was
-not kept.
+With the referenced CMFB, the redrawn core gives a loop phase margin of
+65.95, 64.18, 66.43 and 64.34 degrees at tt, ss_cold, ss_hot and ff_hot
+(``signoff run signoff/budset.toml`` in CI, extracted core, code 0 worst),
+1.9 to 2.0 degrees below the earlier core, and short of the 66 degrees that
+the plan keeps for the drawn core at every corner but ss_hot. The
+interdigitated rows of stage 1 give every first-stage net a track the whole
+width of its row and put the source strips of the two sides face to face:
+o1p grew from 82 to 104 fF and d1p from 38 to 51 fF, and the coupling
+between the twins, which counts twice for a differential signal, grew from
+0.9 to 9.6 fF on d1 and from 0.6 to 6.7 fF on o1. Putting the N tracks
+beyond the rails in the rows of stage 1 cut the twin coupling of o1 to
+2.3 fF but added more to ground through the longer drops, and was not kept.
 
-The output took 156 fF once the trim gates moved to the output end, because
-they stood with the DAC switches at the top of the half and drew outp up to
-them. The trim gates now have rows of their own beside the output stage,
-and the output is at 148 fF (120 fF on the earlier core). Moving the CMFB
-rows level with the output stage had cut 10 fF from each output before.
+While the trim gates stood at the output end (section 1.48) they had rows
+of their own beside the output stage. Back at the C_f plate they stand in
+the switch rows again, where botfp takes 32.4 fF. In the rows beside the
+output stage it took 45 fF, 7.6 fF of it from selzb2. Moving the CMFB rows
+level with the output stage had cut 10 fF from each output before.
 
 1.43 Replica fingers off the grid
 ---------------------------------
