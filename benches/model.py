@@ -19,7 +19,7 @@ from mdacbench import DECISION, EDGE, NEXT_STAGE, VR  # noqa: E402
 
 FULL_SCALE_STEPS = [step for step in residue.settling_steps() if step[0] in ("fs_up", "fs_down")]
 CODES = range(8)
-STRETCH = 150e-9
+STRETCH = residue.STRETCH
 
 
 def model_settling(base, r_f, steps):

@@ -19,7 +19,7 @@ Vhold  clk_hold 0      0
 
 * ------------------------------------------------------------------ run
 .option method=gear reltol=1e-4
-.tran 0.5n 1110n uic
+.tran 0.5n 910n uic
 
 .control
 run

@@ -170,11 +170,15 @@ def test_startup_counts_cycles_until_right(tmp_path):
     assert count == 4
 
 
-def test_startup_that_never_settles_fails(tmp_path):
+def test_startup_that_never_settles_counts_past_the_run(tmp_path):
     inputs = [0.41, -0.26] * 5
     data = stagepost.load(write(tmp_path / "startup.dat", synthetic(inputs, outcm=lambda k: 0.3)))
-    with pytest.raises(measure.MeasureError):
-        stagepost.startup_cycles(data, ramp_end=0.0, expected=8)
+    count, records = stagepost.startup_cycles(data, ramp_end=0.0, expected=8)
+    assert count == len(records) + 1 and count > 5
+    wrong_last = lambda k: 0.6 if k < 9 else 0.3  # noqa: E731
+    data = stagepost.load(write(tmp_path / "startup.dat", synthetic(inputs, outcm=wrong_last)))
+    count, records = stagepost.startup_cycles(data, ramp_end=0.0, expected=8)
+    assert count == len(records) + 1
 
 
 def test_common_mode_read_in_each_phase(tmp_path):

@@ -30,130 +30,116 @@ the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.rst`.
                                                                         ^ trim[2:0]
 
 The bench supplies clk (10 MHz), refp (0.85 V), refn (0.35 V), vcm (0.6 V),
-vcmi (0.35 V), 20 uA into ibias, and the static trim code. In the amplify
-phase each DAC capacitor's bottom plate goes to refp, refn or, in the zero
-state, to vcm, each through its own transmission gate and rppd ballast of the
-same resistance.
+vcmi (0.35 V), 20 uA into ibias, and the static trim code. Each reference
+and common-mode pin is driven by a buffer of 0.1 ohm at DC and 5 ohm (refp,
+refn) or 10 ohm (vcm, vcmi) at 100 MHz, with 20 pF of decoupling
+(`benches/references.spice`, datasheet section 3.1). In the amplify phase
+each DAC capacitor's bottom plate goes to refp, refn or, in the zero state,
+to vcm, each through its own transmission gate and rppd ballast of the same
+resistance. The switched-capacitor CMFB charges its refresh capacitors to
+vcm - vb, with vb from a one-sixth replica of stage 1, so the outputs sit
+at vcm in both phases.
 
 ## 2. Results
 
-The table below gives every row of the specification at each corner, on
-the schematic (sch.), with the drawn MDAC core extracted (ext.), and from
-the model (mod.) where it applies. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V,
-105 C). The extracted figures come from `signoff run signoff/budset.toml` in
-CI on a clean clone (commit 906583a). The schematic figures come from `make
-schematic-results` (`signoff sim ... --schematic` at the same corners,
-recorded in `runs/schematic.csv`), run while the residue bench still read
-its settling on a 400 ns amplify phase, against 150 ns now. The model
-figures come from `make sweeps` (`runs/sweep_CORNER.csv`, block runs on the
-extracted core at each corner). The stage, power and start-up figures of
-the extracted columns come from the whole-stage decks with the extracted
-MDAC and the other blocks from their schematics, which `signoff` labels as
-schematic because those blocks have no layout.
+The table below gives every row of the specification at each corner with
+the drawn MDAC core extracted. The corners are tt (1.2 V, 27 C), ss_cold
+(1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The
+figures come from `signoff run signoff/budset.toml` in CI on a clean clone
+(section 7). The stage, power and start-up figures come from the
+whole-stage decks with the extracted MDAC and the other blocks from their
+schematics, which `signoff` labels as schematic because those blocks have
+no layout. The code is the residue bench's search pick at the process, 1.2 V
+and 27 C, and the whole-stage decks take the same codes from
+`benches/trim_codes.spice`.
 
-| Row | Limit | tt sch. | tt ext. | tt mod. | ss_cold sch. | ss_cold ext. | ss_cold mod. | ss_hot sch. | ss_hot ext. | ss_hot mod. | ff_hot sch. | ff_hot ext. | ff_hot mod. |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Residue settling to 0.1%, picked code (ns) | at most 40 | 18.0 | 18.4 | 22.7 | 20.4 | 33.0 | 20.1 | 23.1 | 23.4 | 23.4 | 20.8 | 24.4 | 22.7 |
-| Picked trim code | | 0 | 2 | | 0 | 2 | | 0 | 2 | | 0 | 3 | |
-| Gain-of-4 error, worst of D = -1, 0, +1 (%) | at most 0.15 | 0.077 | 0.035 | 0.028 | 0.038 | 0.004 | 0.025 | 0.075 | 0.035 | 0.044 | 0.082 | 0.048 | 0.045 |
-| Loop phase margin, worst of 8 codes (deg) | at least 60 | 70.4 | 67.8 | 69.7 | 68.9 | 66.1 | 67.2 | 71.0 | 68.2 | 69.8 | 68.3 | 66.1 | 68.0 |
-| OTA DC gain (dB), budget 78 | | 83.9 | 83.9 | 85.1 | 84.4 | 84.4 | 86.1 | 78.4 | 78.4 | 81.0 | 79.7 | 79.7 | 81.1 |
-| CMFB phase margin, every D and sampling (deg) | at least 45 | 79.9 | 80.8 | | 83.1 | 90.9 | | 83.4 | 85.7 | | 85.1 | 85.3 | |
-| Threshold error, 20 mismatch samples (mV) | at most 60 | 11.3 | | | | | | | | | | | |
-| Reconstruction error (LSB) | at most 1 | 0.114 | 0.128 | | 0.150 | 0.089 | | 0.115 | 0.086 | | 0.114 | 0.148 | |
-| Power at 10 MS/s (mW), judged at tt | at most 2.5 | 1.44 | 1.46 | | 1.16 | 1.16 | | 1.26 | 1.27 | | 1.76 | 1.79 | |
-| Start-up (cycles) | at most 5 | none | 2 | | 3 | 3 | | none | 2 | | none | 2 | |
-| Input-referred noise at 105 C, stretch (uVrms) | at most 200 | 300 | 287 | | 300 | 286 | | 300 | 286 | | 312 | 297 | |
-| Model settling against transistors, worst code at tt (%) | at most 10 | | 25.7 | | | | | | | | | | |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | | | | | | | |
-| Flow setup and hold slack, 5% derate (ns); route violations | at least 0; 0 | 47.93, 0.22; 0 | | | | | | | | | | | |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Residue settling to 0.1%, worst of 16 steps (ns) | at most 40 | 17.19 | 20.42 | 26.33 | 24.32 |
+| Trim code (search at 1.2 V, 27 C) | | 3 | 2 | 2 | 5 |
+| Gain-of-4 error, worst of D = -1, 0, +1 (%) | at most 0.15 | 0.029 | 0.003 | 0.032 | 0.050 |
+| Loop phase margin, worst of 8 codes (deg) | at least 60 | 65.95 | 64.18 | 66.43 | 64.34 |
+| OTA DC gain (dB), budget 78 | | 83.9 | 84.4 | 78.4 | 79.7 |
+| CMFB phase margin, every D and sampling (deg) | at least 45 | 83.1 | 91.9 | 88.6 | 87.3 |
+| Output common mode from vcm, both phases (mV), plan 15 | | 5.2 | 7.7 | 5.3 | 5.1 |
+| Threshold error, 20 mismatch samples (mV) | at most 60 | 11.25 | | | |
+| Reconstruction error (LSB) | at most 1 | 0.071 | 0.063 | 0.065 | 0.074 |
+| Stretched against normal amplify phase (%), plan 0.1 | | 0.0003 | 0.0031 | 0.0006 | 0.0010 |
+| Power at 10 MS/s (mW), judged at tt | at most 2.5 | 1.47 | 1.18 | 1.29 | 1.81 |
+| Start-up (cycles) | at most 5 | 2 | 3 | 4 | 2 |
+| Input-referred noise at 105 C, stretch (uVrms) | at most 200 | 286 | 285 | 285 | 296 |
+| Model settling against transistors, worst code at tt (%) | at most 10 | MODEL_ERR | | | |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| Flow setup and hold slack, 5% derate (ns); route violations | at least 0; 0 | 47.93, 0.22; 0 | | | |
 
-Every transistor row is met at every corner on the extracted MDAC, and so
-are the logic rows. The model row is not met: the model's full-scale
-settling is 25.7% from the transistors' at code 1 (section 3 and the design
-notes, 1.30), so `signoff run` ends SIGNOFF OPEN on that row, which stands in
-`signoff/pending`. The model's gain error is the finite-gain part only, and
-its margin is the worst of the eight codes with the loop broken at the
-input pair's transconductance. The threshold row runs its 20 fixed-seed
-samples at tt; without mismatch the thresholds stay within 1.9 mV of ideal
-at every crossing of the ranges (`runs/crossings.csv`). On the schematic
-the start-up bench gives no count at tt, ss_hot and ff_hot, because the
-output common mode settles at 0.51 to 0.53 V, outside its 50 mV window
-about vcm (section 1.29 of the design notes). On the extracted core it
-settles at 0.58 to 0.64 V. The schematic search picks code 0 everywhere,
-because without the wiring of the drawn core the optimum lies above the
-range. The noise row is a stretch row and is not met. It is an estimate,
-the sampling kT/C (158 to 161 uVrms) added to the amplify-phase `.noise`
-(237 to 249 uVrms on the extracted core), which would have to fall by half
-to meet it. The whole-stage decks hold trim code 3 at every corner rather
-than each corner's pick.
+Every transistor row is met at every corner on the extracted core, and so
+are the logic rows. The model row is not met (section 4), so `signoff run`
+ends SIGNOFF OPEN on that row, which stands in `signoff/pending`. The output
+common mode is read at the residue bench's gain reads, in ph1 and at the end
+of ph2, and the stretched-phase figure compares the held residue of a
+normal amplify phase with that of a 150 ns one on the same input in the
+stage deck. Both are printed by their benches and bounded by the plan, not
+by a row. The threshold row runs its 20 fixed-seed samples at tt, on a
+0.63 mV bisection grid. The noise row is a stretch row and is not met. It
+is an estimate, the sampling kT/C (161 uVrms) added to the amplify-phase
+`.noise` (235 to 248 uVrms), which would have to fall by half to meet it.
+
+On the schematic, with the referenced CMFB, the output common mode is 0.600
+to 0.608 V in both phases and the start-up bench counts 2, 3, 2 and 2
+cycles at tt, ss_cold, ss_hot and ff_hot (design notes, 1.35, `signoff sim
+signoff/budset.toml startup --corner CORNER --schematic`). The earlier
+core's schematic record, `runs/schematic.csv`, has not been made again.
 
 The recorded runs below were made outside CI with the make targets of
-section 7.
+section 7. Those marked as of the earlier core were made before the
+referenced CMFB, the redrawn core and the new benches, and have not been
+run again (`signoff/pending`).
 
 | Record | Result |
 |---|---|
-| `runs/crossings.csv` (loop, thresholds and stage at ff 105 C 1.08 V, ff 105 C 1.32 V with wcs passives, ss -40 C 1.08 V with bcs passives) | phase margin 61.6 to 68.9 deg, DC gain 76.2 to 84.3 dB, threshold error at most 1.9 mV over input CM 0.57 to 0.63 V, reconstruction error at most 0.118 LSB, power 1.15 to 1.79 mW |
-| `runs/mismatch_residue.csv` (residue bench, two fixed-seed samples at tt) | code 2 both, settling 18.2 and 18.5 ns, residue at the start of amplify 30.4 and 30.8 mV, gain error 0.081% and 0.128% |
-| `runs/picks.csv` (`make picks`) | model's pick 0, 1, 1, 0 and search's pick 2, 2, 2, 3 at tt, ss_cold, ss_hot, ff_hot; the model's pick settles 17%, 4% and 13% slower and 6% faster at the corner |
-| `runs/cm_tail_before.csv` (`make cm-tail CM_TAIL_LABEL=before`, extracted core before the gate repair) | tail against the servo from 15 ns in % of final, 0.064 and 0.075 at code 0 and 0.039 and 0.051 at code 2 at tt, at most 0.128 (ff_hot, code 0), and only ss_cold code 0 fs_up meets 0.01% |
-| `runs/cm_tail_after.csv` (`make cm-tail CM_TAIL_LABEL=after CM_TAIL_CORNERS="tt ss_cold"`, extracted core with each trim gate at the output end, commit 3269aa9, since reverted) | 0.015 to 0.047 at tt, about half of the first order, but 0.016 to 0.076 at ss_cold, three to four times more at codes 2 and 7, and slower settling at every row (design notes, 1.36) |
-| `runs/cm_tail_before_schematic.csv` (`make cm-tail CM_TAIL_VIEW=schematic`, first order of the trim gates) | 0.006 to 0.066 over the four corners, which the schematic's common-mode step at ph2 rise sets more than the gate (design notes, 1.36) |
-| `runs/step_response_tt.csv`, `runs/loop_gain_tt.csv` (`make waves`, tt, code 2) | fs_up 17.94 ns, fs_down 17.87 ns, d-3hi 18.43 ns; loop crossover 41.0 MHz with 70.2 deg at D = +3 |
+| `runs/pn_balance.csv` (`make pn-balance`, extracted core) | all 41 twin pairs within 2%, the worst selp2 and seln2 at 1.43% |
+| `runs/cm_tail_after.csv` (`make cm-tail CM_TAIL_LABEL=after`, repaired core, codes 0, 7 and 3, 2, 2, 5) | tail against the servo from 15 ns, 0.014 to 0.088% of final, against the plan's 0.01%; worst ff_hot code 0 fs_up |
+| `runs/cm_tail_before.csv` (`make cm-tail CM_TAIL_LABEL=before`, earlier core) | 0.009 to 0.128%, only ss_cold code 0 fs_up within 0.01% |
+| `runs/cm_tail_gate_at_output.csv` (`make cm-tail CM_TAIL_CORNERS="tt ss_cold"`, earlier core with each trim gate at the output end, commit 3269aa9, since reverted) | 0.015 to 0.047% at tt, 0.016 to 0.076% at ss_cold, slower settling at every row (design notes, 1.48) |
+| `runs/cm_tail_before_schematic.csv` (`make cm-tail CM_TAIL_VIEW=schematic`, earlier cells) | 0.006 to 0.066% over the four corners |
+| `runs/crossings.csv` (earlier core) | phase margin 61.6 to 68.9 deg, DC gain 76.2 to 84.3 dB, threshold error at most 1.9 mV over input CM 0.57 to 0.63 V, reconstruction error at most 0.118 LSB |
+| `runs/mismatch_residue.csv` (earlier core) | code 2 both, settling 18.2 and 18.5 ns, gain error 0.081% and 0.128% |
+| `runs/picks.csv`, `runs/sweep_*.csv` (earlier core) | model's pick 0, 1, 1, 0 against the search's 2, 2, 2, 3 |
+| `runs/step_response_tt.csv`, `runs/loop_gain_tt.csv` (`make waves`, earlier core) | fs_up 17.94 ns, d-3hi 18.43 ns at code 2; loop crossover 41.0 MHz with 70.2 deg at D = +3 |
 
 ## 3. Trim code against settling
 
-`make trim-sweep` runs the sixteen settling steps of the residue bench at
-each of the eight codes at tt, ss_cold, ss_hot and ff_hot on the extracted
-core, with a 150 ns amplify phase, and writes `runs/trim_sweep_CORNER.csv`.
-The recorded sweeps ran in two sittings. The first stopped at its time-out
-after codes 0 to 3 (0 to 4 at ff_hot), and the second ran the other codes
-with `SWEEP_RESUME=1` on the same netlists.
-The table gives the worst step at each code in ns, with its name (the full
-scale step fs_up, or the entry into region D from the far side, lo or hi
-of the region's centre). r_f falls with the code, from 9.25 kohm at code 0
-to 4.58 kohm at code 7 at tt, in steps of about 10%.
+The residue bench picks the production code by a search at each process at
+1.2 V and 27 C and holds it over supply and temperature. On the repaired
+core the search starts at the recorded code of the process and its
+neighbours, and gives the worst of the full-scale step and the entries into
+D = -3, 0 and +3 below, in ns (`signoff run signoff/budset.toml`, CI, on an
+80 ns amplify phase). The ss process gives the same figures for ss_cold and
+ss_hot, because both search at 1.2 V and 27 C.
 
-| Code | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 0 | 21.6 (d+3lo) | 35.9 (d-3hi) | 26.2 (d+3lo) | 23.0 (d+3lo) |
-| 1 | 21.8 (d+3lo) | 34.4 (d-3hi) | 26.5 (d+3lo) | 23.4 (d+3lo) |
-| 2 | 18.4 (d-3hi) | 33.0 (d-3hi) | 23.4 (d+3lo) | 24.2 (d+3lo) |
-| 3 | 19.2 (d-3hi) | 31.6 (d-3hi) | 22.8 (fs_up) | 24.4 (d+3lo) |
-| 4 | 23.4 (d-3hi) | 30.7 (d-3hi) | 27.7 (d-3hi) | 19.9 (d-3lo) |
-| 5 | 23.5 (d-3hi) | 30.2 (d-3hi) | 28.1 (d-3hi) | 19.8 (d-3lo) |
-| 6 | 25.0 (d-3hi) | 30.6 (d-3hi) | 30.2 (d-3hi) | 20.7 (d-3lo) |
-| 7 | 25.0 (d-3hi) | 30.3 (d-3hi) | 30.4 (d-3hi) | 20.6 (d-3lo) |
+| Code | tt process | ss process | ff process |
+|---|---|---|---|
+| 1 | | 23.13 | |
+| 2 | 17.54 | 20.04 | |
+| 3 | 15.84 | 20.32 | |
+| 4 | 20.95 | | 17.60 |
+| 5 | | | 16.56 |
+| 6 | | | 18.95 |
 
-![Settling against trim code at the four corners](doc/trim_sweep.png)
+The picks are 3, 2 and 5, inner codes with the least of the search between
+two codes that ran, so the range needs no re-centring. r_f falls with the
+code from 9.25 kohm at code 0 to 4.58 kohm at code 7 at tt, in steps of
+about 10%. The worst step of a code jumps between neighbouring codes where
+a ringing peak crosses the 0.1% band.
 
-Every corner has its least worst-step settling at an inner code: code 2 at
-tt (18.4 ns), 5 at ss_cold (30.2 ns), 3 at ss_hot (22.8 ns) and 5 at ff_hot
-(19.8 ns). At ss_cold the curve is flat within 0.5 ns from code 4 to 7,
-because the common-mode step at the start of amplify sets a tail that the
-trim shortens only a little (section 1.28 of the design notes). The
-settling of a single step jumps between neighbouring codes where a ringing
-peak crosses the 0.1% band, so the picture is of the worst of sixteen steps
-and not of one smooth curve.
+`make trim-sweep` runs the sixteen steps at all eight codes at every corner
+and writes `runs/trim_sweep_CORNER.csv`, and `make tracking` records the
+ratio k = r_f / r_f,opt with the tt code frozen (`runs/k_tracking.csv`).
+Both records, and the plot below, are of the earlier core, on which ss_cold
+settled in 30 to 36 ns at every code because its output common mode crept
+through the amplify phase. They have not been run on the repaired core.
 
-The residue bench picks the production code by a search at each process
-at 1.2 V and 27 C and holds it over supply and temperature: code 2 at the
-tt and ss processes and code 3 at the ff process (stars in the plot, from
-the tracking record; `signoff run` picks the same codes). At tt and ss_hot the picked code lies at or next to the
-least settling. At ss_cold and ff_hot the optimum moves to code 5, and the
-picked code settles 2.8 ns and 4.6 ns slower than the best code there, with
-33.0 ns and 24.4 ns in the sweep. `make tracking` records the ratio k = r_f /
-r_f,opt at each corner, with r_f of the feedback switch from a DC run of
-`trim_switch` at that corner and r_f,opt from a parabola through the sweep's
-best code and its neighbours (`runs/k_tracking.csv`). The table gives k for
-the tt code frozen (code 2) and for each corner's own pick.
-
-| Corner | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| r_f,opt (kohm) | 6.95 | 7.78 | 8.37 | 4.79 |
-| k, tt code frozen | 1.03 | 1.34 | 1.07 | 1.29 |
-| k, own code | 1.03 | 1.34 | 1.07 | 1.16 |
+![Settling against trim code at the four corners, earlier core](doc/trim_sweep.png)
 
 ## 4. Settling model
 
@@ -171,20 +157,28 @@ MIM and rppd sizes, and the extracted wiring. With the single-stage OTA of
 the original analysis the model gives its optimum (eq. 12) within 3% and
 its optimum settling (eq. 15) within 1% (`tests/test_model.py`).
 
-`make sweeps` records the model beside the transistor sweep at every code
-and corner, and the plot below shows both.
+The model bench compares the worst of the two full-scale steps at each code
+at tt with the transistors. On the repaired core it gives the figures below
+in ns (`signoff run signoff/budset.toml`, CI, extracted core).
 
-![Settling against trim code, model and transistors, four corners](doc/settling_vs_code.png)
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Model | 11.72 | 17.46 | 19.45 | 20.74 | 21.58 | 22.22 | 22.72 | 23.15 |
+| Transistors | 18.31 | 18.09 | 15.76 | 15.89 | 19.26 | 18.84 | 20.54 | 20.24 |
 
-The model's loop crosses within 7% of the transistors' and its margin is
-about 2 degrees higher, but its full-scale settling is 5% to 26% off at tt
-(25.7% at code 1, row not met). The transistors carry a residue tail in
-step with the dip of the output common mode that the class-A output stage
-makes after a large step, and the tail goes when an ideal servo holds the
-output common mode (design notes, 1.30). No version of the model produces
-it, so the model's least settling lies at low codes, and its pick settles up
-to 17% slower than the search's. The residue bench therefore still picks by
-the search; `benches/residue.py --model` takes the model's pick instead.
+The model is 36.0% off at code 0 (row not met, 25.7% on the earlier core).
+Its loop margin at tt is 68.7 degrees at code 0 against 65.95 on the
+transistors. The transistors' code 0 no longer splits into a fast and a
+slow step (12.8 and 16.6 ns on the earlier core), but it settles far slower
+than the model, which holds one half circuit with one linear feedback gate
+and no common-mode loop. `make sweeps` records the model beside the trim
+sweep at every code and corner, and the plot below shows both on the
+earlier core.
+
+![Settling against trim code, model and transistors, four corners, earlier core](doc/settling_vs_code.png)
+
+The residue bench therefore still picks by the search;
+`benches/residue.py --model` takes the model's pick instead.
 
 ## 5. Stage encoder
 
@@ -260,23 +254,24 @@ twins of the extracted core.
 
 | Twin | P (fF) | N (fF) | Mismatch |
 |---|---|---|---|
-| outp, outn | 148.05 | 147.92 | +0.09% |
-| xota_o1p, xota_o1n | 103.44 | 103.46 | -0.02% |
+| outp, outn | 140.72 | 140.60 | +0.09% |
+| xota_o1p, xota_o1n | 103.57 | 103.59 | -0.02% |
 | xota_d1p, xota_d1n | 50.86 | 50.94 | -0.16% |
 | xota_s1p, xota_s1n | 88.50 | 88.26 | +0.27% |
 | sump, sumn | 32.59 | 32.51 | +0.24% |
-| botfp, botfn | 34.61 | 34.16 | +1.30% |
-| bot0p, bot0n | 33.52 | 33.08 | +1.31% |
+| botfp, botfn | 32.39 | 31.94 | +1.39% |
+| bot0p, bot0n | 34.42 | 33.98 | +1.28% |
 | xota_rtp, xota_rtn | 28.49 | 28.45 | +0.17% |
-| selp2, seln2 | 46.53 | 47.22 | -1.49% |
+| selp2, seln2 | 48.40 | 49.10 | -1.43% |
 
 All 41 twins are within 2%, the worst being selp2 and seln2, which cross
-over on the bus, and botfp and botfn, whose units change sides in the array. The drawn wiring is larger than on the earlier
-core, which stood the P and N devices of stage 1 side by side: the
-interdigitated rows give each first-stage net a track the whole width of
-its row (design notes, 1.42). The extracted columns of section 2 and the
-recorded runs were made on the earlier core (commit 906583a) and have not
-been run again on this one.
+over on the bus, and botfp and botfn, whose units change sides in the
+array. The drawn wiring is larger than on the earlier core, which stood the
+P and N devices of stage 1 side by side: the interdigitated rows give each
+first-stage net a track the whole width of its row (design notes, 1.42).
+The bias and clock nets are kept off each other's tracks as well. The
+stage-2 load bias first ran beside the selz0 trunk and took 50 fF from it,
+which slowed every step into D = -2, -1 and 0 (design notes, 1.44).
 
 The planted faults are listed below with the row that catches each. The
 margins of the two loop faults come from `signoff sim signoff/mdac.toml loop
