@@ -160,64 +160,52 @@ because those blocks have no layout, and take each process's code from
 
 The residue settling to 0.1%, worst of both full-scale steps and two entries
 into every D region at the picked code, is given below against the limit of
-at most 40 ns.
+at most 40 ns. It is read on an 80 ns amplify phase.
 
-=======  ==========  =========  =========  =================
-Corner   Model (ns)  Sch. (ns)  Ext. (ns)  Code, sch. / ext.
-=======  ==========  =========  =========  =================
-tt       22.7        18.0       18.4       0 / 2
-ss_cold  20.1        20.4       33.0       0 / 2
-ss_hot   23.4        23.1       23.4       0 / 2
-ff_hot   22.7        20.8       24.4       0 / 3
-=======  ==========  =========  =========  =================
-
-The model figure is the model's worst step at the extracted core's code,
-from block runs at that corner (``make sweeps``, ``runs/sweep_CORNER.csv``).
-The extracted figures are read on an amplify phase stretched to 150 ns, the
-schematic ones on the 400 ns of the bench at the time they were recorded.
-On the schematic the search picks code 0 everywhere, because without the
-wiring of the drawn core the optimum lies above the trim range.
+=======  =========  ====  ======================================
+Corner   Ext. (ns)  Code  Worst step
+=======  =========  ====  ======================================
+tt       17.19      3     d+1lo, entry into D = +1 from -0.5 V
+ss_cold  20.42      2     d-3hi, entry into D = -3 from +0.5 V
+ss_hot   26.33      2     d-3hi
+ff_hot   24.32      5     d-3hi
+=======  =========  ====  ======================================
 
 4.2 Transistor Rows
 -------------------
 
-The other rows on transistors are given below, each cell as schematic /
-extracted. The model rows give the model alone, from block runs on the
-extracted core at each corner (``make sweeps``), for comparison.
+The other rows on transistors are given below, on the extracted core. The
+output common mode and the stretched-phase figure are printed by the
+residue and stage benches and bounded by the design plan, not by a row of
+the specification.
 
-=============================================  =======  =============  =============  =============  =============
-Row                                            Limit    tt             ss_cold        ss_hot         ff_hot
-=============================================  =======  =============  =============  =============  =============
-Gain-of-4 error, worst of D = -1, 0, +1 (%)    <= 0.15  0.077 / 0.035  0.038 / 0.004  0.075 / 0.035  0.082 / 0.048
-Loop phase margin, worst of 8 codes (deg)      >= 60    70.4 / 67.8    68.9 / 66.1    71.0 / 68.2    68.3 / 66.1
-CMFB phase margin, every D and sampling (deg)  >= 45    79.9 / 80.8    83.1 / 90.9    83.4 / 85.7    85.1 / 85.3
-OTA DC gain (dB), design budget, not a row     78       83.9 / 83.9    84.4 / 84.4    78.4 / 78.4    79.7 / 79.7
-Model gain error, loop gain only (%)           <= 0.15  0.028          0.025          0.044          0.045
-Model loop phase margin, worst code (deg)      >= 60    69.7           67.2           69.8           68.1
-Model OTA DC gain (dB)                         78       85.1           86.1           81.0           81.1
-Model sampling kT/C at the corner (uVrms)               144            120            153            173
-Threshold error, 20 mismatch samples (mV)      <= 60    11.3 / -       not run        not run        not run
-Reconstruction error, typical row (LSB)        <= 1     0.114 / 0.128
-Reconstruction error, every corner (LSB)       <= 1     0.114 / 0.128  0.150 / 0.089  0.115 / 0.086  0.114 / 0.148
-Power at 10 MS/s, judged at tt (mW)            <= 2.5   1.44 / 1.46    1.16 / 1.16    1.26 / 1.27    1.76 / 1.79
-Start-up (cycles)                              <= 5     no count / 2   3 / 3          no count / 2   no count / 2
-Noise at 105 C, stretch row (uVrms)            <= 200   300 / 287      300 / 286      300 / 286      312 / 297
-=============================================  =======  =============  =============  =============  =============
+=============================================  =======  ======  =======  ======  ======
+Row                                            Limit    tt      ss_cold  ss_hot  ff_hot
+=============================================  =======  ======  =======  ======  ======
+Gain-of-4 error, worst of D = -1, 0, +1 (%)    <= 0.15  0.029   0.003    0.032   0.050
+Loop phase margin, worst of 8 codes (deg)      >= 60    65.95   64.18    66.43   64.34
+CMFB phase margin, every D and sampling (deg)  >= 45    83.1    91.9     88.6    87.3
+OTA DC gain (dB), design budget, not a row     78       83.9    84.4     78.4    79.7
+Output common mode from vcm, both phases (mV)  15       5.2     7.7      5.3     5.1
+Threshold error, 20 mismatch samples (mV)      <= 60    11.25
+Reconstruction error, every corner (LSB)       <= 1     0.071   0.063    0.065   0.074
+Stretched against normal amplify phase (%)     0.1      0.0003  0.0031   0.0006  0.0010
+Power at 10 MS/s, judged at tt (mW)            <= 2.5   1.47    1.18     1.29    1.81
+Start-up (cycles)                              <= 5     see the README
+Noise at 105 C, stretch row (uVrms)            <= 200   286     285      285     296
+=============================================  =======  ======  =======  ======  ======
 
 Every transistor row is met where it is judged, which is the extracted MDAC
 for the MDAC and whole-stage rows and the schematic at tt for the threshold
-row. The model's agreement row is not met (section 4.3). Without mismatch the thresholds stay within 1.9 mV of ideal at the
-crossings of the ranges (``runs/crossings.csv``). On the schematic the start-up bench records no
-count at tt, ss_hot and ff_hot, because the output common mode settles at
-0.51 to 0.53 V, outside the 50 mV window about vcm. The CMFB ratio was chosen
-on the extracted core, where the common mode sits at 0.58 to 0.64 V, so the
-start-up row is judged there.
+row. On the schematic the output common mode is 0.600 to 0.608 V in both
+phases and the start-up bench counts 2, 3, 2 and 2 cycles (design notes,
+1.35). The model's agreement row is not met (section 4.3).
 
 The noise row is a stretch row and is not met at any corner. It is an
 estimate, the sampling kT/C added to the amplify-phase ``.noise``, because
 ngspice has no periodic noise analysis. It is taken at 105 C, so ss_cold and
-ss_hot run the same point. On the extracted core the sampling kT/C is 158 to
-161 uVrms and the amplify-phase ``.noise`` 237 to 249 uVrms, so the
+ss_hot run the same point. On the extracted core the sampling kT/C is 161
+uVrms and the amplify-phase ``.noise`` 235 to 248 uVrms, so the
 amplify-phase noise would have to fall by half to meet the row.
 
 4.3 Model and Logic Rows
@@ -231,10 +219,10 @@ testbenches and its OpenROAD flow (section 8).
 ======================================  =======  ==========  ===============================================
 Row                                     Limit    Figure      Run
 ======================================  =======  ==========  ===============================================
-Model settling against transistors (%)  <= 10    25.7        model bench, ``signoff run``, not met
+Model settling against transistors (%)  <= 10    36.0        model bench, ``signoff run``, not met
 Logic bench failures                    0        0           logic bench, 4274 vectors
 Unknown outputs after reset             0        0           logic bench, reset test
-Setup slack, 5% derate (ns)             >= 0     47.96       flow bench, slow and fast corners
+Setup slack, 5% derate (ns)             >= 0     47.93       flow bench, slow and fast corners
 Hold slack, 5% derate (ns)              >= 0     0.22        flow bench, slow and fast corners
 Route violations                        0        0           flow bench, detailed route
 ======================================  =======  ==========  ===============================================
@@ -271,6 +259,11 @@ tracking``, whose record keeps only the codes in use (section 5.4).
 
 5.2 Settling Against Code
 -------------------------
+
+Sections 5.2 to 5.4 describe the records of the earlier core, with the
+12:21 CMFB and the first layout. They have not been made again on the
+repaired core, whose search picks codes 3, 2 and 5 at the tt, ss and ff
+processes (README, section 3).
 
 ``make trim-sweep`` runs the sixteen settling steps of the residue bench at
 every code and corner on the extracted core, with a 150 ns amplify phase, and
@@ -572,12 +565,14 @@ configuration in ``signoff/``. The checks are listed below.
 =====================  ==================================================  ========================================
 Configuration          Checks                                              Planted faults and their catch
 =====================  ==================================================  ========================================
-signoff/budset.toml    residue, loop, noise, thresholds, stage, start-up   nulling resistors tied to the OTA
-                       and model benches at the corners, MDAC rows on      outputs, and Miller capacitors at the
-                       the extracted core, 20 mismatch samples, the        unit size: phase margin fails; a bubble
-                       encoder's logic and flow benches                    counted as +1: logic failures
-signoff/mdac.toml      DRC, LVS and extraction of the drawn core, loop     Via1 left out under every folded
-                       phase margin on the extracted netlist               rppd, LVS fails
+signoff/budset.toml    residue, loop, noise, thresholds, stage, start-up   input replica of the CMFB reference on
+                       and model benches at the corners, MDAC rows on      vcm: start-up fails; a bubble counted
+                       the extracted core, 20 mismatch samples, the        as +1: logic failures
+                       encoder's logic and flow benches
+signoff/mdac.toml      DRC, LVS and extraction of the drawn core, loop     Via1 left out under every folded rppd:
+                       phase margin on the extracted netlist               LVS fails; nulling resistors tied to
+                                                                           the OTA outputs, Miller capacitors at
+                                                                           the unit size: phase margin fails
 =====================  ==================================================  ========================================
 
 On a clean clone of commit 906583a, with an environment of PATH and an
@@ -598,19 +593,23 @@ and 18.5 ns, with 30.4 and 30.8 mV of residue at the start of amplify and
 0.081% and 0.128% of gain error (``runs/mismatch_residue.csv``, read on the
 400 ns amplify phase of the time).
 
+The crossing and mismatch records above are of the earlier core and have
+not been made again on the repaired one.
+
 The following items stay open.
 
-- The model's agreement row is not met (25.7% at code 1 against 10%), and
-  the model's pick settles up to 17% slower than the search's, so the
-  residue bench picks by the search (sections 5.3 and 7).
+- The model's agreement row is not met (36.0% at code 0 against 10%), and
+  the residue bench picks by the search (sections 5.3 and 7).
 - The stretch noise row is not met (section 4.2).
-- At ss_cold and ff_hot the code held from 27 C is not the best code
-  (section 5.3). At ss_cold the tail comes from the common-mode step at the
-  start of amplify. A ph1 common-mode level closer to the amplify level
-  would remove it and has not been tried.
-- The schematic's output common mode sits outside the start-up window at
-  three corners. A CMFB that compares the output level with vcm would not
-  depend on the wiring and has not been tried.
-- The whole-stage decks hold trim code 3 at every corner, not each corner's
-  pick.
-- The CI wall time is over its 30-minute aim.
+- The common-mode tail bar of the design plan (0.01% of final from 15 ns
+  against an ideal output common-mode servo) is not met on the repaired
+  core, at 0.014% to 0.088% (``runs/cm_tail_after.csv``, ``make cm-tail``).
+  Moving each trim gate to the output end halved it at tt but tripled it at
+  ss_cold, and a floor of about 0.02% lies outside the trim switch.
+- Over a stretched amplify phase at ss_cold the output common mode rises
+  to 0.627 V, with a time constant of tens of nanoseconds that is not yet
+  explained (design notes, 1.49). In the normal phases it stays within
+  7.7 mV of vcm.
+- The trim sweeps, k tracking, crossings, mismatch residue and schematic
+  records are of the earlier core.
+- The CI run time is over its 30-minute aim and its CPU budget.
