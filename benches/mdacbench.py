@@ -128,15 +128,17 @@ class Schedule:
 
     # ---------------------------------------------------------------- deck text
 
+    def _pair(self, name, windows):
+        """A signal high in windows and its complement, each through 50 ohm."""
+        points = self._pulses(windows)
+        inverse = [(t, not level) for t, level in points]
+        return [f"V{name} {name}_s 0 {self._pwl(points, 'vdd')}", f"R{name} {name}_s {name} 50",
+                f"V{name}b {name}b_s 0 {self._pwl(inverse, 'vdd')}", f"R{name}b {name}b_s {name}b 50"]
+
     def sources(self):
         lines = ["* phases"]
         for name in ("ph1", "ph1e", "ph2", "ph2e"):
-            points = self._pulses(self.phase(name))
-            inverse = [(t, not level) for t, level in points]
-            lines.append(f"V{name} {name}_s 0 {self._pwl(points, 'vdd')}")
-            lines.append(f"R{name} {name}_s {name} 50")
-            lines.append(f"V{name}b {name}b_s 0 {self._pwl(inverse, 'vdd')}")
-            lines.append(f"R{name}b {name}b_s {name}b 50")
+            lines += self._pair(name, self.phase(name))
         lines.append("* selects")
         for kind in "pnz":
             for index in range(3):
@@ -146,12 +148,7 @@ class Schedule:
                 lines.append(f"Rsel{kind}{index} sel{kind}{index}_s sel{kind}{index} 50")
         lines.append("* next stage's decision")
         for name, sign in (("nxpos", 1), ("nxneg", -1)):
-            points = self._pulses(self.next_stage(sign))
-            inverse = [(t, not level) for t, level in points]
-            lines.append(f"V{name} {name}_s 0 {self._pwl(points, 'vdd')}")
-            lines.append(f"R{name} {name}_s {name} 50")
-            lines.append(f"V{name}b {name}b_s 0 {self._pwl(inverse, 'vdd')}")
-            lines.append(f"R{name}b {name}b_s {name}b 50")
+            lines += self._pair(name, self.next_stage(sign))
         lines.append("* input, differential about vcm")
         points = " ".join(f"{t:.4e} {v / 2:.6f}" for t, v in self.input_points())
         lines.append(f"Vinp inp_s vcm_in pwl({points})")
