@@ -191,7 +191,7 @@ Threshold error, 20 mismatch samples (mV)      <= 60    11.25
 Reconstruction error, every corner (LSB)       <= 1     0.071   0.063    0.065   0.074
 Stretched against normal amplify phase (%)     0.1      0.0003  0.0031   0.0006  0.0010
 Power at 10 MS/s, judged at tt (mW)            <= 2.5   1.47    1.18     1.29    1.81
-Start-up (cycles)                              <= 5     see the README
+Start-up (cycles)                              <= 5     2       3        4       2
 Noise at 105 C, stretch row (uVrms)            <= 200   286     285      285     296
 =============================================  =======  ======  =======  ======  ======
 

@@ -68,7 +68,7 @@ and 27 C, and the whole-stage decks take the same codes from
 | Power at 10 MS/s (mW), judged at tt | at most 2.5 | 1.47 | 1.18 | 1.29 | 1.81 |
 | Start-up (cycles) | at most 5 | 2 | 3 | 4 | 2 |
 | Input-referred noise at 105 C, stretch (uVrms) | at most 200 | 286 | 285 | 285 | 296 |
-| Model settling against transistors, worst code at tt (%) | at most 10 | MODEL_ERR | | | |
+| Model settling against transistors, worst code at tt (%) | at most 10 | 35.95 | | | |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Flow setup and hold slack, 5% derate (ns); route violations | at least 0; 0 | 47.93, 0.22; 0 | | | |
 
@@ -164,7 +164,7 @@ in ns (`signoff run signoff/budset.toml`, CI, extracted core).
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Model | 11.72 | 17.46 | 19.45 | 20.74 | 21.58 | 22.22 | 22.72 | 23.15 |
-| Transistors | 18.31 | 18.09 | 15.76 | 15.89 | 19.26 | 18.84 | 20.54 | 20.24 |
+| Transistors | 18.30 | 18.09 | 15.75 | 15.88 | 19.25 | 18.83 | 20.53 | 20.23 |
 
 The model is 36.0% off at code 0 (row not met, 25.7% on the earlier core).
 Its loop margin at tt is 68.7 degrees at code 0 against 65.95 on the
@@ -319,16 +319,30 @@ The make targets are listed below.
 CI (`.ci/run`) installs pytest, NumPy and SciPy from PyPI and calls `make
 test`. ngspice, KLayout, Magic, Netgen, Icarus, Yosys, OpenROAD with its
 flow scripts, the IHP kit and `signoff` come with the machine, and CI stops
-if one is missing. On a clean clone of commit 906583a, with an environment of PATH and an
-empty HOME alone, it took 58 min 6 s of wall time on 8 cores and ended
-SIGNOFF OPEN for `signoff/budset.toml` (14 of 15 rows met, the model row
-open, the three faults caught) and SIGNOFF PASS for `signoff/mdac.toml`.
-Later commits change documents and remove a parameter dump from the model
-bench. The residue, threshold, stage and start-up benches
-take most of it, each corner of the residue bench searching four or five
-codes and then running sixteen steps with a 150 ns amplify phase on the
-extracted core. The specification aims at 30 minutes, and this aim is not
-met.
+if one is missing. `make test` runs `signoff run` with `-j` set to the
+machine's cores and `BUDSET_JOBS=1`, so that every bench runs its ngspice
+decks one at a time and the machine holds one simulation a core (the model
+bench alone runs four).
+
+On a clean clone of commit CI_COMMIT, with an environment of PATH and an
+empty HOME alone, `.ci/run` took CI_WALL of wall time on 8 cores and
+CI_CPU CPU-minutes (user plus system time from `/usr/bin/time -v`). It
+ended SIGNOFF OPEN for `signoff/budset.toml` (14 of 15 rows met, the model
+row open, both faults caught) and SIGNOFF PASS for `signoff/mdac.toml`
+(three faults caught). The per-bench wall times of that run, from the
+spans of each run folder's files (`python3 benches/bench_times.py
+build/signoff/*`), are given below; one bench runs on one core, so its
+summed wall time is close to its CPU time.
+
+CI_TABLE
+
+The specification aims at 30 minutes on 8 cores, and the budget of this
+work is 200 CPU-minutes, so that CI lands within its 120 minutes on a
+2-core machine. Neither is met, and both stand in `signoff/pending`. The
+residue bench (a search of three codes and two runs of eight steps a
+corner), the 20 threshold samples, the whole-stage decks and the start-up
+row under the CMFB fault take most of it. The next steps are the model's
+pick in place of the search, and a cheaper catch for the CMFB fault.
 
 ## 8. Files
 
