@@ -575,11 +575,13 @@ signoff/mdac.toml      DRC, LVS and extraction of the drawn core, loop     Via1 
                                                                            the unit size: phase margin fails
 =====================  ==================================================  ========================================
 
-On a clean clone of commit 906583a, with an environment of PATH and an
-empty HOME alone, it took 58 min 6 s of wall time on 8 cores and ended
-SIGNOFF OPEN for ``signoff/budset.toml`` (14 of 15 rows met, the model row
-open, the three faults caught) and SIGNOFF PASS for ``signoff/mdac.toml``.
-The specification aims at 30 minutes, and this aim is not met.
+On a clean clone of commit 4fa9883, with an environment of PATH and an
+empty HOME alone, it took 40 min 6 s of wall time on 8 cores and 263
+CPU-minutes, and ended SIGNOFF OPEN for ``signoff/budset.toml`` (14 of 15
+rows met, the model row open, both faults caught) and SIGNOFF PASS for
+``signoff/mdac.toml`` (three faults caught). The specification aims at 30
+minutes, and the CPU time would take CI past its 120 minutes on a 2-core
+machine. Neither is met (README, section 7).
 
 Outside CI, ``make crossings`` and ``make mismatch-residue`` are recorded
 beside the sweeps, the picks and the schematic results. At the crossings of

@@ -969,6 +969,11 @@ changed, each with its figures checked against the earlier bench.
 - signoff runs JOBS benches side by side, and each runs its own decks one
   at a time, so that no core runs two simulations.
 
+On a clean clone of 4fa9883 CI took 40 min 6 s and 263 CPU-minutes, with
+the CMFB fault's start-up runs (24 minutes) and the referenced CMFB's
+longer whole-stage decks added. That is over the 30-minute aim and over
+the 200 CPU-minutes that would land it on a 2-core machine.
+
 Bounds of the project's own on printed figures (the stretched cycle's
 difference and the output common mode) were first written as signoff
 goals. signoff judges goals on the figures of rows alone and failed the run

@@ -239,11 +239,12 @@ antenna rules are not run on this cell), an LVS match against
 `cells/mdac.spice`, and extracts the capacitance of the wiring (no wire
 resistance). On that extracted netlist the loop phase margin, worst of the
 eight trim codes (code 0 at every corner), is given below, and the run ends
-SIGNOFF PASS.
+SIGNOFF PASS (CI, section 7). The plan keeps 66 degrees for the drawn core,
+which is met at ss_hot alone (design notes, 1.42).
 
 | Corner | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Phase margin, extracted (deg), at least 60 | 65.79 | 62.93 | 65.83 | 64.46 |
+| Phase margin, extracted (deg), at least 60 | 65.95 | 64.18 | 66.43 | 64.34 |
 
 `make pn-balance` extracts the core (`signoff extract signoff/mdac.toml
 mdac`) and writes `runs/pn_balance.csv` with the wiring capacitance of
@@ -324,9 +325,9 @@ machine's cores and `BUDSET_JOBS=1`, so that every bench runs its ngspice
 decks one at a time and the machine holds one simulation a core (the model
 bench alone runs four).
 
-On a clean clone of commit CI_COMMIT, with an environment of PATH and an
-empty HOME alone, `.ci/run` took CI_WALL of wall time on 8 cores and
-CI_CPU CPU-minutes (user plus system time from `/usr/bin/time -v`). It
+On a clean clone of commit 4fa9883, with an environment of PATH and an
+empty HOME alone, `.ci/run` took 40 min 6 s of wall time on 8 cores and
+263 CPU-minutes (user plus system time from `/usr/bin/time -v`). It
 ended SIGNOFF OPEN for `signoff/budset.toml` (14 of 15 rows met, the model
 row open, both faults caught) and SIGNOFF PASS for `signoff/mdac.toml`
 (three faults caught). The per-bench wall times of that run, from the
@@ -334,7 +335,20 @@ spans of each run folder's files (`python3 benches/bench_times.py
 build/signoff/*`), are given below; one bench runs on one core, so its
 summed wall time is close to its CPU time.
 
-CI_TABLE
+| Configuration | Bench | Runs | Summed wall (min) | Longest (min) |
+|---|---|---|---|---|
+| budset | residue | 4 | 85.2 | 21.5 |
+| budset | thresholds | 20 | 48.2 | 2.6 |
+| budset | stage | 4 | 37.6 | 10.7 |
+| budset | startup | 4 | 26.4 | 6.8 |
+| budset, fault replica_input_on_vcm | startup | 4 | 24.4 | 6.3 |
+| budset | loop | 4 | 12.2 | 3.5 |
+| budset | model (four simulations at once) | 1 | 5.6 | 5.6 |
+| budset | flow (OpenROAD on 8 cores) | 1 | 3.3 | 3.3 |
+| budset | noise | 4 | 1.5 | 0.4 |
+| budset, and its fault bubble_counted_as_refp | logic | 2 | 0.0 | 0.0 |
+| mdac | loop, differential | 4 | 3.2 | 1.0 |
+| mdac, faults nulling_resistor_on_output and miller_cap_at_unit_size | loop, differential | 8 | 7.8 | 1.2 |
 
 The specification aims at 30 minutes on 8 cores, and the budget of this
 work is 200 CPU-minutes, so that CI lands within its 120 minutes on a
