@@ -366,19 +366,16 @@ def select_alters(decision):
             for kind, levels in zip("pnz", selects(decision)) for index, level in enumerate(levels)]
 
 
-def batched(steps, writes):
-    """Control text: for each (alters, data file) an ac run written to its own file.
+def batched(steps, writes, columns):
+    """Control text: for each (alters, data file) an ac run whose columns go to its own file.
 
     One ngspice run takes every step, because loading the kit's models costs
     about three times one ac run of the extracted core.
     """
     text = ["let vdd_level = vdd_level"]
     for alters, target in steps:
-        text += alters + [f"ac {FREQUENCIES}"] + writes + [f"wrdata {target} {WRITTEN}"]
+        text += alters + [f"ac {FREQUENCIES}"] + writes + [f"wrdata {target} {columns}"]
     return "\n".join(text)
-
-
-WRITTEN = "@columns"
 
 
 def differential_loops(root, header, netlist_text, codes):
@@ -396,7 +393,7 @@ def differential_loops(root, header, netlist_text, codes):
                       "set wr_singlescale"]
             columns = "ix iy"
         steps = [(trim_alters(code), f"ac{code}.dat") for code in codes]
-        extra = batched(steps, writes).replace(WRITTEN, columns)
+        extra = batched(steps, writes, columns)
         deck = ac_deck(f"differential loop, {mode} injection, codes {codes}", header, lines, codes[0],
                        "amplify", extra, analysis=False)
         jobs.append((root / f"dm_{mode}", "ac", deck))
@@ -445,7 +442,7 @@ def common_mode_loops(root, header, netlist_text):
                 columns = "ix iy"
             steps = [(select_alters(decision) if phase == "amplify" else [], f"{name}.dat")
                      for name, decision in chosen]
-            extra = batched(steps, writes).replace(WRITTEN, columns)
+            extra = batched(steps, writes, columns)
             deck = ac_deck(f"common-mode loop, {phase}, {mode} injection", header, lines, CM_CODE,
                            phase, extra, chosen[0][1], analysis=False)
             jobs.append((root / f"cm_{phase}_{mode}", "ac", deck))

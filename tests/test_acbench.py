@@ -218,6 +218,6 @@ def test_alters_set_trim_bits_and_selects():
 
 
 def test_batched_control_writes_one_file_a_step():
-    text = acbench.batched([(["alter a"], "one.dat"), ([], "two.dat")], ["let x = 1"])
+    text = acbench.batched([(["alter a"], "one.dat"), ([], "two.dat")], ["let x = 1"], "vx vy")
     assert text.count(f"ac {acbench.FREQUENCIES}") == 2
-    assert text.index("alter a") < text.index("wrdata one.dat") < text.index("wrdata two.dat")
+    assert text.index("alter a") < text.index("wrdata one.dat vx vy") < text.index("wrdata two.dat vx vy")
